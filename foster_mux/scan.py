@@ -48,13 +48,25 @@ def measure(waves: dict) -> dict:
     wakeup = settle(time, waves["out"], wake, wake_end, TOLERANCE)
     results = {"wakeup_us": wakeup.settle_time * 1e6}
 
+    window = (time >= wake) & (time <= wake_end)
+    results["wake_overshoot_mv"] = max(0.0, float(np.max(waves["out"][window])) - wakeup.final) * 1e3
+
     # CHANNEL SWITCHES
+    # The dip is how far OUT leaves the interval between the old and the new tap.
     steps = []
+    dip = 0.0
     for start_write, end in zip(writes[1:], segment_ends[1:]):
         registered = next((t for t in clock if t > start_write), None)
         if registered is None:
             raise WaveformError("no clock edge after a channel write")
         steps.append((registered, end, settle(time, waves["out"], registered, end, TOLERANCE)))
+
+        old = value_at(time, waves[f"src{channel_at(waves, start_write - 2e-9, threshold)}"], start_write)
+        new = value_at(time, waves[f"src{channel_at(waves, registered, threshold)}"], registered)
+        window = (time >= start_write) & (time <= end)
+        out = waves["out"][window]
+        dip = max(dip, float(np.max(min(old, new) - out)), float(np.max(out - max(old, new))))
+    results["switch_dip_mv"] = max(dip, 0.0) * 1e3
 
     big = [step for step in steps if abs(step[2].final - step[2].initial) > 1.0]
     rises = [step[2] for step in big if step[2].direction == "rising"]

@@ -117,9 +117,12 @@ module seq_bench;
       // order after wake
       if (ota_now)
         check(wake_edge != NONE && e - wake_edge >= 6, "ota_en before cycle 6");
-      if (sel_now != 4'd0 || out_now)
-        check(wake_edge != NONE && e - wake_edge >= 8, "sel or out_en before cycle 8");
+      if (sel_now != 4'd0)
+        check(wake_edge != NONE && e - wake_edge >= 6, "sel before cycle 6");
+      if (out_now)
+        check(wake_edge != NONE && e - wake_edge >= 8, "out_en before cycle 8");
       check($countones(sel_now) <= 1, $sformatf("two sel high: %b", sel_now));
+      check(ota_now == (sel_now != 4'd0), $sformatf("ota_en %b with sel %b", ota_now, sel_now));
       if (sel_now != 4'd0)
         check(sel_now == 4'b0001 << code_at_edge, $sformatf("sel %b for code %0d", sel_now, code_at_edge));
 
@@ -167,18 +170,11 @@ module seq_bench;
     ota_exp = rel >= 6;
     out_exp = rel >= 8;
 
-    if (rel < 8)
+    // sel moves on the edge that registers the new code, with no empty cycle
+    if (rel < 6)
       sel_exp = 4'd0;
-    else if (change == NONE)
+    else if (change == NONE || rel < change)
       sel_exp = 4'b0001 << first;
-    else if (change <= 7)
-      sel_exp = 4'b0001 << second;
-    else if (change == 8)
-      sel_exp = (rel >= 9) ? 4'b0001 << second : 4'd0;
-    else if (rel < change)
-      sel_exp = 4'b0001 << first;
-    else if (rel == change)
-      sel_exp = 4'd0;
     else
       sel_exp = 4'b0001 << second;
 

@@ -84,10 +84,13 @@ module sequencer (
           if (change && settle_next < SETTLE_SWITCH)
             settle_next = SETTLE_SWITCH;
 
+          // The channel is selected with the OTA, so the buffer never runs
+          // with a floating input, and moves on the edge that registers a new
+          // code. The switch drivers make the break between the two channels.
           ota_next   = (phase_next >= OTA_CYCLE);
           out_next   = (phase_next == CONNECT_CYCLE);
-          sel_next   = (phase_next == CONNECT_CYCLE && !change) ? 4'b0001 << channel : 4'b0000;
-          ready_next = (sel_next != 4'b0000) && (settle_next == 6'd0);
+          sel_next   = ota_next ? 4'b0001 << ch : 4'b0000;
+          ready_next = out_next && (settle_next == 6'd0);
         end
       end
 

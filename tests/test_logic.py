@@ -40,6 +40,8 @@ def test_reset_passes_on_the_product(tmp_path, capsys):
     ("short_reload", "SETTLE_SWITCH = 6'd6", "SETTLE_SWITCH = 6'd5"),
     ("ungated_ready", "assign ready = ready_q && !change;", "assign ready = ready_q;"),
     ("short_sleep", "SLEEP_CYCLES  = 4'd8", "SLEEP_CYCLES  = 4'd7"),
+    ("late_sel", "sel_next   = ota_next ? 4'b0001 << ch", "sel_next   = ota_next ? 4'b0001 << channel"),
+    ("sel_at_connect", "sel_next   = ota_next ?", "sel_next   = out_next ?"),
 ])
 def test_planted_bug_is_counted(tmp_path, capsys, name, old, new):
     rtl = planted(tmp_path, name, old, new)

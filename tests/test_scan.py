@@ -14,7 +14,8 @@ SLEEP = 7525e-9
 WRITES = [(775e-9, 0), (3525e-9, 1), (4525e-9, 2), (5525e-9, 1), (6525e-9, 3)]
 
 
-def synthetic(tau_rise=15e-9, tau_fall=15e-9, wake_delay=1.2e-6, ready_after=300e-9, offset=0.0, droop=0.0):
+def synthetic(tau_rise=15e-9, tau_fall=15e-9, wake_delay=1.2e-6, ready_after=300e-9, offset=0.0, droop=0.0,
+              overshoot=0.0, dip_rise=0.0, dip_fall=0.0):
     step = 0.5e-9
     time = np.arange(0.0, 8.1e-6, step)
     clk = np.where((time % 50e-9) < 25e-9, HIGH, 0.0)
@@ -32,6 +33,7 @@ def synthetic(tau_rise=15e-9, tau_fall=15e-9, wake_delay=1.2e-6, ready_after=300
     target = SOURCES[0] + offset
     wake_part = (time >= start) & (time < WRITES[1][0])
     out[wake_part] = target * (1 - np.exp(-(time[wake_part] - start) / 40e-9))
+    out[wake_part] += overshoot * np.exp(-(((time[wake_part] - start - 200e-9) / 30e-9) ** 2))
     ready[(time > WAKE + 1.8e-6) & (time < WRITES[1][0])] = HIGH
     previous = target
     bounds = WRITES[1:] + [(SLEEP, None)]
@@ -44,6 +46,12 @@ def synthetic(tau_rise=15e-9, tau_fall=15e-9, wake_delay=1.2e-6, ready_after=300
         moving = part & (time >= registered)
         out[held] = previous
         out[moving] = target + (previous - target) * np.exp(-(time[moving] - registered) / tau)
+        # a dip out of the range just after the edge, below the lower tap or above the upper one
+        kick = moving & (time < registered + 3e-9)
+        if target > previous:
+            out[kick] = previous - dip_rise
+        else:
+            out[kick] = previous + dip_fall
         ready[moving & (time > registered + ready_after)] = HIGH
         previous = target
     after = time >= SLEEP
@@ -103,3 +111,20 @@ def test_truncated_record_fails():
     keep = waves["time"] < 6.0e-6
     with pytest.raises(WaveformError):
         measure({name: value[keep] for name, value in waves.items()})
+
+
+def test_clean_switches_have_no_dip():
+    results = measure(synthetic())
+    assert results["switch_dip_mv"] < 0.01
+    assert results["wake_overshoot_mv"] < 0.01
+
+
+@pytest.mark.parametrize("rise, fall", [(0.2, 0.05), (0.05, 0.2)])
+def test_switch_dip_is_the_worse_excursion(rise, fall):
+    results = measure(synthetic(dip_rise=rise, dip_fall=fall))
+    assert results["switch_dip_mv"] == pytest.approx(200.0, rel=0.01)
+
+
+def test_wake_overshoot():
+    results = measure(synthetic(overshoot=0.48))
+    assert results["wake_overshoot_mv"] == pytest.approx(480.0, rel=0.02)

@@ -23,16 +23,17 @@ Cycles are counted from the edge at which the sequencer first sees the synchroni
 | Event | Cycle | Action |
 |---|---|---|
 | wake | 0 | bias_en high, settle counter loaded with 34 |
-| OTA on | 6 | ota_en high |
-| connect | 8 | sel[registered ch] and out_en high |
+| OTA on | 6 | ota_en and sel[ch] high |
+| connect | 8 | out_en high |
 | ready | counter at zero | ready high, cycle 34 at the earliest |
-| channel change | edge k that registers a new ch | all sel low, ready low, counter reloaded with the larger of its remainder and 6 |
-| reconnect | k + 1, never before cycle 8 | sel[new ch] high |
+| channel change | edge k that registers a new ch | sel moves from the old channel to the new one, ready low, counter reloaded with the larger of its remainder and 6 |
 | sleep | s, en seen low | ready and out_en low |
 | shut-down | s + 1 | sel, ota_en and bias_en low |
 | next wake | s + 9 at the earliest | a wake request waits out the minimum sleep |
 
-There is one settle counter, and ready is high only while awake, connected and with the counter at zero. After a channel change READY therefore rises at k + 6, which is 300 ns after the edge that registered the code and 250 ns after the new switch closed. A change at cycle 8 itself delays the connection to cycle 9, because the change rule takes precedence over the connect.
+There is one settle counter, and ready is high only while awake, connected and with the counter at zero. After a channel change READY therefore rises at k + 6, 300 ns after the edge that registered the code.
+
+The sequencer never leaves the buffer without an input. sel rises with ota_en, two cycles before the output switch closes, so the OTA settles on its input before it meets the sampling capacitor. On a channel change sel moves on one edge, and the break between the two channels is made inside the 3.3 V switch drivers, which close a channel's gates only once every other channel's gates are open. An earlier version spent a whole cycle with every sel low, and the charge of the opening gate pulled the floating mux_out down by up to 0.35 V (see the switches note).
 
 Two details protect the ADC controller:
 
@@ -70,12 +71,12 @@ A monitor runs beside every case and checks these properties:
 - READY never rises before the settle counter allows, never within 6 cycles of the edge where sel left a channel, never while sel differs from the code on ch, and never while bias_en, ota_en or out_en is low
 - READY is low at the first edge after a ch write
 - at most one sel is high, and sel always matches the registered code
-- ota_en is never high before cycle 6, and no sel and no out_en before cycle 8
+- ota_en and sel are never high before cycle 6, out_en never before cycle 8, and ota_en is high exactly while one sel is high
 - on sleep out_en falls with READY, and sel, ota_en and bias_en fall exactly one cycle later
 - bias_en stays low for at least 8 cycles after any sleep
 - no output is ever unknown after reset is first asserted
 
-Ten slips were planted in copies of the RTL (early READY, short reload, ungated READY, no break-before-make, short minimum sleep, early connect, early OTA, an unreset register, everything falling with out_en, a frozen counter). Each gave failures above zero, and the unreset register also gave unknown outputs. Four of them are kept as tests in `tests/test_logic.py`.
+Ten slips were planted in copies of the first RTL, which still had a dead cycle on each channel change (early READY, short reload, ungated READY, no break-before-make, short minimum sleep, early connect, early OTA, an unreset register, everything falling with out_en, a frozen counter). Each gave failures above zero, and the unreset register also gave unknown outputs. Four of them are kept as tests in `tests/test_logic.py`, with two slips of the present sequence: sel taken from the registered code (one cycle late on a change) and sel raised at connect instead of with ota_en.
 
 ## ngspice wrapper
 
