@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all tables rtl test pytest signoff channel clean
+.PHONY: all tables rtl test pytest signoff channel crossings reltol offsets clean
 
 all: tables rtl
 
@@ -21,6 +21,39 @@ build/rtl/sequencer.vvp: rtl/sequencer.sv foster_mux/logic.py
 # MAIN JOB: WHOLE CHANNEL AT TYPICAL
 channel: all
 	signoff sim signoff/foster_mux.toml scan --corner tt
+
+# CROSSINGS, OUTSIDE CI
+# One job a bench, its corners one after another, so no two runs share a folder. Use make -j4.
+CROSSING_BENCHES := gain loop headroom startup switches pd sequence
+CROSSING_CORNERS := ss_cold_3v6 ff_hot_3v0 ss_hot_bcs ff_cold_wcs
+
+crossings: all
+	@$(MAKE) --no-print-directory $(CROSSING_BENCHES:%=build/crossings/%.log)
+	@grep -h "^row" build/crossings/*.log
+
+build/crossings/%.log: FORCE
+	@mkdir -p build/crossings
+	@for corner in $(CROSSING_CORNERS); do \
+		signoff sim crossings/foster_mux_crossings.toml $* --corner $$corner || echo "row $*: failed to run at $$corner"; \
+	done > $@ 2>&1
+
+FORCE:
+
+# TOLERANCE AND MISMATCH RECORDS, OUTSIDE CI
+reltol: all
+	@mkdir -p build/reltol
+	sed 's/reltol=1e-4/reltol=1e-5/' benches/scan.sp > build/reltol/scan_tight.sp
+	grep -q 'reltol=1e-5' build/reltol/scan_tight.sp
+	signoff sim crossings/reltol.toml scan_tight --corner ss_cold > build/reltol/tight.log 2>&1
+	signoff sim signoff/foster_mux.toml scan --corner ss_cold > build/reltol/normal.log 2>&1
+	@grep -h "settle_ns" build/reltol/*.log
+
+offsets: all
+	@mkdir -p build/offsets
+	for corner in ss_cold ff_hot; do \
+		signoff sim signoff/foster_mux.toml offset --corner $$corner --samples 40 > build/offsets/$$corner.log 2>&1; \
+	done
+	@grep -h "offset" build/offsets/*.log
 
 # CI
 test: all pytest signoff
