@@ -13,18 +13,19 @@ XM2a x4 INN tail tail sg13_hv_pmos w=44.8u l=0.6u ng=8 ; gm/ID 14 at L 0.6u: 0.2
 XM2b g3 INN tail tail sg13_hv_pmos w=44.8u l=0.6u ng=8 ; gm/ID 14 at L 0.6u: 0.290 uA/um, tt table, 13 uA
 
 * CROSS-COUPLED 3:1 MIRRORS
-XM3b d3b g3 VSS VSS sg13_hv_nmos w=14u l=1u ng=2 ; gm/ID 12 at L 1u: 0.934 uA/um, tt table, 13 uA
-XM3a x3 g3 VSS VSS sg13_hv_nmos w=42u l=1u ng=6 ; same density as M3b, 39 uA
-XM4b d4b g4 VSS VSS sg13_hv_nmos w=14u l=1u ng=2 ; gm/ID 12 at L 1u: 0.934 uA/um, tt table, 13 uA
-XM4a x4 g4 VSS VSS sg13_hv_nmos w=42u l=1u ng=6 ; same density as M4b, 39 uA
+XM3b d3b g3 VSS VSS sg13_hv_nmos w=37.6u l=1u ng=4 ; gm/ID 16.7 at L 1u: 0.346 uA/um, tt table, 13 uA
+XM3a x3 g3 VSS VSS sg13_hv_nmos w=112.8u l=1u ng=12 ; same density as M3b, 39 uA
+XM4b d4b g4 VSS VSS sg13_hv_nmos w=37.6u l=1u ng=4 ; gm/ID 16.7 at L 1u: 0.346 uA/um, tt table, 13 uA
+XM4a x4 g4 VSS VSS sg13_hv_nmos w=112.8u l=1u ng=12 ; same density as M4b, 39 uA
 
 * DRAIN-MATCHING CASCODES
-XM11 g3 VCN d3b VSS sg13_hv_nmos w=26.7u l=1u ng=3 ; density of M5 at half its current
-XM12 g4 VCN d4b VSS sg13_hv_nmos w=26.7u l=1u ng=3 ; density of M6 at half its current
+XM11 g3 VCN d3b VSS sg13_hv_nmos w=80u l=1.5u ng=8 ; density of M5 at half its current
+XM12 g4 VCN d4b VSS sg13_hv_nmos w=80u l=1.5u ng=8 ; density of M6 at half its current
 
 * NMOS CASCODES
-XM5 n5 VCN x3 VSS sg13_hv_nmos w=53.4u l=1u ng=6 ; gm/ID 15 at L 1u: 0.486 uA/um, tt table, 26 uA
-XM6 OUT VCN x4 VSS sg13_hv_nmos w=53.4u l=1u ng=6 ; gm/ID 15 at L 1u: 0.486 uA/um, tt table, 26 uA
+* L is 1.5u for gain at 0.5 V output, where M6 sits about 70 mV from triode at 125 C.
+XM5 n5 VCN x3 VSS sg13_hv_nmos w=160u l=1.5u ng=16 ; gm/ID 17.9 at L 1.5u: 0.163 uA/um, tt table, 26 uA
+XM6 OUT VCN x4 VSS sg13_hv_nmos w=160u l=1.5u ng=16 ; gm/ID 17.9 at L 1.5u: 0.163 uA/um, tt table, 26 uA
 
 * PMOS CASCODE MIRROR
 XM7 n5 VCP s7 VDD sg13_hv_pmos w=17.4u l=1u ng=2 ; gm/ID 6 at L 1u: 1.496 uA/um, tt table, 26 uA
@@ -33,9 +34,15 @@ XM9 s7 n5 VDD VDD sg13_hv_pmos w=17.4u l=1u ng=2 ; gm/ID 6 at L 1u: 1.496 uA/um,
 XM10 s8 n5 VDD VDD sg13_hv_pmos w=17.4u l=1u ng=2 ; gm/ID 6 at L 1u: 1.496 uA/um, tt table, 26 uA
 
 * COMPENSATION
-* Cc is 2.5 pF rather than 1.5 pF because the + input hangs on the mux resistance, and the signal
-* coupled through the quad costs about 7 degrees at f_u. The larger load keeps ff_cold above 60 degrees.
+* Cc is 2.5 pF on OUT with 1.5 pF behind 2 kohm of rppd. The + input hangs on the mux
+* resistance, so the signal coupled through the quad costs about 7 degrees at f_u, and the wide
+* mirrors and cascodes that 0.5 V output needs at 125 C add their own poles. The zero near 50 MHz
+* makes up for both. Keep most of the capacitance on OUT itself, because the output switch's
+* charge splits by the impedance on each side and a resistor in front of all of Cc moved the held
+* sample by 4.7 mV at ss_cold.
 XCc OUT VSS cap_cmim w=40.8u l=40.8u
+XRz OUT cz VSS rppd w=1u l=7.69u b=0
+XCz cz VSS cap_cmim w=31.6u l=31.6u
 
 * POWER-DOWN
 * With EN low the tail switch opens first, so these pulls never carry a bias current.
