@@ -1,4 +1,4 @@
-* gain: OTA open-loop DC gain at 1.0 V output, DC loop closed through a bench RC
+* gain: OTA open-loop DC gain at 0.5, 1.0 and 1.7 V output, DC loop closed through a bench RC
 
 * SUPPLY AND SOURCE
 Vdd vdd 0 {vdd}
@@ -17,15 +17,29 @@ Rfb ota_out inn 1G
 Cfb inn 0 1
 
 .control
-op
-let out_v = v(ota_out)
-let iref_ua = abs(@n.xbias.xmp1.nsg13_hv_pmos[ids]) * 1e6
-echo "out_v = $&out_v"
-echo "iref_ua = $&iref_ua"
+let swing = 1000
+foreach level 050 170 100
+  let vin = $level / 100
+  alter vsrc dc = $&vin
+  op
+  let out_v = v(ota_out)
+  echo "out_v_$level = $&out_v"
 
-ac dec 10 0.1 10
-let gain = vm(ota_out) / vm(inp)
-let dc_gain_db = db(gain[0])
+  ac dec 10 0.1 10
+  let gain = vm(ota_out) / vm(inp)
+  let gain_db = db(gain[0])
+  echo "dc_gain_db_$level = $&gain_db"
+  if $level ne 100 
+    if gain_db < swing
+      let swing = gain_db
+    end
+  end
+end
+
+let dc_gain_db = gain_db
 echo "dc_gain_db = $&dc_gain_db"
+echo "dc_gain_swing_db = $&swing"
+let iref_ua = abs(@n.xbias.xmp1.nsg13_hv_pmos[ids]) * 1e6
+echo "iref_ua = $&iref_ua"
 .endc
 .end

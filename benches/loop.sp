@@ -45,5 +45,11 @@ let low_db = loop_db[0]
 echo "phase_margin_deg = $&phase_margin_deg"
 echo "unity_mhz = $&unity_mhz"
 echo "loop_gain_1khz_db = $&low_db"
+
+* gain margin
+meas ac phase_cross_hz when loop_deg=-180 fall=1
+meas ac phase_cross_db find loop_db at=phase_cross_hz
+let gain_margin_db = -phase_cross_db
+echo "gain_margin_db = $&gain_margin_db"
 .endc
 .end

@@ -4,9 +4,9 @@
 Vdd vdd 0 {vdd}
 
 * BIAS_EN DRIVER
-* Low from the operating point (long sleep), high at 1 us, low for one 50 ns cycle at 3 us.
-* Two HV inverters on VDD33 stand for the level shifter's output stage.
-Vbias_en bias_en_src 0 pwl(0 0 1u 0 1.001u {vdd} 3u {vdd} 3.001u 0 3.05u 0 3.051u {vdd})
+* High from the operating point, low for a long sleep from 0.2 us to 2.2 us, then low for one
+* 50 ns cycle at 4.2 us. Two HV inverters on VDD33 stand for the level shifter's output stage.
+Vbias_en bias_en_src 0 pwl(0 {vdd} 0.2u {vdd} 0.201u 0 2.2u 0 2.201u {vdd} 4.2u {vdd} 4.201u 0 4.25u 0 4.251u {vdd})
 Rbias_en bias_en_src bias_en 1k
 XNi enb bias_en 0 0 sg13_hv_nmos w=2u l=0.6u
 XPi enb bias_en vdd vdd sg13_hv_pmos w=4u l=0.6u
@@ -23,32 +23,55 @@ Xota inp ota_out ota_out vbp vcn vcp en enb vdd 0 ota_core
 
 .option method=gear reltol=1e-4
 .control
-save v(en) v(vdd) v(vbp) v(vcn) v(vcp) @n.xbias.xmp1.nsg13_hv_pmos[ids] i(vdd)
-tran 1n 5u 0 2n
+save v(en) v(vdd) @n.xbias.xmp1.nsg13_hv_pmos[ids] @n.xbias.xmst.nsg13_hv_nmos[ids] @n.xbias.xmu9.nsg13_hv_pmos[ids]
+tran 1n 6.2u 0 2n
 let iref = abs(@n.xbias.xmp1.nsg13_hv_pmos[ids])
+let kick = abs(@n.xbias.xmst.nsg13_hv_nmos[ids])
+let chain = abs(@n.xbias.xmu9.nsg13_hv_pmos[ids])
 
 * final values
-meas tran long_final avg iref from=2.8u to=2.95u
-meas tran short_final avg iref from=4.8u to=4.95u
+meas tran awake_start avg iref from=0.1u to=0.19u
+meas tran long_final avg iref from=4.0u to=4.15u
+meas tran short_final avg iref from=6.0u to=6.15u
+meas tran kick_running avg kick from=6.0u to=6.15u
+meas tran chain_running avg chain from=6.0u to=6.15u
 
 * edges of EN at the bias
 let half = v(vdd)[0] / 2
 meas tran long_edge when v(en)=$&half rise=1
 meas tran short_edge when v(en)=$&half rise=2
+meas tran kick_peak max kick from=2.2u to=4.0u
 
 * last exit from the 1% band
 let long_error = abs(iref - long_final) / long_final
 let short_error = abs(iref - short_final) / short_final
-meas tran long_settled when long_error=0.01 cross=last from=1u to=2.95u
-meas tran short_settled when short_error=0.01 cross=last from=3.05u to=4.95u
+meas tran long_settled when long_error=0.01 cross=last from=2.2u to=4.15u
+meas tran short_settled when short_error=0.01 cross=last from=4.25u to=6.15u
 
 let long_ns = (long_settled - long_edge) * 1e9
 let short_ns = (short_settled - short_edge) * 1e9
+
+* dead reference
+* A reference that never restarts has no settling time, so it is charged the whole window.
+if long_final < awake_start / 2
+  let long_ns = (4.15u - long_edge) * 1e9
+  echo "the reference did not restart after the long sleep"
+end
+if short_final < awake_start / 2
+  let short_ns = (6.15u - short_edge) * 1e9
+  echo "the reference did not restart after the one-cycle sleep"
+end
 let settle_ns = max(long_ns, short_ns)
 let iref_ua = short_final * 1e6
+let startup_share_pct = kick_running / short_final * 100
+let kick_peak_ua = kick_peak * 1e6
 echo "settle_long_ns = $&long_ns"
 echo "settle_short_ns = $&short_ns"
 echo "settle_ns = $&settle_ns"
 echo "iref_ua = $&iref_ua"
+echo "startup_share_pct = $&startup_share_pct"
+echo "startup_peak_ua = $&kick_peak_ua"
+let startup_idle_ua = chain_running * 1e6
+echo "startup_idle_ua = $&startup_idle_ua"
 .endc
 .end

@@ -4,30 +4,37 @@
 * MP1 is the VBP unit device. The OTA tail M0 is 13 of these fingers, so keep both in step.
 XMP1 VBP VBP VDD VDD sg13_hv_pmos w=5.18u l=1u ; gm/ID 8 at L 1u: 0.772 uA/um, tt table, 4 uA
 XMP2 vgn VBP rs VDD sg13_hv_pmos w=20.72u l=1u ng=4 ; four units
-XR1 VDD rs VSS rppd w=0.5u l=58u b=0 ; about 30 kohm, trimmed for 52 uA in M0 at tt
+XR1 VDD rs VSS rppd w=0.5u l=50.3u b=0 ; about 26 kohm, trimmed for 52 uA in M0 at tt
 XMNA VBP vgn VSS VSS sg13_hv_nmos w=6u l=2u ; gm/ID 10 at L 2u: 0.664 uA/um, tt table
 XMNB vgn vgn VSS VSS sg13_hv_nmos w=6u l=2u ; gm/ID 10 at L 2u: 0.664 uA/um, tt table
 
 * START-UP
-* A permanent leak from VBP into vgn through four long limiters and a diode, so the dead state has
-* no DC solution and the reference restarts after any sleep. It carries about 0.16 uA at tt and
-* 0.35 uA at ff_cold. R1 was trimmed with the leak present, because it raises the current by 18%.
-* The limiters keep their gates on VSS and only the short MUS is switched. Switched long gates
-* left su1 to su4 floating in power-down and kicked them to -10 V at each wake.
-XMU0 su1 VSS VBP VDD sg13_hv_pmos w=0.3u l=10u
+* While the reference is dead the chain pulls sk up and MST drags VBP towards vgn. MNS copies
+* the reference and takes sk low once it runs, so no start-up current enters the running
+* reference. MSD empties sk while asleep, so every wake re-arms the start-up.
+* The chain gates stay on VSS. On vgn they kicked the chain 0.6 V above VDD33 at each wake.
+XMU0 su1 VSS VDD VDD sg13_hv_pmos w=0.3u l=10u
 XMU1 su2 VSS su1 VDD sg13_hv_pmos w=0.3u l=10u
 XMU2 su3 VSS su2 VDD sg13_hv_pmos w=0.3u l=10u
 XMU3 su4 VSS su3 VDD sg13_hv_pmos w=0.3u l=10u
-XMUS su5 ENB su4 VDD sg13_hv_pmos w=0.3u l=0.6u ; off device on VDD33, L 0.6u for leakage
-XMU4 vgn vgn su5 VDD sg13_hv_pmos w=1u l=1u
+XMU4 su5 VSS su4 VDD sg13_hv_pmos w=0.3u l=10u
+XMU5 su6 VSS su5 VDD sg13_hv_pmos w=0.3u l=10u
+XMU6 su7 VSS su6 VDD sg13_hv_pmos w=0.3u l=10u
+XMU7 su8 VSS su7 VDD sg13_hv_pmos w=0.3u l=10u
+XMU8 su9 VSS su8 VDD sg13_hv_pmos w=0.3u l=10u
+XMU9 sk VSS su9 VDD sg13_hv_pmos w=0.3u l=10u
+XMNS sk vgn VSS VSS sg13_hv_nmos w=3u l=2u ; half of MNB, trips near a quarter of the running current
+XMST VBP sk vgn VSS sg13_hv_nmos w=0.3u l=1u
+XMSD sk ENB VSS VSS sg13_hv_nmos w=0.3u l=0.6u
+XCsk sk VSS cap_cmim w=4u l=4u ; keeps sk within 30 mV of VSS as ENB falls
 
-* VCN REPLICA
-* Mr6 copies M6 at its density and Mr4 sits in triode under it. Mr4 sets xr, and so the folding
-* nodes, near Vdsat4a + 0.1 V at tt. xr scales with the overdrive, which is too steep for ss_hot
-* and ff_hot at 0.5 V output.
+* VCN
+* VCN is the Vsg of a wide PMOS diode plus a drop on RN. At this density the Vsg tracks the Vgs
+* of M6 over process and temperature, so the folding nodes sit at 0.20 to 0.26 V at every corner
+* instead of following the overdrive. RN sets the level and was trimmed in the headroom bench.
 XMPN VCN VBP VDD VDD sg13_hv_pmos w=5.18u l=1u ; one unit, 4 uA
-XMr6 VCN VCN xr VSS sg13_hv_nmos w=8.23u l=1u ; gm/ID 15 at L 1u: 0.486 uA/um, tt table
-XMr4 xr VCN VSS VSS sg13_hv_nmos w=0.46u l=1u ; trimmed for 55 mV on M4a at ss_cold
+XRN VCN vp VSS rppd w=0.5u l=111.5u b=0 ; about 58 kohm
+XMPD vp VSS VSS vp sg13_hv_pmos w=30u l=1u ng=3 ; gm/ID 15 at L 1u: 0.136 uA/um, tt table, well on its source
 
 * VCP REPLICA
 * Mr9 in triode under the M7 copy leaves M9 about 0.1 V above its Vdsat at tt.

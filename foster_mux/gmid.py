@@ -15,7 +15,7 @@ import numpy as np
 from foster_mux import kit
 
 DEVICES = {
-    "nmos": {"model": "sg13_hv_nmos", "prefix": "n", "sign": 1.0, "lengths": [0.45, 0.6, 1.0, 2.0, 4.0]},
+    "nmos": {"model": "sg13_hv_nmos", "prefix": "n", "sign": 1.0, "lengths": [0.45, 0.6, 0.8, 1.0, 1.5, 2.0, 4.0]},
     "pmos": {"model": "sg13_hv_pmos", "prefix": "n", "sign": -1.0, "lengths": [0.4, 0.6, 1.0, 2.0, 4.0]},
 }
 CORNERS = {"tt": ("tt", 27.0), "ss_cold": ("ss", -40.0), "ff_hot": ("ff", 125.0)}

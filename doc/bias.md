@@ -2,7 +2,7 @@
 
 The reference is a self-biased beta multiplier on the PMOS side. MP2 is four units wide and has the rppd resistor R1 in its source, MP1 is one unit and diode-connected, and the NMOS mirror MNA MNB forces equal currents in both branches. The PMOS transconductance is then set by R1, so the gm of the input quad tracks it and f_u moves less over the corners than the branch currents do. VBP is the gate of MP1, and every PMOS current source biased from VBP is a whole number of MP1 units (M0 in the OTA is 13).
 
-Two replica branches make the cascode gates. VCN comes from a copy of M6 at its own density (Mr6, diode-connected) over Mr4, an NMOS in triode whose gate is also VCN. The drop across Mr4 is the folding-node voltage of the OTA, about Vdsat4a + 0.1 V at tt. VCP is made the same way from a copy of M7 (Mr7) over a PMOS in triode (Mr9), which leaves M9 and M10 about 0.1 V above their Vdsat at tt.
+VCN is the source-gate voltage of a wide PMOS diode (MPD, 30/1 um, well on its source) plus the drop of one MP1 unit's current on the rppd resistor RN. At this density the Vsg of MPD moves with process and temperature as the Vgs of M6 does, so the folding nodes x3 and x4 sit at 0.20 to 0.26 V at every corner instead of following the overdrive. RN sets the level. VCP comes from a copy of M7 (Mr7) over a PMOS in triode (Mr9), which leaves M9 and M10 about 0.1 V above their vdsat at tt.
 
 ## Ports
 
@@ -19,42 +19,45 @@ Two replica branches make the cascode gates. VCN comes from a copy of M6 at its 
 | Bias device | Size (um) | OTA device it sets |
 |---|---|---|
 | MP1, MPN (unit) | 5.18/1 | M0 = 13 units, 67.34/1 |
-| Mr6 | 8.23/1 at 4 uA | M5 M6, 53.4/1 at 26 uA |
+| MPD, RN | 30/1, rppd 0.5/111.5 (58 kohm) | x3 and x4 through M5 M6 (160/1.5) |
 | Mr7 | 2.68/1 at 4 uA | M7 M8, 17.4/1 at 26 uA |
-| Mr4 | 0.46/1 | sets x3 and x4 |
 | Mr9 | 0.42/1 | sets the drains of M9 and M10 |
 
-R1 is rppd, 0.5 um by 58 um (about 30 kohm). It was trimmed so that M0 carries 52 uA at tt with the start-up leak present.
+R1 is rppd, 0.5 um by 50.3 um (about 26 kohm), trimmed so that M0 carries 52 uA at tt. No start-up current enters the reference any more, so R1 is shorter than the 58 um it needed with the old leak.
 
-## Start-up and power-down
+## Start-up
 
-The start-up is a permanent leak from VBP into vgn through four long PMOS limiters (0.3/10 um, gates on ENB) and one diode. In the dead state (VBP at VDD, vgn at VSS) it holds the whole supply and pulls both nodes towards the operating point, and at the operating point it still conducts, so there is no zero-current solution at DC and the reference restarts after any sleep. The leak is 0.043 uA at ss_cold, 0.16 uA at tt and 0.35 uA at ff_cold, and it raises the reference current by about 18%.
+The start-up senses the reference and acts only while it is dead. A chain of ten long PMOS devices (0.3/10 um, gates on VSS) pulls the node sk towards VDD33 with at most 0.50 uA (ff_cold). MNS, half of MNB, sinks half the reference current from sk. While the reference is dead MNS is off, sk rises and MST (0.3/1 um) pulls VBP towards vgn, which starts both branches. Once half the reference current exceeds the chain's current, near a quarter of the running current, MNS takes sk to VSS and MST is off. In the dead state the start-up pulls 50 uA (ss_hot) to 141 uA (ff_cold) at DC, against 0.42 to 1.22 uA for the old permanent leak (scratch operating points of the start-up devices with VBP at VDD33 and vgn at VSS), so it also acts at DC (R6).
 
-With EN low, MDp1 and MDp2 pull VBP and VCP to VDD, MDn1 and MDn2 pull VCN and vgn to VSS, and the limiters open. Every branch, R1 included, is then off. All of these devices are on VDD33 with L of at least 0.6 um.
+MSD empties sk while BIAS_EN is low, so every wake re-arms the start-up from sk at VSS. The chain then has to lift sk past the threshold of MST, which takes part of the start-up time. A 24 fF cap_cmim on sk (Csk) keeps sk within 30 mV of VSS when ENB falls.
 
-## Results
+| Corner | iref_ua | long sleep (ns) | one-cycle sleep (ns) | settle_ns | chain current (uA) | startup_share_pct |
+|---|---|---|---|---|---|---|
+| tt | 3.97 | 437.9 | 436.2 | 437.9 | 0.31 | 2e-20 |
+| ss_cold | 2.78 | 537.6 | 537.0 | 537.6 | 0.28 | 4e-29 |
+| ss_hot | 4.21 | 637.4 | 634.9 | 637.4 | 0.17 | 1e-14 |
+| ff_cold | 4.02 | 310.1 | 309.8 | 310.1 | 0.50 | 4e-26 |
+| ff_hot | 5.91 | 377.7 | 377.6 | 377.7 | 0.30 | 4e-13 |
 
-Schematic figures from `signoff sim signoff/foster_mux.toml startup --corner CORNER`, with the bias loaded by ota_core and EN driven by two HV inverters on VDD33 from a 1 ns edge. settle_ns is the worse of the two cases, the time from EN to the last exit of the MP1 current from a 1% band.
+Schematic figures from `signoff sim signoff/foster_mux.toml startup --corner CORNER`, with the bias loaded by ota_core and EN driven by two HV inverters on VDD33 from a 1 ns edge. settle_ns is the worse of the two cases, the time from EN to the last exit of the MP1 current from a 1% band. startup_share_pct is the current of MST over the running reference current, and the chain current flows from VDD33 into MNS without entering the reference. The ss_cold figure is 537.6 ns against 588 ns with the old leak.
 
-| Corner | iref_ua | long sleep (ns) | one-cycle sleep (ns) | settle_ns |
-|---|---|---|---|---|
-| tt | 3.94 | 369 | 364 | 369 |
-| ss_cold | 2.46 | 613 | 554 | 613 |
-| ss_hot | 3.75 | 524 | 516 | 524 |
-| ff_cold | 4.74 | 257 | 240 | 257 |
-| ff_hot | 5.99 | 227 | 266 | 266 |
+The bench starts from the awake operating point and sleeps from 0.2 to 2.2 us (the long sleep) and for one 50 ns cycle at 4.2 us. The old bench solved its sleeping operating point only through ngspice's transient fallback (L6). With the new start-up the sleeping point solved directly only with more iterations (itl1 1000), and then not at ff_cold even through the fallback, while the awake point solves directly at every corner with no fallback note. Every bias node is driven to a rail within a few ns of BIAS_EN falling, so 2 us of sleep leaves the bias in its power-down state. The bench charges a reference that never restarts with the whole window (about 1950 ns).
 
-In separate transients the bias drew 15.0 uA at tt and 22.7 uA at ff_hot when enabled, and 1.4 nA at ff_hot when asleep.
+## Power-down
+
+With EN low, MDp1 and MDp2 pull VBP and VCP to VDD, MDn1 and MDn2 pull VCN and vgn to VSS, and MSD pulls sk to VSS, so MST is off. Every branch, R1 and RN included, is then off, and the chain carries no current because sk and vgn are low and MNS is off. All of these devices are on VDD33 with L of at least 0.6 um.
 
 ## Design failures
 
-- **Start-up took 1350 ns at tt and never finished at ss_cold.** The first start-up was a leak from VDD into vgn through two long diodes. It carried only 0.08 uA at tt, and vgn took about 1 us to reach the NMOS threshold. The leak was moved to run from VBP to vgn, so that it also pulls VBP down.
-- **Two-diode start-up stalled at ss_cold.** With two diodes between VBP and vgn, the chain stops conducting once VBP - vgn falls to about two PMOS thresholds, about 2 V at -40 C, while the live reference needs about 1.2 V there. The reference was left in deep subthreshold at a few pA. The chain now has one diode and four long limiters, which conduct at any voltage above one threshold and limit the current to 0.35 uA.
-- **The operating point failed at ss_cold in the start-up bench.** The sg13g2_buf_1 in front of the level shifter gave NaN node voltages at -40 C during the DC solution. The bench now drives EN through two HV inverters on VDD33, which is the output stage of the level shifter.
-- **Start-up stack kicked to -10 V at each wake.** The four long limiters had their gates on ENB, so in power-down su1 to su4 floated between off devices. When ENB fell, the 10 um gates coupled their channel charge into those nodes, and su1 reached -10.7 V in the `startup` bench at ff_cold (and `scan` printed overstress_v of 14 to 17 V on MU0). The limiters now keep their gates on VSS and a short switch MUS (0.3/0.6 um) on ENB sits next to the diode. su1 now stays between 2.6 and 3.6 V at ff_cold, and `startup` gives 354 ns at tt, 588 ns at ss_cold and 273 ns at ff_hot.
+- **Start-up took 1350 ns at tt and never finished at ss_cold.** The first start-up was a leak from VDD into vgn through two long diodes. It carried only 0.08 uA at tt, and vgn took about 1 us to reach the NMOS threshold. The leak was moved to run from VBP to vgn.
+- **Two-diode start-up stalled at ss_cold.** With two diodes between VBP and vgn, the chain stopped conducting once VBP - vgn fell to about two PMOS thresholds, about 2 V at -40 C. The chain got one diode and four long limiters.
+- **The operating point failed at ss_cold in the start-up bench.** The sg13g2_buf_1 in front of the level shifter gave NaN node voltages at -40 C during the DC solution. The bench drives EN through two HV inverters on VDD33, which is the output stage of the level shifter.
+- **Start-up stack kicked to -10 V at each wake.** Long limiters with their gates on ENB floated in power-down and coupled their channel charge into the stack when ENB fell. The gates went to VSS and a short switch on ENB took their place.
+- **The permanent leak set 18% of the reference current (L5).** It ran for good (0.043 to 0.35 uA) and its spread entered every branch. It was replaced by the switched start-up above.
+- **Chain gates on vgn kicked the chain above VDD33.** The first switched start-up had the chain gates on vgn, to cut the chain current while running. The 10 um gates coupled each vgn step into the chain, which reached 4.24 V at ff_cold (VDD33 3.6 V), and a strong arming switch that lifted sk to VDD33 in 1 ns drove su6 to -3.4 V at ss_cold (`scan` printed overstress_v 5.26 V on MU6). The gates went back to VSS with ten devices in place of seven to keep the chain under 0.5 uA, and sk is now emptied while asleep and lifted by the chain alone.
+- **A series switch left a floating node.** A switch on EN in series with MST kept the armed start-up out of power-down, but the node between the two floated and was kicked 0.17 V below VSS at each sleep. Arming from sk at VSS removed the switch.
+- **The VCN replica scaled with the overdrive (L1).** The old replica, a copy of M6 over a triode device (Mr4) with its gate on VCN, put x4 55 mV above vdsat4a at ss_cold and 170 mV above it at ff_hot, which left M6 in triode at 0.5 V output at 125 C. A plain PMOS diode of 10/1 um held x4 within 4 mV over the five corners but at only 0.11 V. Raising the level by density spread it again (29 mV for 5/1 um), so the level comes from RN and the density from the 30/1 um that keeps the spread to 64 mV (0.200 to 0.264 V).
 
 ## Open items
 
-- The constant-gm reference lets the branch currents rise from 2.46 uA (ss_cold) to 5.99 uA (ff_hot), so the OTA and bias draw 180 uA at ff_hot. The same rise sets the folding nodes too high for 0.5 V output at ss_hot and ff_hot (see the ota_core note).
-- We tried part of R1 as a triode PMOS (0.6/1 um, gate on ENB, in series with 25 um of rppd) to flatten the current. The worst headroom at 0.5 V input moved from -2 to 44 mV at ss_hot and from -72 to -44 mV at ff_hot, but f_u at ss_hot fell from 16.2 to 13.2 MHz, the current at ff_cold rose to 5.33 uA and the phase margin there fell to 60.4 degrees. It was not adopted.
-- The leak makes the reference current depend on the corner more than R1 alone would, because it grows with the supply and with mobility.
+- The constant-gm reference still lets the branch currents rise from 2.78 uA (ss_cold) to 5.91 uA (ff_hot), so the OTA and bias draw 178 uA at ff_hot. A flatter current was tried with rsil in R1 (see the ota_core note) and did not pay for its area.

@@ -2,7 +2,7 @@
 
 The buffer amplifier is a recycling folded cascode with K = 3, after The Recycling Folded Cascode: A General Enhancement of the Folded Cascode Amplifier (sections II and III). The PMOS input pair is split into the halves M1a M1b and M2a M2b, whose n-wells are tied to the common source. The NMOS folding devices form the cross-coupled 3:1 mirrors M3a:M3b and M4a:M4b. M1b drives the M4b diode and M2b the M3b diode, so M3a and M4a carry signal as well as bias and the transconductance is (1 + K) gm1a. M11 and M12 put the diode drains at the same voltage as the folding nodes x3 and x4. M5 and M6 are the NMOS cascodes, M7 and M8 the PMOS cascodes on VCP, and M9 M10 the self-biased PMOS mirror whose gate is the drain of M7 (n5). The output is the drain of M6 and M8, and the loop is closed there, ahead of the output switch.
 
-The tail M0 is 13 fingers of the bias unit device MP1 in `cells/bias.spice`, and the VCN and VCP replicas in the bias copy the densities of M6 and M7. A change of any of these sizes must be made in both files.
+The tail M0 is 13 fingers of the bias unit device MP1 in `cells/bias.spice`, and the VCP replica in the bias copies the density of M7. The VCN generator in the bias is trimmed against M6 (see the bias note). A change of any of these sizes must be made in both files.
 
 ## Ports
 
@@ -10,7 +10,7 @@ The tail M0 is 13 fingers of the bias unit device MP1 in `cells/bias.spice`, and
 |---|---|
 | INP | non-inverting input (mux_out) |
 | INN | inverting input, tied to OUT in use |
-| OUT | output (ota_out), carries Cc |
+| OUT | output (ota_out), carries the compensation |
 | VBP | gate of M0 from the bias |
 | VCN | gate of M5 M6 M11 M12 |
 | VCP | gate of M7 M8 |
@@ -21,46 +21,62 @@ The tail M0 is 13 fingers of the bias unit device MP1 in `cells/bias.spice`, and
 
 Sizes come from the gm/ID tables at tt and are given beside each device in the netlist.
 
-| Device | W/L (um) | Current at tt | Basis |
+| Device | W/L (um), fingers | Current at tt | Basis |
 |---|---|---|---|
-| M0 | 67.34/1, 13 fingers | 52 uA | gm/ID 8 |
-| M1a M1b M2a M2b | 44.8/0.6, 8 fingers | 13 uA | gm/ID 14 |
-| M3b M4b | 14/1 | 13 uA | gm/ID 12 |
-| M3a M4a | 42/1 | 39 uA | same density |
-| M11 M12 | 26.7/1 | 13 uA | density of M5 |
-| M5 M6 | 53.4/1 | 26 uA | gm/ID 15 |
-| M7 M8 M9 M10 | 17.4/1 | 26 uA | gm/ID 6 |
-| Cc | cap_cmim 40.8 x 40.8 | | 2.5 pF |
+| M0 | 67.34/1, 13 | 52 uA | gm/ID 8 |
+| M1a M1b M2a M2b | 44.8/0.6, 8 | 13 uA | gm/ID 14 |
+| M3b M4b | 37.6/1, 4 | 13 uA | gm/ID 16.7 |
+| M3a M4a | 112.8/1, 12 | 39 uA | same density |
+| M11 M12 | 80/1.5, 8 | 13 uA | density of M5 |
+| M5 M6 | 160/1.5, 16 | 26 uA | gm/ID 17.9 |
+| M7 M8 M9 M10 | 17.4/1, 2 | 26 uA | gm/ID 6 |
+| Cc | cap_cmim 40.8 x 40.8 | | 2.5 pF on OUT |
+| Rz, Cz | rppd 1/7.69, cap_cmim 31.6 x 31.6 | | 2 kohm and 1.5 pF, zero near 53 MHz |
 
-Mirrors, cascodes and current sources use L = 1 um for gain. The input quad uses L = 0.6 um, because its gate capacitance couples the half signal at the tail into INP, which hangs on the 2 kohm rppd, the transmission gate and the 10 kohm source. At L = 1 um this coupling cost about 10 degrees of phase margin, and at L = 0.6 um it costs about 7 degrees.
+The quad halves have eight fingers for the ABBA/BAAB common centroid, and each 3:1 mirror uses equal unit fingers (9.4 um) for interdigitation.
 
-Every switch is idle while EN is high. With EN low, MS0 opens the tail, MSg3 and MSg4 pull the mirror gates to VSS and MSn5 pulls n5 to VDD. The tail opens before any pull acts, so the pulls never carry a bias current, and the core draws nothing while the bias is already running (0.11 nA at tt with the bias on and EN low).
+The stack that binds is M4a under M6 at 0.5 V output and 125 C. Both devices must keep 50 mV above vdsat there, so x4 - vdsat4a and 0.5 V - x4 - vdsat6 are each at least 50 mV. At 125 C vdsat hardly falls with width, because the devices are near weak inversion, so the sum was brought down by width (M4a at gm/ID 16.7, M6 at 17.9) and the folding node was placed by the new VCN generator rather than by more current. The cascodes are 1.5 um long, because the gain at 0.5 V output rests on gm6 ro6 with M6 only about 70 mV out of triode at ff_hot. At L = 1 um the gain there was about 66 dB, at 1.5 um it is 70.5 dB.
+
+The mirrors went to 1 um and 37.6 um for the offset. At 0.8 um and 30 um (the first width that met the headroom) the offset bench gave 2.83 mV over 39 seeds, because the mirrors' input-referred share grows with their gm/ID. At 1 um their gate capacitance lowers the mirror doublet, and the phase margin at ff_cold fell to 58 degrees with a single 3.5 pF Cc. The series zero of Rz and Cz recovers it. Most of the capacitance stays on OUT itself, because the output switch's charge at turn-off divides by the impedance on each side. With all of Cc behind 1 kohm the held sample moved by 4.7 mV at ss_cold.
+
+The quad uses L = 0.6 um, because its gate capacitance couples the half signal at the tail into INP, which hangs on the 2 kohm rppd, the transmission gate and the 10 kohm source. At L = 1 um this coupling cost about 10 degrees of phase margin, and at L = 0.6 um it costs about 7 degrees.
+
+Every switch is idle while EN is high. With EN low, MS0 opens the tail, MSg3 and MSg4 pull the mirror gates to VSS and MSn5 pulls n5 to VDD. The tail opens before any pull acts, so the pulls never carry a bias current.
 
 ## Results
 
-Schematic figures, OTA with the bias, from `signoff sim signoff/foster_mux.toml BENCH --corner CORNER`. The loop bench drives INP through the 10 kohm source and mux4, and loads OUT with outsw and the 2 pF cap_cmim.
+Schematic figures, OTA with the bias, from `signoff sim signoff/foster_mux.toml BENCH --corner CORNER`. The loop bench drives INP through the 10 kohm source and mux4, and loads OUT with outsw and the 2 pF cap_cmim. The gain bench prints the gain at 0.5, 1.0 and 1.7 V output, and the project row `dc_gain_swing` holds the worse of 0.5 and 1.7 V at 66 dB.
 
-| Corner | dc_gain_db | phase_margin_deg | unity_mhz | headroom_mv (0.5 / 1.0 / 1.7 V in) | idd_ua_in100 |
+| Corner | dc_gain_db at 0.5 / 1.0 / 1.7 V | phase_margin_deg | gain_margin_db | unity_mhz | headroom_mv (worst device) |
 |---|---|---|---|---|---|
-| tt | 77.8 | 66.6 | 22.5 | 91.9 / 91.3 / 92.3 | 117.5 |
-| ss_cold | 76.3 | 69.4 | 17.2 | 53.7 / 55.9 / 56.7 | 72.9 |
-| ss_hot | 78.6 | 70.9 | 16.2 | -2.1 / 130.6 / 131.9 | 112.2 |
-| ff_cold | 76.2 | 60.9 | 31.9 | 69.4 / 68.8 / 69.5 | 141.2 |
-| ff_hot | 78.1 | 63.3 | 27.2 | -72.1 / 87.3 / 86.7 | 179.6 |
+| tt | 76.5 / 81.5 / 83.3 | 69.0 | 17.4 | 17.7 | 94.4 (M4a) |
+| ss_cold | 78.0 / 82.2 / 83.8 | 71.5 | 17.8 | 14.6 | 68.2 (M9) |
+| ss_hot | 73.0 / 80.0 / 81.5 | 72.6 | 19.1 | 13.5 | 69.6 (M4a) |
+| ff_cold | 76.2 / 81.4 / 83.3 | 63.9 | 15.5 | 23.1 | 77.3 (M9) |
+| ff_hot | 70.5 / 80.0 / 82.0 | 65.4 | 16.6 | 21.1 | 71.8 (M6) |
 
-The supply current is that of the OTA and the bias together at 1.0 V input. The headroom figure is the worst vds - vdsat of M0 to M12 (magnitudes for PMOS). The enable switch MS0 and the power-down pulls sit in triode by design and are left out. In a separate transient with EN low at ff_hot, the OTA drew 1.4 nA.
+The headroom figure is the worst vds - vdsat of M0 to M12 (magnitudes for PMOS) at 0.5, 1.0 and 1.7 V input. The enable switch MS0 and the power-down pulls sit in triode by design and are left out. The OTA and the bias draw 119.0 uA at tt, 83.1 uA at ss_cold and 178.4 uA at ff_hot (headroom bench, 1.0 V input).
+
+The folding node x4 at 0.5 V output sits at 0.200 V (ss_cold), 0.224 V (tt), 0.235 V (ss_hot), 0.219 V (ff_cold) and 0.264 V (ff_hot), and x4 - vdsat4a is 70 to 110 mV at every corner (scratch operating points of the headroom circuit). The old replica gave 55 mV at ss_cold and 170 mV at ff_hot.
+
+Offset over 40 fixed seeds at tt (`signoff sim ... offset --corner tt --samples 40`, schematic) is 1.82 mV sigma with the final mirrors and quad, against 2.21 mV before. That run had the mirrors and quad as built but Cc still as 3.0 pF behind 1 kohm, which does not move the DC offset.
+
+In `scan` (schematic, whole channel with the sequencer) the channel gave, at ss_cold, wakeup 0.985 us, channel_switch 227.3 ns, error 0.12 mV and sample_hold 0.41 mV, and at ff_hot wakeup 0.610 us, channel_switch 148.1 ns, error 0.27 mV and sample_hold 0.09 mV. `active` at tt reads 119.0 uA.
 
 ## Design failures
 
-- **Phase margin 57 degrees at tt with Cc = 1.5 pF.** With INP driven through the mux instead of an ideal source, the signal coupled through the quad cost 10 degrees, and the margin was 67 degrees with an ideal source. We shortened the quad to L = 0.6 um, returned the mirrors from gm/ID 15 to 12 to raise their doublet, and raised Cc to 2.5 pF. The margin is now 66.6 degrees at tt and 60.9 degrees at ff_cold, at the cost of f_u (22.5 MHz at tt against about 28 MHz planned) and slew rate.
-- **M6 in triode at 0.5 V output at ss_hot and ff_hot.** The VCN replica sets the folding nodes in proportion to the overdrive, which doubles from ss_cold to ff_hot, while vdsat of M4a rises only from 0.12 V to 0.21 V. A replica that holds ss_cold above 50 mV leaves x4 at 0.38 V at ff_hot, and vds - vdsat of M6 is -72 mV there. Wider mirrors and cascodes (gm/ID 15) were tried. They cut the shortfall from 93 mV to 57 mV but cost phase margin, and the mirrors went back to gm/ID 12. This is still open (see below).
-- **A capacitor at s7 looked like free phase margin.** Up to 380 fF from s7 to VDD raised the margin reading to 75 degrees, but it peaks the diode loop of M9 through M7. The loop gain came back to -2.6 dB near 100 MHz, and the gain margin at ff_cold fell below 1 dB, so it was not used. Without it the gain margin is 22 dB at tt and 20 dB at ff_cold (scratch AC runs of the loop deck).
-- **M7 near triode at ff_hot.** The VCP replica had the same proportional law and left M7 with 11 mV. Trimming Mr9 to take less drop at tt moved the worst device at ff_hot for 1.0 V and 1.7 V input to M11 (87 mV) and kept ss_cold above 50 mV.
+- **Phase margin 57 degrees at tt with Cc = 1.5 pF.** With INP driven through the mux instead of an ideal source, the signal coupled through the quad cost 10 degrees. We shortened the quad to L = 0.6 um, returned the mirrors to gm/ID 12 and raised Cc to 2.5 pF. This held until the headroom repair below.
+- **M6 in triode at 0.5 V output at ss_hot and ff_hot (L1).** The old VCN replica (a copy of M6 over a triode device with its gate on VCN) set x4 in proportion to the overdrive, 55 mV above vdsat4a at ss_cold but 170 mV at ff_hot, and vdsat4a + vdsat6 was 0.40 V at ff_hot. Headroom at 0.5 V was -71.7 mV (ff_hot) and -1.9 mV (ss_hot). The attempts, all scratch runs of the headroom circuit at ff_hot unless named:
+  - M5 M6 at L = 0.5 um: vdsat4a + vdsat6 fell from 402 to 380 mV, gain at 1.0 V fell to 73.3 dB.
+  - Mirrors in 10 um fingers at L = 0.8 um with the short cascodes: 353 mV and 63.0 degrees at ff_cold, but the gain at 0.5 V output peaked at 64.3 dB at ss_hot for any VCN.
+  - Part of R1 as rsil (positive TC, 25% and 50%): the sum fell only 5 and 10 mV, because vdsat at 125 C is close to its weak-inversion floor, and the current at ff_cold rose. Not adopted.
+  - A VCN that holds x4 near 0.25 V at every corner (the window centre) with mirrors of 90/0.8 um, cascodes of 160/1.5 um and Cc 3.5 pF: headroom at least 68 mV and 0.5 V gain at least 68.8 dB, but offset 2.83 mV (39 seeds).
+  - The adopted sizes, mirrors 112.8/1 um with the split compensation: the figures above.
+- **A resistor in front of all of Cc moved the held sample.** Cc of 3.0 pF behind 1 kohm gave 66.7 degrees at ff_cold, but `scan` at ss_cold gave sample_hold 4.72 mV, because ota_out no longer looked like a capacitor to the output switch's charge at turn-off. With 2.5 pF on OUT and 1.5 pF behind 2 kohm it is 0.41 mV, and a scratch transient of the channel gave -0.27 mV for a plain 3.0 pF.
+- **A capacitor at s7 looked like free phase margin.** Up to 380 fF from s7 to VDD raised the margin reading to 75 degrees, but it peaks the diode loop of M9 through M7. The loop gain came back to -2.6 dB near 100 MHz and the gain margin at ff_cold fell below 1 dB, so it was not used. The loop bench now prints gain_margin_db, which is at least 15.5 dB.
+- **M7 near triode at ff_hot.** The VCP replica had the same proportional law and left M7 with 11 mV. Trimming Mr9 to take less drop at tt moved the worst device at ff_hot for 1.0 V and 1.7 V input to M7 and M11 and kept ss_cold above 50 mV.
 
 ## Open items
 
-- Headroom at 0.5 V input fails at ss_hot (-2 mV on M6) and ff_hot (-72 mV on M6). For 50 mV on both M4a and M6, x4 must lie between vdsat4a + 0.05 V and 0.45 V - vdsat6. That window is 0.17 to 0.34 V at ss_cold, 0.21 to 0.31 V at tt and 0.24 to 0.28 V at ss_hot, and it is empty at ff_hot, where vdsat4a + vdsat6 is 0.40 V. No VCN generator can close ff_hot with these sizes. The branch currents at 125 C must come down (a reference with a flatter current, for example part of R1 as a triode PMOS, at some cost in f_u at ss_hot), or M4a and M6 must widen with the phase margin recovered elsewhere. The gain and scan rows at those corners should be checked against it.
-- f_u is 22.5 MHz at tt and 16.2 MHz at ss_hot, below the planned 28 MHz and 20 MHz, and the ideal slew rate falls to about 3 x 52 uA / 4.7 pF = 33 V/us at tt. The channel-switch budget must be rechecked with these figures.
-- The quad has 26.9 um2 a half rather than 40 um2. From the sizes, the offset sigma is estimated at 1.96 mV (mirrors), 0.97 mV (quad) and 0.35 mV (M9 M10), 2.2 mV in all. This is a hand estimate, and the `offset` bench has not been run.
-- A scratch transient of a 0.5 V to 1.7 V step through the mux settled within 1 mV in 90 ns (rise) and 72 ns (fall) at tt, and 101 ns and 71 ns at ss_cold, but overshot by 71 mV at tt and 115 mV at ff_cold after slewing. The `scan` bench should confirm this with the sequencer.
+- f_u is 17.7 MHz at tt and 13.5 MHz at ss_hot, below the planned 28 MHz and 20 MHz, so channel_switch at ss_cold moved from 200.6 to 227.3 ns (limit 300 ns) and the stretch row channel_switch_fast is further off (148.1 ns at ff_hot).
 - The gain, headroom and startup benches probe devices by their schematic names, so they will need the labels of the drawn core once it is extracted.
