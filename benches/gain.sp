@@ -29,7 +29,7 @@ foreach level 050 170 100
   let gain = vm(ota_out) / vm(inp)
   let gain_db = db(gain[0])
   echo "dc_gain_db_$level = $&gain_db"
-  if $level ne 100 
+  if $level ne 100
     if gain_db < swing
       let swing = gain_db
     end

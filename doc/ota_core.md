@@ -59,7 +59,7 @@ The headroom figure is the worst vds - vdsat of M0 to M12 (magnitudes for PMOS) 
 
 The folding node x4 at 0.5 V output sits at 0.200 V (ss_cold), 0.224 V (tt), 0.235 V (ss_hot), 0.219 V (ff_cold) and 0.264 V (ff_hot), and x4 - vdsat4a is 70 to 110 mV at every corner (scratch operating points of the headroom circuit). The old replica gave 55 mV at ss_cold and 170 mV at ff_hot.
 
-Offset over 40 fixed seeds at tt (`signoff sim ... offset --corner tt --samples 40`, schematic) is 1.82 mV sigma with the final mirrors and quad, against 2.21 mV before. That run had the mirrors and quad as built but Cc still as 3.0 pF behind 1 kohm, which does not move the DC offset.
+Offset over 40 fixed seeds at tt (`signoff sim ... offset --corner tt --samples 40`, schematic) is 1.82 mV sigma, against 2.21 mV before.
 
 In `scan` (schematic, whole channel with the sequencer) the channel gave, at ss_cold, wakeup 0.985 us, channel_switch 227.3 ns, error 0.12 mV and sample_hold 0.41 mV, and at ff_hot wakeup 0.610 us, channel_switch 148.1 ns, error 0.27 mV and sample_hold 0.09 mV. `active` at tt reads 119.0 uA.
 
@@ -79,4 +79,5 @@ In `scan` (schematic, whole channel with the sequencer) the channel gave, at ss_
 ## Open items
 
 - f_u is 17.7 MHz at tt and 13.5 MHz at ss_hot, below the planned 28 MHz and 20 MHz, so channel_switch at ss_cold moved from 200.6 to 227.3 ns (limit 300 ns) and the stretch row channel_switch_fast is further off (148.1 ns at ff_hot).
+- In `scan` at ss_cold the worst gate-oxide stress is on M0, 3.64 V with VDD33 at 3.0 V (3.60 V with the sizes before this change, same bench and corner). When OTA_EN rises, ENB couples through the gate of MS0 into t0 while M0 still carries little current, and t0 dips to -0.64 V. This is above the 50 mV over VDD33 that L4 allows, and is not designed out yet.
 - The gain, headroom and startup benches probe devices by their schematic names, so they will need the labels of the drawn core once it is extracted.
