@@ -11,8 +11,10 @@ XMNB vgn vgn VSS VSS sg13_hv_nmos w=6u l=2u ; gm/ID 10 at L 2u: 0.664 uA/um, tt 
 * START-UP
 * While the reference is dead the chain pulls sk up and MST drags VBP towards vgn. MNS copies
 * the reference and takes sk low once it runs, so no start-up current enters the running
-* reference. MSD empties sk while asleep, so every wake re-arms the start-up.
-* The chain gates stay on VSS. On vgn they kicked the chain 0.6 V above VDD33 at each wake.
+* reference. MSD empties sk while asleep, so every wake re-arms the start-up, and MUS opens the
+* chain so that it draws nothing then. The chain gates stay on VSS. On vgn they kicked the chain
+* 0.6 V above VDD33 at each wake. Csu keeps the step at su10 small when MUS closes, because a fast
+* step at one end of a 10 um channel drove the node at its other end past VDD33.
 XMU0 su1 VSS VDD VDD sg13_hv_pmos w=0.3u l=10u
 XMU1 su2 VSS su1 VDD sg13_hv_pmos w=0.3u l=10u
 XMU2 su3 VSS su2 VDD sg13_hv_pmos w=0.3u l=10u
@@ -22,11 +24,13 @@ XMU5 su6 VSS su5 VDD sg13_hv_pmos w=0.3u l=10u
 XMU6 su7 VSS su6 VDD sg13_hv_pmos w=0.3u l=10u
 XMU7 su8 VSS su7 VDD sg13_hv_pmos w=0.3u l=10u
 XMU8 su9 VSS su8 VDD sg13_hv_pmos w=0.3u l=10u
-XMU9 sk VSS su9 VDD sg13_hv_pmos w=0.3u l=10u
+XMU9 su10 VSS su9 VDD sg13_hv_pmos w=0.3u l=10u
+XMUS sk ENB su10 VDD sg13_hv_pmos w=0.3u l=0.6u ; opens the chain while asleep
+XCsu su10 VSS cap_cmim w=10u l=10u ; arms sk by charge sharing at wake
 XMNS sk vgn VSS VSS sg13_hv_nmos w=3u l=2u ; half of MNB, trips near a quarter of the running current
 XMST VBP sk vgn VSS sg13_hv_nmos w=0.3u l=1u
 XMSD sk ENB VSS VSS sg13_hv_nmos w=0.3u l=0.6u
-XCsk sk VSS cap_cmim w=4u l=4u ; keeps sk within 30 mV of VSS as ENB falls
+XCsk sk VSS cap_cmim w=4u l=4u ; keeps sk within 45 mV of VSS as ENB falls
 
 * VCN
 * VCN is the Vsg of a wide PMOS diode plus a drop on RN. At this density the Vsg tracks the Vgs

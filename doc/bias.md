@@ -29,23 +29,23 @@ R1 is rppd, 0.5 um by 50.3 um (about 26 kohm), trimmed so that M0 carries 52 uA 
 
 The start-up senses the reference and acts only while it is dead. A chain of ten long PMOS devices (0.3/10 um, gates on VSS) pulls the node sk towards VDD33 with at most 0.50 uA (ff_cold). MNS, half of MNB, sinks half the reference current from sk. While the reference is dead MNS is off, sk rises and MST (0.3/1 um) pulls VBP towards vgn, which starts both branches. Once half the reference current exceeds the chain's current, near a quarter of the running current, MNS takes sk to VSS and MST is off. In the dead state the start-up pulls 50 uA (ss_hot) to 141 uA (ff_cold) at DC, against 0.42 to 1.22 uA for the old permanent leak (scratch operating points of the start-up devices with VBP at VDD33 and vgn at VSS), so it also acts at DC (R6).
 
-MSD empties sk while BIAS_EN is low, so every wake re-arms the start-up from sk at VSS. The chain then has to lift sk past the threshold of MST, which takes part of the start-up time. A 24 fF cap_cmim on sk (Csk) keeps sk within 30 mV of VSS when ENB falls.
+MSD empties sk while BIAS_EN is low and MUS opens the chain, so the start-up draws nothing asleep and every wake re-arms it from sk at VSS. The chain node su10 sits at VDD33 while asleep, and its 150 fF cap_cmim (Csu) lifts sk by charge sharing as soon as MUS closes at wake, so after a long sleep MST acts at once. After a one-cycle sleep Csu has not recharged and the chain lifts sk by its own current, which sets the longer of the two times. A 24 fF cap_cmim on sk (Csk) keeps sk within 42 mV of VSS when ENB falls.
 
-| Corner | iref_ua | long sleep (ns) | one-cycle sleep (ns) | settle_ns | chain current (uA) | startup_share_pct |
-|---|---|---|---|---|---|---|
-| tt | 3.97 | 437.9 | 436.2 | 437.9 | 0.31 | 2e-20 |
-| ss_cold | 2.78 | 537.6 | 537.0 | 537.6 | 0.28 | 4e-29 |
-| ss_hot | 4.21 | 637.4 | 634.9 | 637.4 | 0.17 | 1e-14 |
-| ff_cold | 4.02 | 310.1 | 309.8 | 310.1 | 0.50 | 4e-26 |
-| ff_hot | 5.91 | 377.7 | 377.6 | 377.7 | 0.30 | 4e-13 |
+| Corner | iref_ua | long sleep (ns) | one-cycle sleep (ns) | settle_ns | startup_peak_ua | startup_idle_ua | startup_share_pct |
+|---|---|---|---|---|---|---|---|
+| tt | 3.97 | 157.9 | 427.9 | 427.9 | 29.5 | 0.30 | 2e-20 |
+| ss_cold | 2.78 | 154.6 | 619.9 | 619.9 | 25.5 | 0.28 | 4e-29 |
+| ss_hot | 4.21 | 144.1 | 626.8 | 626.8 | 11.6 | 0.17 | 1e-14 |
+| ff_cold | 4.02 | 136.2 | 283.3 | 283.3 | 57.4 | 0.50 | 4e-26 |
+| ff_hot | 5.91 | 156.5 | 339.5 | 339.5 | 30.6 | 0.30 | 4e-13 |
 
-Schematic figures from `signoff sim signoff/foster_mux.toml startup --corner CORNER`, with the bias loaded by ota_core and EN driven by two HV inverters on VDD33 from a 1 ns edge. settle_ns is the worse of the two cases, the time from EN to the last exit of the MP1 current from a 1% band. startup_share_pct is the current of MST over the running reference current, and the chain current flows from VDD33 into MNS without entering the reference. The ss_cold figure is 537.6 ns against 588 ns with the old leak.
+Schematic figures from `signoff sim signoff/foster_mux.toml startup --corner CORNER`, with the bias loaded by ota_core and EN driven by two HV inverters on VDD33 from a 1 ns edge. settle_ns is the worse of the two cases, the time from EN to the last exit of the MP1 current from a 1% band. startup_peak_ua is the largest current of MST after the long sleep, startup_share_pct is its current over the running reference current, and startup_idle_ua is the chain current while running, which flows from VDD33 into MNS without entering the reference. The ss_cold figure is 619.9 ns (one-cycle sleep) against 588 ns with the old leak, and 154.6 ns after the long sleep.
 
 The bench starts from the awake operating point and sleeps from 0.2 to 2.2 us (the long sleep) and for one 50 ns cycle at 4.2 us. The old bench solved its sleeping operating point only through ngspice's transient fallback (L6). With the new start-up the sleeping point solved directly only with more iterations (itl1 1000), and then not at ff_cold even through the fallback, while the awake point solves directly at every corner with no fallback note. Every bias node is driven to a rail within a few ns of BIAS_EN falling, so 2 us of sleep leaves the bias in its power-down state. The bench charges a reference that never restarts with the whole window (about 1950 ns).
 
 ## Power-down
 
-With EN low, MDp1 and MDp2 pull VBP and VCP to VDD, MDn1 and MDn2 pull VCN and vgn to VSS, and MSD pulls sk to VSS, so MST is off. Every branch, R1 and RN included, is then off, and the chain carries no current because sk and vgn are low and MNS is off. All of these devices are on VDD33 with L of at least 0.6 um.
+With EN low, MDp1 and MDp2 pull VBP and VCP to VDD, MDn1 and MDn2 pull VCN and vgn to VSS, MSD pulls sk to VSS, so MST is off, and MUS opens the chain. Every branch, R1 and RN included, is then off. `pd` at ff_hot (schematic) reads 1.50 nA for the bias and 11.16 nA for the macro. All of these devices are on VDD33 with L of at least 0.6 um.
 
 ## Design failures
 
@@ -55,6 +55,8 @@ With EN low, MDp1 and MDp2 pull VBP and VCP to VDD, MDn1 and MDn2 pull VCN and v
 - **Start-up stack kicked to -10 V at each wake.** Long limiters with their gates on ENB floated in power-down and coupled their channel charge into the stack when ENB fell. The gates went to VSS and a short switch on ENB took their place.
 - **The permanent leak set 18% of the reference current (L5).** It ran for good (0.043 to 0.35 uA) and its spread entered every branch. It was replaced by the switched start-up above.
 - **Chain gates on vgn kicked the chain above VDD33.** The first switched start-up had the chain gates on vgn, to cut the chain current while running. The 10 um gates coupled each vgn step into the chain, which reached 4.24 V at ff_cold (VDD33 3.6 V), and a strong arming switch that lifted sk to VDD33 in 1 ns drove su6 to -3.4 V at ss_cold (`scan` printed overstress_v 5.26 V on MU6). The gates went back to VSS with ten devices in place of seven to keep the chain under 0.5 uA, and sk is now emptied while asleep and lifted by the chain alone.
+- **The chain drew 0.3 uA asleep.** With sk held at VSS by MSD and the chain gates on VSS, the chain conducted in power-down, and `pd` at ff_hot read 297.7 nA for the bias and 307.3 nA in all (limit 200 nA). MUS now opens the chain while asleep, and the bias reads 1.50 nA.
+- **Closing the chain switch kicked the chain past VDD33.** With MUS alone, su10 fell from VDD33 into sk in about a nanosecond at wake, and su9, at the other end of the 10 um channel of MU9, rose to 3.76 V at ff_hot (VDD33 3.6 V, scratch transient of the startup bench). A longer MUS (0.3/2 and 0.3/4 um) still left 3.69 V. Csu limits the step, and the chain now stays within VDD33 at every corner (96 fF still left 3.63 V at ff_cold).
 - **A series switch left a floating node.** A switch on EN in series with MST kept the armed start-up out of power-down, but the node between the two floated and was kicked 0.17 V below VSS at each sleep. Arming from sk at VSS removed the switch.
 - **The VCN replica scaled with the overdrive (L1).** The old replica, a copy of M6 over a triode device (Mr4) with its gate on VCN, put x4 55 mV above vdsat4a at ss_cold and 170 mV above it at ff_hot, which left M6 in triode at 0.5 V output at 125 C. A plain PMOS diode of 10/1 um held x4 within 4 mV over the five corners but at only 0.11 V. Raising the level by density spread it again (29 mV for 5/1 um), so the level comes from RN and the density from the 30/1 um that keeps the spread to 64 mV (0.200 to 0.264 V).
 

@@ -61,7 +61,7 @@ The folding node x4 at 0.5 V output sits at 0.200 V (ss_cold), 0.224 V (tt), 0.2
 
 Offset over 40 fixed seeds at tt (`signoff sim ... offset --corner tt --samples 40`, schematic) is 1.82 mV sigma, against 2.21 mV before.
 
-In `scan` (schematic, whole channel with the sequencer) the channel gave, at ss_cold, wakeup 0.985 us, channel_switch 227.3 ns, error 0.12 mV and sample_hold 0.41 mV, and at ff_hot wakeup 0.610 us, channel_switch 148.1 ns, error 0.27 mV and sample_hold 0.09 mV. `active` at tt reads 119.0 uA.
+In `scan` (schematic, whole channel with the sequencer) the channel gave, at ss_cold, wakeup 0.617 us, channel_switch 227.4 ns, error 0.12 mV, ready_error 0.010 mV and sample_hold 0.41 mV, and at ff_hot wakeup 0.605 us, channel_switch 148.1 ns, error 0.27 mV, ready_error 0.004 mV and sample_hold 0.09 mV. Before this change the ss_cold figures were 0.797 us and 200.6 ns. `active` at tt reads 119.0 uA and `pd` at ff_hot 11.16 nA (3.27 nA for the OTA).
 
 ## Design failures
 
@@ -79,5 +79,5 @@ In `scan` (schematic, whole channel with the sequencer) the channel gave, at ss_
 ## Open items
 
 - f_u is 17.7 MHz at tt and 13.5 MHz at ss_hot, below the planned 28 MHz and 20 MHz, so channel_switch at ss_cold moved from 200.6 to 227.3 ns (limit 300 ns) and the stretch row channel_switch_fast is further off (148.1 ns at ff_hot).
-- In `scan` at ss_cold the worst gate-oxide stress is on M0, 3.64 V with VDD33 at 3.0 V (3.60 V with the sizes before this change, same bench and corner). When OTA_EN rises, ENB couples through the gate of MS0 into t0 while M0 still carries little current, and t0 dips to -0.64 V. This is above the 50 mV over VDD33 that L4 allows, and is not designed out yet.
+- The OTA's internal nodes leave the rails at the enable edges. In `scan` at ss_cold (VDD33 3.0 V, a scratch rerun of its deck that keeps the waveforms) s8 dips to -0.63 V when OTA_EN rises, so M10 sees 3.63 V and is the worst device of that run, t0 dips to -0.20 V as the bias starts, s7 and s8 reach 3.28 V and t0 3.23 V when the OTA shuts down, and x4 drifts to -0.21 V asleep. The sizes before this change gave 3.60 V on M0 in the same bench and corner. This is above the 50 mV over VDD33 that L4 allows and is not designed out yet.
 - The gain, headroom and startup benches probe devices by their schematic names, so they will need the labels of the drawn core once it is extracted.
