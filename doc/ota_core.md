@@ -35,7 +35,7 @@ Sizes come from the gm/ID tables at tt and are given beside each device in the n
 
 The quad halves have eight fingers for the ABBA/BAAB common centroid, and each 3:1 mirror uses equal unit fingers (9.4 um) for interdigitation.
 
-The stack that binds is M4a under M6 at 0.5 V output and 125 C. Both devices must keep 50 mV above vdsat there, so x4 - vdsat4a and 0.5 V - x4 - vdsat6 are each at least 50 mV. At 125 C vdsat hardly falls with width, because the devices are near weak inversion, so the sum was brought down by width (M4a at gm/ID 16.7, M6 at 17.9) and the folding node was placed by the new VCN generator rather than by more current. The cascodes are 1.5 um long, because the gain at 0.5 V output rests on gm6 ro6 with M6 only about 70 mV out of triode at ff_hot. At L = 1 um the gain there was about 66 dB, at 1.5 um it is 70.5 dB.
+The stack that binds is M4a under M6 at 0.5 V output and 125 C. Both devices must keep 50 mV above vdsat there, so x4 - vdsat4a and 0.5 V - x4 - vdsat6 are each at least 50 mV. At 125 C vdsat falls only slowly with width or with less current, because the devices are near weak inversion. Wider devices (M4a at gm/ID 16.7, M6 at 17.9) brought vdsat4a + vdsat6 at ff_hot from 402 to 337 mV, and the new VCN generator places the folding node inside the window that is left. The cascodes are 1.5 um long, because the gain at 0.5 V output rests on gm6 ro6 with M6 only about 70 mV out of triode at ff_hot. At L = 1 um the gain there was about 66 dB in scratch runs, at 1.5 um it is 70.5 dB.
 
 The mirrors went to 1 um and 37.6 um for the offset. At 0.8 um and 30 um (the first width that met the headroom) the offset bench gave 2.83 mV over 39 seeds, because the mirrors' input-referred share grows with their gm/ID. At 1 um their gate capacitance lowers the mirror doublet, and the phase margin at ff_cold fell to 58 degrees with a single 3.5 pF Cc. The series zero of Rz and Cz recovers it. Most of the capacitance stays on OUT itself, because the output switch's charge at turn-off divides by the impedance on each side. With all of Cc behind 1 kohm the held sample moved by 4.7 mV at ss_cold.
 
@@ -59,7 +59,7 @@ The headroom figure is the worst vds - vdsat of M0 to M12 (magnitudes for PMOS) 
 
 The folding node x4 at 0.5 V output sits at 0.200 V (ss_cold), 0.224 V (tt), 0.235 V (ss_hot), 0.219 V (ff_cold) and 0.264 V (ff_hot), and x4 - vdsat4a is 70 to 110 mV at every corner (scratch operating points of the headroom circuit). The old replica gave 55 mV at ss_cold and 170 mV at ff_hot.
 
-Offset over 40 fixed seeds at tt (`signoff sim ... offset --corner tt --samples 40`, schematic) is 1.82 mV sigma, against 2.21 mV before.
+Offset over 40 fixed seeds at tt (`signoff sim ... offset --corner tt --samples 40`, schematic) is 1.94 mV sigma, against 2.21 mV before. The same sizes gave 1.82 mV before the last start-up change, which moves the fixed draws of every device after it.
 
 In `scan` (schematic, whole channel with the sequencer) the channel gave, at ss_cold, wakeup 0.617 us, channel_switch 227.4 ns, error 0.12 mV, ready_error 0.010 mV and sample_hold 0.41 mV, and at ff_hot wakeup 0.605 us, channel_switch 148.1 ns, error 0.27 mV, ready_error 0.004 mV and sample_hold 0.09 mV. Before this change the ss_cold figures were 0.797 us and 200.6 ns. `active` at tt reads 119.0 uA and `pd` at ff_hot 11.16 nA (3.27 nA for the OTA).
 
