@@ -59,7 +59,7 @@ The headroom figure is the worst vds - vdsat of M0 to M12 (magnitudes for PMOS) 
 
 The folding node x4 at 0.5 V output sits at 0.200 V (ss_cold), 0.224 V (tt), 0.235 V (ss_hot), 0.219 V (ff_cold) and 0.264 V (ff_hot), and x4 - vdsat4a is 70 to 110 mV at every corner (scratch operating points of the headroom circuit). The old replica gave 55 mV at ss_cold and 170 mV at ff_hot.
 
-Offset over 40 fixed seeds at tt (`signoff sim ... offset --corner tt --samples 40`, schematic) is 1.94 mV sigma, against 2.21 mV before. The same sizes gave 1.82 mV before the last start-up change, which moves the fixed draws of every device after it.
+Offset over 40 fixed seeds at tt (`signoff sim ... offset --corner tt --samples 40`, schematic) is 1.94 mV sigma, against 2.21 mV before. The same OTA sizes gave 1.82 mV before the last start-up change, which changed the draws of the fixed seeds.
 
 In `scan` (schematic, whole channel with the sequencer) the channel gave, at ss_cold, wakeup 0.617 us, channel_switch 227.4 ns, error 0.12 mV, ready_error 0.010 mV and sample_hold 0.41 mV, and at ff_hot wakeup 0.605 us, channel_switch 148.1 ns, error 0.27 mV, ready_error 0.004 mV and sample_hold 0.09 mV. Before this change the ss_cold figures were 0.797 us and 200.6 ns. `active` at tt reads 119.0 uA and `pd` at ff_hot 11.16 nA (3.27 nA for the OTA).
 
