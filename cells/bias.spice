@@ -31,6 +31,7 @@ XMNS sk vgn VSS VSS sg13_hv_nmos w=3u l=2u ; half of MNB, trips near a quarter o
 XMST VBP sk vgn VSS sg13_hv_nmos w=0.3u l=1u
 XMSD sk ENB VSS VSS sg13_hv_nmos w=0.3u l=0.6u
 XCsk sk VSS cap_cmim w=4u l=4u ; keeps sk within 45 mV of VSS as ENB falls
+XMUP su10 EN VDD VDD sg13_hv_pmos w=0.3u l=0.6u ; recharges Csu while asleep, so a short sleep or a power-up arms it too
 
 * VCN
 * VCN is the Vsg of a wide PMOS diode plus a drop on RN. At this density the Vsg tracks the Vgs

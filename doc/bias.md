@@ -29,17 +29,17 @@ R1 is rppd, 0.5 um by 50.3 um (about 26 kohm), trimmed so that M0 carries 52 uA 
 
 The start-up senses the reference and acts only while it is dead. A chain of ten long PMOS devices (0.3/10 um, gates on VSS) pulls the node sk towards VDD33 with at most 0.50 uA (ff_cold). MNS, half of MNB, sinks half the reference current from sk. While the reference is dead MNS is off, sk rises and MST (0.3/1 um) pulls VBP towards vgn, which starts both branches. Once half the reference current exceeds the chain's current, near a quarter of the running current, MNS takes sk to VSS and MST is off. In the dead state the start-up pulls 50 uA (ss_hot) to 141 uA (ff_cold) at DC, against 0.42 to 1.22 uA for the old permanent leak (scratch operating points of the start-up devices with VBP at VDD33 and vgn at VSS), so it also acts at DC (R6).
 
-MSD empties sk while BIAS_EN is low and MUS opens the chain, so the start-up draws nothing asleep and every wake re-arms it from sk at VSS. The chain node su10 sits at VDD33 while asleep, and its 150 fF cap_cmim (Csu) lifts sk by charge sharing as soon as MUS closes at wake, so after a long sleep MST acts at once. After a one-cycle sleep Csu has not recharged and the chain lifts sk by its own current, which sets the longer of the two times. A 24 fF cap_cmim on sk (Csk) keeps sk within 42 mV of VSS when ENB falls.
+MSD empties sk while BIAS_EN is low and MUS opens the chain, so the start-up draws nothing asleep and every wake re-arms it from sk at VSS. The chain node su10 sits at VDD33 while asleep, and its 150 fF cap_cmim (Csu) lifts sk by charge sharing as soon as MUS closes at wake, so after a long sleep MST acts at once. MUP, a short PMOS on EN, recharges Csu from VDD33 while asleep, so a one-cycle sleep and the first wake after power-up arm the start-up in the same way. A 24 fF cap_cmim on sk (Csk) keeps sk within 42 mV of VSS when ENB falls.
 
 | Corner | iref_ua | long sleep (ns) | one-cycle sleep (ns) | settle_ns | startup_peak_ua | startup_idle_ua | startup_share_pct |
 |---|---|---|---|---|---|---|---|
-| tt | 3.97 | 157.9 | 427.9 | 427.9 | 29.5 | 0.30 | 2e-20 |
-| ss_cold | 2.78 | 154.6 | 619.9 | 619.9 | 25.5 | 0.28 | 4e-29 |
-| ss_hot | 4.21 | 144.1 | 626.8 | 626.8 | 11.6 | 0.17 | 1e-14 |
-| ff_cold | 4.02 | 136.2 | 283.3 | 283.3 | 57.4 | 0.50 | 4e-26 |
-| ff_hot | 5.91 | 156.5 | 339.5 | 339.5 | 30.6 | 0.30 | 4e-13 |
+| tt | 3.97 | 151.7 | 154.4 | 154.4 | 33.5 | 0.30 | 2e-20 |
+| ss_cold | 2.78 | 165.5 | 153.0 | 165.5 | 28.6 | 0.28 | 4e-29 |
+| ss_hot | 4.21 | 185.5 | 185.8 | 185.8 | 17.6 | 0.17 | 1e-14 |
+| ff_cold | 4.02 | 136.3 | 138.5 | 138.5 | 59.2 | 0.50 | 4e-26 |
+| ff_hot | 5.91 | 159.5 | 158.8 | 159.5 | 36.8 | 0.30 | 4e-13 |
 
-Schematic figures from `signoff sim signoff/foster_mux.toml startup --corner CORNER`, with the bias loaded by ota_core and EN driven by two HV inverters on VDD33 from a 1 ns edge. settle_ns is the worse of the two cases, the time from EN to the last exit of the MP1 current from a 1% band. startup_peak_ua is the largest current of MST after the long sleep, startup_share_pct is its current over the running reference current, and startup_idle_ua is the chain current while running, which flows from VDD33 into MNS without entering the reference. The ss_cold figure is 619.9 ns (one-cycle sleep) against 588 ns with the old leak, and 154.6 ns after the long sleep.
+Schematic figures from `signoff sim signoff/foster_mux.toml startup --corner CORNER`, with the bias loaded by ota_core and EN driven by two HV inverters on VDD33 from a 1 ns edge. settle_ns is the worse of the two cases, the time from EN to the last exit of the MP1 current from a 1% band. startup_peak_ua is the largest current of MST after the long sleep, startup_share_pct is its current over the running reference current, and startup_idle_ua is the chain current while running, which flows from VDD33 into MNS without entering the reference. The ss_cold figure is 165.5 ns against 588 ns with the old leak.
 
 The bench starts from the awake operating point and sleeps from 0.2 to 2.2 us (the long sleep) and for one 50 ns cycle at 4.2 us. The old bench solved its sleeping operating point only through ngspice's transient fallback (L6). With the new start-up the sleeping point solved directly only with more iterations (itl1 1000), and then not at ff_cold even through the fallback, while the awake point solves directly at every corner with no fallback note. Every bias node is driven to a rail within a few ns of BIAS_EN falling, so 2 us of sleep leaves the bias in its power-down state. The bench charges a reference that never restarts with the whole window (about 1950 ns).
 
@@ -58,6 +58,7 @@ With EN low, MDp1 and MDp2 pull VBP and VCP to VDD, MDn1 and MDn2 pull VCN and v
 - **The chain drew 0.3 uA asleep.** With sk held at VSS by MSD and the chain gates on VSS, the chain conducted in power-down, and `pd` at ff_hot read 297.7 nA for the bias and 307.3 nA in all (limit 200 nA). MUS now opens the chain while asleep, and the bias reads 1.50 nA.
 - **Closing the chain switch kicked the chain past VDD33.** With MUS alone, su10 fell from VDD33 into sk in about a nanosecond at wake, and su9, at the other end of the 10 um channel of MU9, rose to 3.76 V at ff_hot (VDD33 3.6 V, scratch transient of the startup bench). A longer MUS (0.3/2 and 0.3/4 um) still left 3.69 V. Csu limits the step, and the chain now stays within VDD33 at every corner (96 fF still left 3.63 V at ff_cold).
 - **A series switch left a floating node.** A switch on EN in series with MST kept the armed start-up out of power-down, but the node between the two floated and was kicked 0.17 V below VSS at each sleep. Arming from sk at VSS removed the switch.
+- **Slow arming after a short sleep or a power-up.** Csu was first recharged only through the 10 um chain. After a one-cycle sleep the chain had to lift sk by itself (619.9 ns at ss_cold), and a wake 0.8 us after the supply ramp left the reference dead for about 350 ns and VCN below 0.6 V for 1 us at ss_cold (scratch transient of the channel). MUP now recharges Csu while asleep. The one-cycle figure at ss_cold fell to 153 ns, and after the same ramp VBP came within 0.1 V of its final value in 50 ns.
 - **The VCN replica scaled with the overdrive (L1).** The old replica, a copy of M6 over a triode device (Mr4) with its gate on VCN, put x4 55 mV above vdsat4a at ss_cold and 170 mV above it at ff_hot, which left M6 in triode at 0.5 V output at 125 C. A plain PMOS diode of 10/1 um held x4 within 4 mV over the five corners but at only 0.11 V. Raising the level by density spread it again (29 mV for 5/1 um), so the level comes from RN and the density from the 30/1 um that keeps the spread to 64 mV (0.200 to 0.264 V).
 
 ## Open items

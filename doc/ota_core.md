@@ -41,7 +41,7 @@ The mirrors went to 1 um and 37.6 um for the offset. At 0.8 um and 30 um (the fi
 
 The quad uses L = 0.6 um, because its gate capacitance couples the half signal at the tail into INP, which hangs on the 2 kohm rppd, the transmission gate and the 10 kohm source. At L = 1 um this coupling cost about 10 degrees of phase margin, and at L = 0.6 um it costs about 7 degrees.
 
-Every switch is idle while EN is high. With EN low, MS0 opens the tail, MSg3 and MSg4 pull the mirror gates to VSS and MSn5 pulls n5 to VDD. The tail opens before any pull acts, so the pulls never carry a bias current.
+Every switch is idle while EN is high. With EN low, MS0 opens the tail, MSg3 and MSg4 pull the mirror gates to VSS and MSn5 pulls n5 to VDD. MSx3 and MSx4 hold the folding nodes at VSS, and MSt0, MSs7 and MSs8 hold t0, s7 and s8 at VDD, so no node of the core floats while asleep. The tail opens before any pull acts, so the pulls never carry a bias current.
 
 ## Results
 
@@ -75,9 +75,9 @@ In `scan` (schematic, whole channel with the sequencer) the channel gave, at ss_
 - **A resistor in front of all of Cc moved the held sample.** Cc of 3.0 pF behind 1 kohm gave 66.7 degrees at ff_cold, but `scan` at ss_cold gave sample_hold 4.72 mV, because ota_out no longer looked like a capacitor to the output switch's charge at turn-off. With 2.5 pF on OUT and 1.5 pF behind 2 kohm it is 0.41 mV, and a scratch transient of the channel gave -0.27 mV for a plain 3.0 pF.
 - **A capacitor at s7 looked like free phase margin.** Up to 380 fF from s7 to VDD raised the margin reading to 75 degrees, but it peaks the diode loop of M9 through M7. The loop gain came back to -2.6 dB near 100 MHz and the gain margin at ff_cold fell below 1 dB, so it was not used. The loop bench now prints gain_margin_db, which is at least 15.5 dB.
 - **M7 near triode at ff_hot.** The VCP replica had the same proportional law and left M7 with 11 mV. Trimming Mr9 to take less drop at tt moved the worst device at ff_hot for 1.0 V and 1.7 V input to M7 and M11 and kept ss_cold above 50 mV.
+- **Floating nodes driven past the rails at the enable edges.** In `scan` at ss_cold (VDD33 3.0 V, a scratch rerun of its deck that keeps the waveforms) s8 sat near 0 V after the sleeping operating point, and when OTA_EN rose the fall of n5 coupled it to -0.63 V through M10, which then held 3.63 V. s7, s8 and t0 reached 3.23 to 3.28 V at shut-down, and x4 drifted to -0.21 V asleep. The sizes before the headroom repair gave 3.60 V on M0 in the same bench and corner. Five small pulls on EN and ENB (MSx3, MSx4, MSt0, MSs7, MSs8) now hold those nodes at a rail while asleep. A scratch transient of the channel (kit buffers and level shifters, wake and sleep in the sequencer's order, after a supply ramp) then left no OTA device more than 50 mV above VDD33 at tt, ss_cold, ff_cold and ff_hot. The largest excess left in that run is on the bias power-down devices, whose ENB input overshoots VDD33 by 47 to 65 mV at the level shifter's edge.
 
 ## Open items
 
 - f_u is 17.7 MHz at tt and 13.5 MHz at ss_hot, below the planned 28 MHz and 20 MHz, so channel_switch at ss_cold moved from 200.6 to 227.3 ns (limit 300 ns) and the stretch row channel_switch_fast is further off (148.1 ns at ff_hot).
-- The OTA's internal nodes leave the rails at the enable edges. In `scan` at ss_cold (VDD33 3.0 V, a scratch rerun of its deck that keeps the waveforms) s8 dips to -0.63 V when OTA_EN rises, so M10 sees 3.63 V and is the worst device of that run, t0 dips to -0.20 V as the bias starts, s7 and s8 reach 3.28 V and t0 3.23 V when the OTA shuts down, and x4 drifts to -0.21 V asleep. The sizes before this change gave 3.60 V on M0 in the same bench and corner. This is above the 50 mV over VDD33 that L4 allows and is not designed out yet.
 - The gain, headroom and startup benches probe devices by their schematic names, so they will need the labels of the drawn core once it is extracted.
