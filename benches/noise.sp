@@ -3,9 +3,10 @@
 .include benches/channel.inc
 .include benches/awake.inc
 
-* The awake operating point failed at tt and ff_cold, direct and in the transient fallback.
-* Skipping the direct iteration and giving every node 1e12 ohm (1 pA at 1 V, noise far
-* below the source's) let it converge at every corner but ff_cold.
+* The DC solution starts from the awake state, skips the direct iteration and gives every node
+* 1e12 ohm (1 pA at 1 V, noise far below the source's). It then converges at every corner by
+* gmin stepping alone, where it had needed the transient fallback.
+.include benches/awake.ns
 .option noopiter rshunt=1e12
 
 .control
