@@ -11,6 +11,43 @@ Xota inp ota_out ota_out vbp vcn vcp vdd 0 vdd 0 ota_core
 Xsw ota_out out vdd 0 vdd 0 outsw
 Xcs out 0 cap_cmim w=36.5u l=36.5u
 
+* PROBES
+* The extracted core renames its devices but keeps its labelled nets, so every OTA device is
+* copied here as one finger of its width and length, on copies of the core's node voltages. The
+* copies draw nothing from the core or its supply, and the probe's vds and vdsat are those of
+* the device.
+Bt0 c_t0 0 V=v(xota.t0)
+Btail c_tail 0 V=v(xota.tail)
+Bx3 c_x3 0 V=v(xota.x3)
+Bx4 c_x4 0 V=v(xota.x4)
+Bg3 c_g3 0 V=v(xota.g3)
+Bg4 c_g4 0 V=v(xota.g4)
+Bd3b c_d3b 0 V=v(xota.d3b)
+Bd4b c_d4b 0 V=v(xota.d4b)
+Bn5 c_n5 0 V=v(xota.n5)
+Bs7 c_s7 0 V=v(xota.s7)
+Bs8 c_s8 0 V=v(xota.s8)
+Bout c_out 0 V=v(ota_out)
+Bvdd c_vdd 0 V=v(vdd)
+
+XPm0 c_t0 vbp c_vdd c_vdd sg13_hv_pmos w=5.18u l=1u
+XPm1a c_x3 inp c_tail c_tail sg13_hv_pmos w=5.6u l=0.6u
+XPm1b c_g4 inp c_tail c_tail sg13_hv_pmos w=5.6u l=0.6u
+XPm2a c_x4 ota_out c_tail c_tail sg13_hv_pmos w=5.6u l=0.6u
+XPm2b c_g3 ota_out c_tail c_tail sg13_hv_pmos w=5.6u l=0.6u
+XPm3a c_x3 c_g3 0 0 sg13_hv_nmos w=9.4u l=1u
+XPm3b c_d3b c_g3 0 0 sg13_hv_nmos w=9.4u l=1u
+XPm4a c_x4 c_g4 0 0 sg13_hv_nmos w=9.4u l=1u
+XPm4b c_d4b c_g4 0 0 sg13_hv_nmos w=9.4u l=1u
+XPm11 c_g3 vcn c_d3b 0 sg13_hv_nmos w=10u l=1.5u
+XPm12 c_g4 vcn c_d4b 0 sg13_hv_nmos w=10u l=1.5u
+XPm5 c_n5 vcn c_x3 0 sg13_hv_nmos w=10u l=1.5u
+XPm6 c_out vcn c_x4 0 sg13_hv_nmos w=10u l=1.5u
+XPm7 c_n5 vcp c_s7 c_vdd sg13_hv_pmos w=8.7u l=1u
+XPm8 c_out vcp c_s8 c_vdd sg13_hv_pmos w=8.7u l=1u
+XPm9 c_s7 c_n5 c_vdd c_vdd sg13_hv_pmos w=8.7u l=1u
+XPm10 c_s8 c_n5 c_vdd c_vdd sg13_hv_pmos w=8.7u l=1u
+
 .control
 let overall = 10
 foreach level 050 100 170
@@ -23,14 +60,14 @@ foreach level 050 100 170
   let worst = 10
   set name = none
   foreach d m0 m1a m1b m2a m2b m7 m8 m9 m10
-    let margin = abs(@n.xota.x{$d}.nsg13_hv_pmos[vds]) - abs(@n.xota.x{$d}.nsg13_hv_pmos[vdss])
+    let margin = abs(@n.xp{$d}.nsg13_hv_pmos[vds]) - abs(@n.xp{$d}.nsg13_hv_pmos[vdss])
     if margin < worst
       let worst = margin
       set name = $d
     end
   end
   foreach d m3a m3b m4a m4b m5 m6 m11 m12
-    let margin = @n.xota.x{$d}.nsg13_hv_nmos[vds] - @n.xota.x{$d}.nsg13_hv_nmos[vdss]
+    let margin = @n.xp{$d}.nsg13_hv_nmos[vds] - @n.xp{$d}.nsg13_hv_nmos[vdss]
     if margin < worst
       let worst = margin
       set name = $d
