@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of foster-mux was reviewed by reading and hand calculation before the circuits were drawn up. Each finding below is a failing case that was shown against the plan, with the fix that went into the design and the bench or test that now covers it. No limit was eased for any of them. A second reading of the plan added the cases S1 to S3.
+The plan of foster-mux was reviewed by reading and hand calculation before the circuits were drawn up. Each finding below is a failing case that was shown against the plan, with the fix that went into the design and the bench or test that now covers it. No limit was eased for any of them. A second reading of the plan added the cases S1 to S3, and a reading of the first channel as built (its netlists, notes and the `scan` waveforms at five corners) added L1 to L7.
 
 .. list-table::
    :header-rows: 1
@@ -77,3 +77,38 @@ The plan of foster-mux was reviewed by reading and hand calculation before the c
      - medium
      - OUT_EN falls one cycle before SEL, OTA_EN and BIAS_EN. The sample is held on the ADC's capacitor by the open output switch.
      - ``seq_bench`` (order on sleep), ``scan`` (own row ``sample_hold``: held OUT 0.5 us after EN falls, within 1 mV)
+   * - L1
+     - At 125 C the constant-gm bias gave Vdsat4a + Vdsat6 = 0.40 V at ff_hot, and the VCN replica placed the folding node x4 in proportion to the overdrive (55 mV above Vdsat4a at ss_cold, 170 mV at ff_hot). At 0.5 V output M6 was in triode: headroom -71.7 mV at ff_hot and -1.9 mV at ss_hot.
+     - high
+     - VCN now comes from a wide PMOS diode plus an rppd drop, which holds x4 at 0.20 to 0.26 V at every corner. M4a and M6 were widened towards weak inversion and the cascodes lengthened to 1.5 um for gain at 0.5 V output. A split compensation (2.5 pF on OUT, 1.5 pF behind 2 kohm) keeps the phase margin. A positive-TC section in R1 was tried and saved only 5 to 10 mV.
+     - ``headroom`` (row ``headroom_margin`` at five corners, read on the extracted core through probe copies of each device), ``gain`` (own row ``dc_gain_swing``, 66 dB at 0.5 and 1.7 V output), ``loop`` (row ``phase_margin``)
+   * - L2
+     - A whole clock cycle with every SEL low left mux_out floating, and the charge of the opening gate pulled OUT 0.20 V (ss_cold) to 0.35 V (ff_cold) below the 0.5 V range floor. The dead cycle itself took 50 of the 200.6 ns of a switch at ss_cold.
+     - high
+     - SEL moves from the old to the new channel on one edge. The 3.3 V switch drivers close a channel's gates only once every other channel's gates are open, and grant none while two are requested.
+     - ``switches`` (own row ``break_before_make``), ``scan`` (own row ``switch_dip``), ``seq_bench`` (SEL on one edge)
+   * - L3
+     - With OTA_EN two cycles ahead of SEL the buffer ran open with a floating input, and at connect Cc shared its charge with the ADC's capacitor. OUT reached 1.48 V for a 1.0 V input at ff_cold.
+     - medium
+     - SEL rises with OTA_EN, and OUT_EN two cycles later.
+     - ``scan`` (own row ``wake_overshoot``), ``seq_bench`` (OTA_EN high exactly while one SEL is high)
+   * - L4
+     - The level-shifter latch node dipped about 0.56 V below ground at each edge, so gate oxide saw 4.22 V at ff_cold and 3.86 V at tt. mux4 and outsw used L of 0.45 and 0.4 um, under the lengths for which the process specification rates 3.3 V.
+     - high
+     - See the switches note for the level shifter and the switch lengths. Floating OTA nodes that the enable edges drove past the rails (M10 at 3.63 V at ss_cold) are held at a rail while asleep.
+     - ``scan`` and ``pd`` (own rows ``stress_excess_scan`` and ``stress_excess_pd``, at most 50 mV above VDD33 at every corner), ``switches`` (row ``level_shift_delay``)
+   * - L5
+     - The permanent start-up leak (0.043 to 0.35 uA) set about 18% of the reference current, and its spread entered every branch.
+     - medium
+     - A switched start-up senses the reference, pulls 50 to 141 uA while it is dead, turns off once the reference passes about a quarter of its running value, and is re-armed by BIAS_EN from a capacitor recharged while asleep.
+     - ``startup`` (row ``bias_startup``, long and one-cycle sleep; prints ``startup_share_pct``), planted fault ``startup_threshold_gate``
+   * - L6
+     - ``scan``, ``startup``, ``noise`` and ``switches`` converged only through ngspice's transient fallback, and ``noise`` failed at ff_cold.
+     - medium
+     - ``noise`` starts from nodesets of the awake state, ``startup`` from the awake operating point, ``switches`` from nodesets of its static states.
+     - ``noise`` at five corners (stretch row ``input_noise``); the final run's logs, searched for the fallback note
+   * - L7
+     - With VDD33 up and VDDL below about 0.8 V both latch inputs of every level shifter are low, so any enable can be high, all four channels included (taps shorted, about 125 uA drawn).
+     - high
+     - A VDDL-good detector in the VDD33 domain holds every level shifter's output low while VDDL is absent, and the interlock grants at most one channel.
+     - ``powerseq`` (own rows ``supply_order_channels`` and ``supply_order_current``)
