@@ -2,9 +2,9 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all tables rtl test pytest signoff channel clean
+.PHONY: all tables rtl layout test pytest signoff channel clean
 
-all: tables rtl
+all: tables rtl layout
 
 # GM/ID TABLES
 tables: build/gmid/sg13_hv_nmos_tt.csv
@@ -17,6 +17,12 @@ rtl: build/rtl/sequencer.vvp
 
 build/rtl/sequencer.vvp: rtl/sequencer.sv foster_mux/logic.py
 	$(PYTHON) -m foster_mux.logic build
+
+# DRAWN OTA CORE
+layout: build/gds/ota_core.gds
+
+build/gds/ota_core.gds: layout/ota_core.py cells/ota_core.spice
+	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout $(PYTHON) layout/ota_core.py
 
 # MAIN JOB: WHOLE CHANNEL AT TYPICAL
 channel: all

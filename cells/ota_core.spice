@@ -43,15 +43,4 @@ XMSg3 g3 ENB VSS VSS sg13_hv_nmos w=0.5u l=0.6u
 XMSg4 g4 ENB VSS VSS sg13_hv_nmos w=0.5u l=0.6u
 XMSn5 n5 EN VDD VDD sg13_hv_pmos w=0.5u l=0.6u
 
-* WIRE LOADS
-XCw1 tail VSS cparasitic c=20f
-XCw2 x3 VSS cparasitic c=15f
-XCw3 x4 VSS cparasitic c=15f
-XCw4 g3 VSS cparasitic c=15f
-XCw5 g4 VSS cparasitic c=15f
-XCw6 n5 VSS cparasitic c=15f
-XCw7 OUT VSS cparasitic c=20f
-XCw8 INP VSS cparasitic c=10f
-XCw9 INN VSS cparasitic c=10f
-
 .ends ota_core
