@@ -215,8 +215,8 @@ class Band:
         self.extent_low = (BAR + 0.35 if self.bottom_nets else 0.0) + below
         self.extent_high = BAR + 0.35
 
-    def place(self, drawing, x, y):
-        self.x, self.y = x, y
+    def place(self, drawing, x, y, west):
+        self.x, self.y, self.west = x, y, west
         for unit in self.units:
             unit.x, unit.y = x, y
             drawing.top.add(gdstk.Reference(unit.cell, (x, y)))
@@ -245,7 +245,8 @@ class Band:
                     drawing.via1(xc, y)
                     xs.append(xc)
             drawing.rect(METAL2, min(xs) - 0.145, y - WIRE / 2, max(xs) + 0.145, y + WIRE / 2)
-            drawing.nets.setdefault(net, []).append((min(xs) - 0.145, y))
+            end = min(xs) - 0.145 if self.west else max(xs) + 0.145
+            drawing.nets.setdefault(net, []).append((end, y))
 
     def draw_gates(self, drawing):
         for side, nets in (("top", self.top_nets), ("bottom", self.bottom_nets)):
@@ -286,11 +287,12 @@ class Band:
                     run = []
         if not centres:
             raise SystemExit(f"ota_core.py: no gate on {net}")
-        drawing.rect(METAL1, min(centres) - 0.13, middle - 0.15, max(max(centres) + 0.13, min(centres) + 0.3),
-                     middle + 0.15)
-        drawing.via1(min(centres), middle)
-        drawing.rect(METAL2, min(centres) - 0.145, middle - WIRE / 2, min(centres) + 0.145, middle + WIRE / 2)
-        drawing.nets.setdefault(net, []).append((min(centres) - 0.145, middle))
+        drawing.rect(METAL1, min(min(centres) - 0.13, max(centres) - 0.3), middle - 0.15,
+                     max(max(centres) + 0.13, min(centres) + 0.3), middle + 0.15)
+        xv = min(centres) if self.west else max(centres)
+        drawing.via1(xv, middle)
+        drawing.rect(METAL2, xv - 0.145, middle - WIRE / 2, xv + 0.145, middle + WIRE / 2)
+        drawing.nets.setdefault(net, []).append((xv - 0.145 if self.west else xv + 0.145, middle))
 
     def tie_dummy(self, drawing, unit, index):
         low, high = self.bar_y("top")
@@ -306,7 +308,7 @@ class Band:
 
 
 # TAPS AND WELLS
-def tap_ring(drawing, x0, y0, x1, y1, net, ptype):
+def tap_ring(drawing, x0, y0, x1, y1, net, ptype, west):
     """Tap ring whose inner edge is the given box; returns its outer box."""
     width = 0.5
     sides = [(x0 - width, y0 - width, x1 + width, y0), (x0 - width, y1, x1 + width, y1 + width),
@@ -331,10 +333,10 @@ def tap_ring(drawing, x0, y0, x1, y1, net, ptype):
                      (b + d) / 2 - 0.15 if horizontal else b - 0.25,
                      (a + c) / 2 + 0.15 if not horizontal else c - 0.1,
                      (b + d) / 2 + 0.15 if horizontal else d + 0.25)
-    xv, yv = x0 - width / 2 + 0.6, y0 - width / 2
+    xv, yv = (x0 + 0.35 if west else x1 - 0.35), y0 - width / 2
     drawing.via1(xv, yv)
     drawing.rect(METAL2, xv - 0.145, yv - WIRE / 2, xv + 0.145, yv + WIRE / 2)
-    drawing.nets.setdefault(net, []).append((xv - 0.145, yv))
+    drawing.nets.setdefault(net, []).append((xv - 0.145 if west else xv + 0.145, yv))
     return x0 - width, y0 - width, x1 + width, y1 + width
 
 
@@ -374,25 +376,35 @@ def floorplan(kit, devices):
     return nmos, quad, pmos
 
 
-def stack(drawing, bands, x, y):
+def stack(drawing, bands, x, y, west):
     """Bands one above the other from y; returns the box they fill."""
     top = y
     width = max(band.width for band in bands)
     for band in bands:
         base = top + band.extent_low
-        band.place(drawing, x + (width - band.width) / 2, base)
+        band.place(drawing, x + (width - band.width) / 2, base, west)
         top = base + band.height + band.extent_high + GAP
     return x, y, x + width, top - GAP
 
 
-def draw_region(drawing, bands, x, y, net, well):
-    margin = 1.5
-    box = stack(drawing, bands, x + margin + 0.5, y + margin + 0.5)
-    inner = (box[0] - margin, box[1] - margin, box[2] + margin, box[3] + margin)
-    outer = tap_ring(drawing, *inner, net, ptype=not well)
+RING_MARGIN = 1.5
+WELL_MARGIN = 0.7
+
+
+def region_width(bands, well):
+    return max(band.width for band in bands) + 2 * (RING_MARGIN + 0.5) + (2 * WELL_MARGIN if well else 0.0)
+
+
+def draw_region(drawing, bands, x, y, net, well, west):
+    """Bands inside a tap ring (and an NWell) whose outer box starts at (x, y)."""
+    edge = (WELL_MARGIN if well else 0.0) + 0.5 + RING_MARGIN
+    box = stack(drawing, bands, x + edge, y + edge, west)
+    inner = (box[0] - RING_MARGIN, box[1] - RING_MARGIN, box[2] + RING_MARGIN, box[3] + RING_MARGIN)
+    outer = tap_ring(drawing, *inner, net, ptype=not well, west=west)
     if well:
-        drawing.rect(NWELL, outer[0] - 0.7, outer[1] - 0.7, outer[2] + 0.7, outer[3] + 0.7)
-        return (outer[0] - 0.7, outer[1] - 0.7, outer[2] + 0.7, outer[3] + 0.7)
+        outer = (outer[0] - WELL_MARGIN, outer[1] - WELL_MARGIN, outer[2] + WELL_MARGIN, outer[3] + WELL_MARGIN)
+        drawing.rect(NWELL, *outer)
+    drawing.rect(THICKOX, outer[0] - 0.5, outer[1] - 0.5, outer[2] + 0.5, outer[3] + 0.5)
     return outer
 
 
@@ -406,7 +418,7 @@ def draw_capacitor(kit, drawing, device, x, y):
 
 
 def trunks(drawing, order, x_right, extra):
-    """Metal3 trunks, one a net, each met by Metal2 from the left ends of its tracks."""
+    """Metal3 trunks, one a net, each met by the channel ends of its tracks."""
     positions = {}
     for index, net in enumerate(order):
         positions[net] = x_right - TRACK * (len(order) - index)
@@ -416,8 +428,18 @@ def trunks(drawing, order, x_right, extra):
         xt = positions[net]
         ys = [y for _, y in points] + [y for n, y in extra if n == net]
         for x, y in points:
-            drawing.rect(METAL2, xt - 0.15, y - WIRE / 2, x + 0.15, y + WIRE / 2)
-            drawing.via(VIA2, xt, y, METAL2, METAL3)
+            if x > xt:
+                drawing.rect(METAL2, xt - 0.15, y - WIRE / 2, x + 0.15, y + WIRE / 2)
+                drawing.via(VIA2, xt, y, METAL2, METAL3)
+                continue
+            # West of the trunks the wires cross on Metal4, clear of the Metal2 coming from the east
+            xs = x + 0.5
+            drawing.rect(METAL2, x - 0.15, y - WIRE / 2, xs + 0.15, y + WIRE / 2)
+            drawing.via(VIA2, xs, y, METAL2, METAL3)
+            drawing.via(VIA3, xs, y, METAL3, METAL4)
+            drawing.rect(METAL3, xs - 0.25, y - 0.15, xs + 0.25, y + 0.15)
+            drawing.rect(METAL4, xs - 0.15, y - WIRE / 2, xt + 0.15, y + WIRE / 2)
+            drawing.via(VIA3, xt, y, METAL3, METAL4)
         drawing.rect(METAL3, xt - 0.15, min(ys) - 0.15, xt + 0.15, max(ys) + 0.15)
     return positions
 
@@ -438,18 +460,20 @@ def main():
     channel_nets += internal
     channel = TRACK * len(channel_nets) + 1.0
 
+    # FLOORPLAN: capacitor and quad west of the trunks, NMOS and PMOS east of them
     capacitor = next(name for name, device in devices.items() if device["model"] == "cap_cmim")
-    cap = devices[capacitor]
-    cap_cell, plate, top_plate = draw_capacitor(kit, drawing, cap, 0.6, 0.6)
+    cap_cell, plate, top_plate = draw_capacitor(kit, drawing, devices[capacitor], 0.6, 0.6)
     x_channel = plate[2] + 1.5
     x_array = x_channel + channel
 
-    box = draw_region(drawing, nmos, x_array, 0.0, "VSS", well=False)
-    box = draw_region(drawing, quad, x_array, box[3] + 2.5, "tail", well=True)
-    box = draw_region(drawing, pmos, x_array, box[3] + 2.5, "VDD", well=True)
+    box = draw_region(drawing, nmos, x_array, 0.0, "VSS", well=False, west=True)
+    box = draw_region(drawing, pmos, x_array, box[3] + 2.5, "VDD", well=True, west=True)
     height = box[3]
+    box = draw_region(drawing, quad, x_channel - 0.5 - region_width(quad, True), plate[3] + 2.5, "tail",
+                      well=True, west=False)
+    height = max(height, box[3])
 
-    # capacitor to its trunks
+    # CAPACITOR TO ITS TRUNKS
     x_out = x_channel + 0.5 + TRACK * channel_nets.index("OUT")
     x_vss = x_channel + 0.5 + TRACK * channel_nets.index("VSS")
     y_vss = plate[1] + 3.0
@@ -458,11 +482,11 @@ def main():
     for dx in (-0.25, 0.25):
         drawing.rect(VIA4, x_vss + dx - 0.095, y_vss - 0.095, x_vss + dx + 0.095, y_vss + 0.095)
     drawing.via(VIA3, x_vss, y_vss, METAL3, METAL4)
-    y_out = plate[3] + 2.5
-    xm = (top_plate[0] + top_plate[2]) / 2
-    drawing.rect(TOPMETAL1, xm - 1.0, top_plate[3] - 1.0, xm + 1.0, y_out + 1.0)
-    drawing.rect(TOPVIA1, xm - 0.21, y_out - 0.21, xm + 0.21, y_out + 0.21)
-    drawing.rect(METAL5, xm - 0.6, y_out - 0.6, x_out + 0.5, y_out + 0.6)
+    y_out = plate[3] - 4.0
+    x_top = plate[2] + 1.6
+    drawing.rect(TOPMETAL1, top_plate[2] - 1.0, y_out - 1.0, x_top + 0.8, y_out + 1.0)
+    drawing.rect(TOPVIA1, x_top - 0.21, y_out - 0.21, x_top + 0.21, y_out + 0.21)
+    drawing.rect(METAL5, x_top - 0.6, y_out - 0.6, x_out + 0.5, y_out + 0.6)
     drawing.rect(METAL4, x_out - 0.5, y_out - 0.5, x_out + 0.5, y_out + 0.5)
     for dx in (-0.25, 0.25):
         drawing.rect(VIA4, x_out + dx - 0.095, y_out - 0.095, x_out + dx + 0.095, y_out + 0.095)
@@ -471,7 +495,7 @@ def main():
     positions = trunks(drawing, channel_nets, x_channel + 0.5 + TRACK * len(channel_nets),
                        [("VSS", y_vss), ("OUT", y_out)] + [(net, height) for net in PORTS])
 
-    # ports
+    # PORTS
     for net in PORTS:
         xt = positions[net]
         ys = [y for _, y in drawing.nets.get(net, [])] + [height]
@@ -479,10 +503,6 @@ def main():
         drawing.rect(METAL3_PIN, xt - 0.15, height - 0.85, xt + 0.15, height + 0.15)
         for layer in (METAL3_PIN, METAL3_TEXT):
             drawing.top.add(gdstk.Label(net, (xt, height - 0.35), layer=layer[0], texttype=layer[1]))
-
-    # thick oxide over every device
-    left = x_array
-    drawing.rect(THICKOX, left - 1.5, -1.5, box[2] + 1.5, height + 1.5)
 
     library = gdstk.Library("ota_core", unit=1e-6, precision=1e-9)
     library.add(drawing.top, *drawing.top.dependencies(True))
