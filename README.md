@@ -22,7 +22,7 @@ CLK EN RST_N CH[1:0] --> sequencer --> READY
 
 ## Results
 
-All figures below are schematic figures (no layout is drawn yet, and the model is not written yet). They come from one `signoff run signoff/foster_mux.toml`, as `make test` runs it, with the blocks as transistors and the sequencer in d_cosim. Where the specification holds a row on the extracted core, the figure here is still the schematic's.
+All figures below are schematic figures, taken before the OTA core was drawn (the model is not written yet). The drawn core's own figures, extracted, are in `doc/layout.md`. They come from one `signoff run signoff/foster_mux.toml`, as `make test` runs it, with the blocks as transistors and the sequencer in d_cosim. Where the specification holds a row on the extracted core, the figure here is still the schematic's.
 
 | Row | Limit | Worst (corner) | tt | Status |
 |---|---|---|---|---|
@@ -84,6 +84,10 @@ The whole channel at the typical corner, printing its figures:
 
     make channel
 
+The drawn OTA core, `build/gds/ota_core.gds` (part of `make all`):
+
+    make layout
+
 What CI runs (pytest, then `signoff run` on each configuration in `signoff/`, then the pending list):
 
     make test
@@ -92,6 +96,7 @@ What CI runs (pytest, then `signoff run` on each configuration in `signoff/`, th
 
 | Folder | Contents |
 |---|---|
+| `layout/` | the gdstk script that draws the OTA core from the kit's PCells, and the script that renders its picture |
 | `cells/` | one hand-written SPICE subcircuit a block, the sequencer's d_cosim wrapper, and the top level `foster_mux.spice` |
 | `rtl/` | the sequencer and its testbench |
 | `benches/` | ngspice decks |
