@@ -84,7 +84,6 @@ class Kit:
         sys.path.append(str(KLAYOUT / "python" / "pycell4klayout-api" / "source" / "python"))
         import klayout.db
         import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
-        self.db = klayout.db
         self.layout = klayout.db.Layout()
         self.layout.dbu = 0.001
         self.cells = {}
@@ -122,7 +121,7 @@ def shapes_on(cell, layer):
 class Drawing:
     def __init__(self):
         self.top = gdstk.Cell("ota_core")
-        self.nets = {}   # net -> list of (x, y) Metal2 points that meet the trunk
+        self.nets = {}   # net -> channel ends (x, y) of its Metal2 tracks
 
     def rect(self, layer, x0, y0, x1, y1):
         self.top.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))),
@@ -160,7 +159,12 @@ class Unit:
         names = {name for name, _, _ in fingers}
         models = {devices[name]["model"] for name in names}
         lengths = {devices[name]["l"] for name in names}
-        widths = {snap(devices[name]["w"] / devices[name]["ng"]) for name in names}
+        widths = {devices[name]["w"] / devices[name]["ng"] for name in names}
+        # The PCell draws no contacts on a finger that is off the 10 nm grid, and says nothing
+        for width in widths:
+            if abs(width * 100 - round(width * 100)) > 1e-6:
+                raise SystemExit(f"ota_core.py: finger width {width:.4f} um of {sorted(names)} is off the 10 nm grid")
+        widths = {round(width, 2) for width in widths}
         if len(models) != 1 or len(lengths) != 1 or len(widths) != 1:
             raise SystemExit(f"ota_core.py: {sorted(names)} differ in model, L or finger width")
         self.model = models.pop()
@@ -211,11 +215,11 @@ class Band:
                     nets.append(net)
         self.stripe_nets = nets
         below = len(nets) * TRACK + 0.3 if self.short else 0.0
-        self.below = below
         self.extent_low = (BAR + 0.35 if self.bottom_nets else 0.0) + below
         self.extent_high = BAR + 0.35
 
     def place(self, drawing, x, y, west):
+        x, y = snap(x), snap(y)
         self.x, self.y, self.west = x, y, west
         for unit in self.units:
             unit.x, unit.y = x, y
@@ -454,7 +458,7 @@ def main():
     channel_nets = ["OUT", "VSS", "INN", "VDD", "INP", "VCN", "VBP", "VCP", "EN", "ENB"]
     uses = {"VSS": 1, "tail": 1, "VDD": 1}
     for band in nmos + quad + pmos:
-        for net in set(band.stripe_nets) | band.top_nets | band.bottom_nets:
+        for net in band.stripe_nets + sorted(band.top_nets) + sorted(band.bottom_nets):
             uses[net] = uses.get(net, 0) + 1
     internal = sorted(net for net, count in uses.items() if count > 1 and net not in channel_nets)
     channel_nets += internal
@@ -496,13 +500,14 @@ def main():
                        [("VSS", y_vss), ("OUT", y_out)] + [(net, height) for net in PORTS])
 
     # PORTS
-    for net in PORTS:
+    for index, net in enumerate(PORTS):
         xt = positions[net]
-        ys = [y for _, y in drawing.nets.get(net, [])] + [height]
+        ys = [y for _, y in drawing.nets.get(net, [])] + [height - 4.0]
         drawing.rect(METAL3, xt - 0.15, min(ys) - 0.15, xt + 0.15, height + 0.15)
-        drawing.rect(METAL3_PIN, xt - 0.15, height - 0.85, xt + 0.15, height + 0.15)
+        drawing.rect(METAL3_PIN, xt - 0.15, height - 4.15, xt + 0.15, height + 0.15)
         for layer in (METAL3_PIN, METAL3_TEXT):
-            drawing.top.add(gdstk.Label(net, (xt, height - 0.35), layer=layer[0], texttype=layer[1]))
+            drawing.top.add(gdstk.Label(net, (xt, height - 0.35 - 1.25 * (index % 4)),
+                                        layer=layer[0], texttype=layer[1]))
 
     library = gdstk.Library("ota_core", unit=1e-6, precision=1e-9)
     library.add(drawing.top, *drawing.top.dependencies(True))
