@@ -35,13 +35,13 @@ The dummies' gates are tied to their source net, so netgen drops them as shorted
 
 ## Latch-up and taps
 
-The NMOS block sits inside a ptap ring. Our own measurement (`python3 -m foster_mux.rules build/gds/ota_core.gds`, bench `rules`) puts every part of the N+ area outside an NWell within 15.2 um of a substrate tie, against 20 um for LU.b, and finds no space beside wide Metal1 to Metal5 or TopMetal2 under its bar. Both wells are closed by ntap rings. All tracks and straps are 0.3 um wide at 0.3 um space, so the wide-metal rules only bind at Cc's plate and the via landings.
+The NMOS block sits inside a ptap ring. Our own measurement (`python3 -m foster_mux.rules build/gds/ota_core.gds`, bench `rules`) puts every part of the N+ area outside an NWell within 15.2 um of a substrate tie, against 20 um for LU.b, and finds no space beside wide Metal1 to Metal5 or TopMetal2 under its bar. Both wells are closed by ntap rings. All tracks, straps and ring metal are 0.3 um wide at 0.3 um space, so the wide-metal rules can only apply near Cc's plate and its Metal4 and Metal5 connections.
 
 ## Results
 
 `signoff run signoff/ota_core.toml` ends in SIGNOFF PASS. KLayout's deck finds no DRC error, and LVS matches 101 extracted devices against the schematic after parallel fingers are merged and the shorted dummies dropped. The planted fault (below) is caught.
 
-Magic's extraction (capacitance only) gives 361.6 fF of wiring in all (`ota_core.wiring_fF`), against 135 fF of wire loads that the schematic carried. The largest node totals are g4 60.8 fF, g3 57.9 fF, tail 55.9 fF, x4 54.3 fF and x3 50.7 fF, against 15 to 20 fF estimated. The largest couplings are OUT to VSS (19.2 fF), INN to tail (12.1 fF) and INP to tail (11.0 fF), the last two mostly gate bars and straps over the quad's own well.
+Magic's extraction (capacitance only) gives 361.6 fF of wiring in all (`ota_core.wiring_fF`), against 135 fF of wire loads that the schematic carried. The largest node totals are g4 60.8 fF, g3 57.9 fF, tail 55.9 fF, x4 54.3 fF and x3 50.7 fF, against 15 to 20 fF estimated. The largest couplings are OUT to VSS (19.2 fF), INN to tail (12.1 fF) and INP to tail (11.0 fF). The quad's gate bars and straps run over its own well, which is tail.
 
 | Figure | Bench and corner | Schematic | Extracted |
 |---|---|---|---|
@@ -57,7 +57,7 @@ Magic's extraction (capacitance only) gives 361.6 fF of wiring in all (`ota_core
 | wakeup_us | scan, ss_cold | 0.797 | 0.778 |
 | settle_ns (channel_switch) | scan, ss_cold | 200.6 | 200.0 |
 
-The schematic column is the README's run, with the wire loads. The DC gain does not depend on capacitance, so it is unchanged. The phase margin gained about 0.6 deg at both corners even though the extracted folding and mirror nodes carry more than their estimates. We have not traced the gain to one node.
+The schematic column is the README's run, with the wire loads. The DC gain does not depend on capacitance, so it is unchanged. The phase margin gained 0.6 to 0.7 deg even though the extracted folding and mirror nodes carry more than their estimates. We have not traced the gain to one node.
 
 ## Planted fault
 
@@ -66,7 +66,7 @@ The schematic column is the README's run, with the wire loads. The DC gain does 
 ## Failures met
 
 - **Metal1 under its minimum area (M1.d).** The gate strap of a single-finger device (MSn5) was 0.26 um by 0.3 um. Straps are now at least 0.43 um long.
-- **Metal3 under its minimum area (M3.d).** Nets met in one row only (t0, s7, s8, d3b and others) got a trunk of a single via landing. Such nets now stay on their Metal2 track and get no trunk.
+- **Metal3 under its minimum area (M3.d).** Nets met in one row only (t0, s7 and s8) got a trunk of a single via landing. Such nets now stay on their Metal2 track and get no trunk.
 - **Shorts after the quad moved west of the channel.** Its Metal2 tracks met the Metal2 coming from the east block in the channel, and LVS reported ENB and VDD merged with x3, g4 and x4. The west side now crosses the channel on Metal4.
 - **Metal3 area again at the Metal4 crossings.** The Metal3 landing of each Via2 and Via3 stack was 0.3 um square. It is now 0.5 um long.
 - **Phase margin 60.4 deg at ff_cold on the first extraction.** OUT and INN trunks lay beside INP, with 7.5 fF and 8.4 fF of coupling into the + input, which hangs on the mux resistance. With INP moved two trunks away the margin was 61.9 deg, and 61.6 deg after the floorplan was compacted from 8829 um2 to 6507 um2.
