@@ -48,6 +48,16 @@ def test_farthest_is_worst_in_both_orders():
         assert rules.farthest_distance(np.array(areas), ties) == pytest.approx(expected, abs=0.01)
 
 
+def test_p_plus_in_a_well_is_no_tie(tmp_path):
+    cases = make_rule_cases
+    path = tmp_path / "well_tie.gds"
+    cases.write(path, cases.tie(-16, 0, -15, 1) + [(cases.ACTIV, 0, 0, 1, 1)]
+                + [(cases.NWELL, 2, -2, 8, 3)] + cases.tie(4, 0, 5, 1))
+    code, figures = run(path)
+    assert code == 0
+    assert figures["lu_b_max_um"] == pytest.approx(16.0, abs=0.05)
+
+
 def test_latchup_without_tie_fails():
     with pytest.raises(rules.RuleError):
         rules.farthest_distance(np.array([[0.0, 0.0, 1.0, 1.0]]), np.zeros((0, 4)))
