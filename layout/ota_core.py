@@ -37,7 +37,7 @@ PORTS = ["INP", "INN", "OUT", "VBP", "VCN", "VCP", "EN", "ENB", "VDD", "VSS"]
 TRACK = 0.6      # Metal2 and Metal3, 0.3 wide at 0.3 space, so no wide-metal rule applies
 WIRE = 0.3
 BAR = 0.40       # gate poly bar starts this far beyond the active edge
-GAP = 3.0        # between bands
+GAP = 1.5        # between bands
 
 
 def snap(value):
@@ -63,6 +63,11 @@ def read_devices(path=SCHEMATIC):
             }
         elif model == "cap_cmim":
             devices[fields[0][1:]] = {"model": model, "plus": nets[0], "minus": nets[1],
+                                      "w": um(params["w"]), "l": um(params["l"])}
+        elif model == "rppd":
+            if params.get("b", "0") != "0":
+                raise SystemExit(f"ota_core.py: {fields[0]} is bent, and the layout draws straight rppd only")
+            devices[fields[0][1:]] = {"model": model, "ends": nets[:2], "bulk": nets[2],
                                       "w": um(params["w"]), "l": um(params["l"])}
         else:
             raise SystemExit(f"ota_core.py: no layout for {fields[0]} ({model})")
@@ -346,29 +351,31 @@ def tap_ring(drawing, x0, y0, x1, y1, net, ptype, west):
 
 # FLOORPLAN
 def floorplan(kit, devices):
-    mirror = Unit(kit, devices,
-                  pairs("M3a", 1) + pairs("M4a", 1) + pairs("M3a", 1) + pairs("M3b", 1)
-                  + pairs("M4b", 1) + pairs("M4a", 2) + pairs("M3a", 1), dummy="VSS")
+    # Eight pairs a row give M3a:M3b and M4a:M4b each one centroid, and the second row,
+    # mirrored, brings all four onto the same one.
+    row = (pairs("M3a", 1) + pairs("M4a", 1) + pairs("M3a", 1) + pairs("M3b", 1)
+           + pairs("M4b", 1) + pairs("M4a", 2) + pairs("M3a", 1))
+    mirrored = [(name, right, left) for name, left, right in reversed(row)]
+    mirror_rows = [Unit(kit, devices, row, dummy="VSS"), Unit(kit, devices, mirrored, dummy="VSS")]
     quad_top = Unit(kit, devices,
                     pairs("M1a", 1) + pairs("M1b", 1) + pairs("M2a", 1) + pairs("M2b", 1)
                     + pairs("M2b", 1) + pairs("M2a", 1) + pairs("M1b", 1) + pairs("M1a", 1), dummy="tail")
     quad_bottom = Unit(kit, devices,
                        pairs("M2a", 1) + pairs("M2b", 1) + pairs("M1a", 1) + pairs("M1b", 1)
                        + pairs("M1b", 1) + pairs("M1a", 1) + pairs("M2b", 1) + pairs("M2a", 1), dummy="tail")
-    for name in ("M1a", "M1b", "M2a", "M2b"):
-        if quad_top.count(name) + quad_bottom.count(name) != devices[name]["ng"]:
-            raise SystemExit(f"ota_core.py: quad pattern does not give {name} its fingers")
-    for name in ("M3a", "M3b", "M4a", "M4b"):
-        if mirror.count(name) != devices[name]["ng"]:
-            raise SystemExit(f"ota_core.py: mirror pattern does not give {name} its fingers")
 
-    def alone(name):
-        return Unit(kit, devices, single(name, devices[name]["ng"]))
+    def alone(name, parts=1):
+        if devices[name]["ng"] % parts:
+            raise SystemExit(f"ota_core.py: {name} has {devices[name]['ng']} fingers, not {parts} equal parts")
+        return Unit(kit, devices, single(name, devices[name]["ng"] // parts))
 
     nmos = [
         Band([alone("MSg3"), alone("MSg4")], top=["ENB"]),
-        Band([mirror], top=["g3"], bottom=["g4"]),
-        Band([alone("M5"), alone("M11"), alone("M12"), alone("M6")], top=["VCN"]),
+        Band([mirror_rows[0]], top=["g3"], bottom=["g4"]),
+        Band([mirror_rows[1]], top=["g3"], bottom=["g4"]),
+        Band([alone("M5", 2), alone("M6", 2)], top=["VCN"]),
+        Band([alone("M11"), alone("M12")], top=["VCN"]),
+        Band([alone("M6", 2), alone("M5", 2)], top=["VCN"]),
     ]
     quad = [Band([quad_bottom], top=["INP"], bottom=["INN"]),
             Band([quad_top], top=["INP"], bottom=["INN"])]
@@ -377,6 +384,16 @@ def floorplan(kit, devices):
         Band([alone("M0"), alone("MS0")], top=["VBP"], bottom=["ENB"]),
         Band([alone("MSn5")], top=["EN"]),
     ]
+
+    drawn = {}
+    for band in nmos + quad + pmos:
+        for unit in band.units:
+            for name, _, _ in unit.fingers:
+                drawn[name] = drawn.get(name, 0) + 1
+    for name, device in devices.items():
+        if device["model"].startswith("sg13_hv_") and drawn.get(name, 0) != device["ng"]:
+            raise SystemExit(f"ota_core.py: the floorplan draws {drawn.get(name, 0)} fingers of {name}, "
+                             f"not {device['ng']}")
     return nmos, quad, pmos
 
 
@@ -417,8 +434,46 @@ def draw_capacitor(kit, drawing, device, x, y):
     drawing.top.add(gdstk.Reference(cell, (x, y)))
     plate = shapes_on(cell, METAL5)[0]
     top_plate = shapes_on(cell, TOPMETAL1)[0]
-    return cell, (x + plate[0], y + plate[1], x + plate[2], y + plate[3]), \
+    return (x + plate[0], y + plate[1], x + plate[2], y + plate[3]), \
         (x + top_plate[0], y + top_plate[1], x + top_plate[2], y + top_plate[3])
+
+
+def via_stack(drawing, x, y):
+    """Metal5 down to a Metal3 trunk at (x, y)."""
+    drawing.rect(METAL4, x - 0.5, y - 0.5, x + 0.5, y + 0.5)
+    for dx in (-0.25, 0.25):
+        drawing.rect(VIA4, x + dx - 0.095, y - 0.095, x + dx + 0.095, y + 0.095)
+    drawing.via(VIA3, x, y, METAL3, METAL4)
+
+
+def connect_capacitor(drawing, plate, top_plate, plus, x_plus, minus, x_minus):
+    """Metal5 plate east onto its trunk, top plate through TopVia1 onto its own; returns the trunk ends."""
+    y_minus = plate[1] + 3.0
+    drawing.rect(METAL5, plate[2] - 1.0, y_minus - 1.0, x_minus + 0.5, y_minus + 1.0)
+    via_stack(drawing, x_minus, y_minus)
+    y_plus = plate[3] - 4.0
+    x_top = plate[2] + 1.6
+    drawing.rect(TOPMETAL1, top_plate[2] - 1.0, y_plus - 1.0, x_top + 0.8, y_plus + 1.0)
+    drawing.rect(TOPVIA1, x_top - 0.21, y_plus - 0.21, x_top + 0.21, y_plus + 0.21)
+    drawing.rect(METAL5, x_top - 0.6, y_plus - 0.6, x_plus + 0.5, y_plus + 0.6)
+    via_stack(drawing, x_plus, y_plus)
+    return [(minus, y_minus), (plus, y_plus)]
+
+
+def draw_resistor(kit, drawing, device, x, y):
+    """Straight rppd centred on y; its ends meet Metal2, east."""
+    cell = kit.cell("rppd", w=f"{device['w']:.3f}u", l=f"{device['l']:.3f}u", b=0)
+    y0 = snap(y - device["l"] / 2)
+    drawing.top.add(gdstk.Reference(cell, (x, y0)))
+    pads = [box for box in shapes_on(cell, METAL1)]
+    if len(pads) != 2:
+        raise SystemExit("ota_core.py: unexpected rppd geometry")
+    for net, (x0, p0, x1, p1) in zip(device["ends"], sorted(pads, key=lambda box: box[1])):
+        xv, yv = x + x1 - 0.2, y0 + (p0 + p1) / 2
+        drawing.via1(xv, yv)
+        drawing.rect(METAL2, xv - 0.145, yv - WIRE / 2, xv + 0.145, yv + WIRE / 2)
+        drawing.nets.setdefault(net, []).append((xv + 0.145, yv))
+    return []
 
 
 def trunks(drawing, order, x_right, extra):
@@ -427,7 +482,7 @@ def trunks(drawing, order, x_right, extra):
     for index, net in enumerate(order):
         positions[net] = x_right - TRACK * (len(order) - index)
     for net, points in drawing.nets.items():
-        if len(points) < 2 and net not in PORTS:
+        if len(points) + sum(1 for n, _ in extra if n == net) < 2 and net not in PORTS:
             continue
         xt = positions[net]
         ys = [y for _, y in points] + [y for n, y in extra if n == net]
@@ -456,48 +511,58 @@ def main():
 
     # INP keeps two trunks away from OUT and INN, because any charge it takes from them eats phase margin
     channel_nets = ["OUT", "VSS", "INN", "VDD", "INP", "VCN", "VBP", "VCP", "EN", "ENB"]
+    passives = [name for name, device in devices.items() if device["model"] in ("cap_cmim", "rppd")]
     uses = {"VSS": 1, "tail": 1, "VDD": 1}
     for band in nmos + quad + pmos:
         for net in band.stripe_nets + sorted(band.top_nets) + sorted(band.bottom_nets):
             uses[net] = uses.get(net, 0) + 1
+    for name in passives:
+        device = devices[name]
+        for net in device.get("ends", []) + [device.get("plus"), device.get("minus")]:
+            if net:
+                uses[net] = uses.get(net, 0) + 1
     internal = sorted(net for net, count in uses.items() if count > 1 and net not in channel_nets)
     channel_nets += internal
     channel = TRACK * len(channel_nets) + 1.0
 
-    # FLOORPLAN: capacitor and quad west of the trunks, NMOS and PMOS east of them
-    capacitor = next(name for name, device in devices.items() if device["model"] == "cap_cmim")
-    cap_cell, plate, top_plate = draw_capacitor(kit, drawing, devices[capacitor], 0.6, 0.6)
-    x_channel = plate[2] + 1.5
+    def trunk_x(net):
+        return x_channel + 0.5 + TRACK * channel_nets.index(net)
+
+    # FLOORPLAN: capacitors, resistor and quad west of the trunks, NMOS and PMOS east of them
+    capacitors = sorted((name for name in passives if devices[name]["model"] == "cap_cmim"),
+                        key=lambda name: -devices[name]["w"] * devices[name]["l"])
+    resistors = [name for name in passives if devices[name]["model"] == "rppd"]
+    y = 0.6
+    plates = []
+    for name in capacitors:
+        plate, top_plate = draw_capacitor(kit, drawing, devices[name], 0.6, y)
+        plates.append((name, plate, top_plate))
+        y = plate[3] + 2.5 + 0.6
+    x_channel = max(plate[2] for _, plate, _ in plates) + 1.5
     x_array = x_channel + channel
+    if resistors and len(capacitors) < 2:
+        raise SystemExit("ota_core.py: the resistor is placed beside the second capacitor")
+    extra = []
+    for index, name in enumerate(resistors):
+        plate = plates[-1][1]
+        x = plate[2] + 3.0 + 2.5 * index
+        extra += draw_resistor(kit, drawing, devices[name], x, (plate[1] + plate[3]) / 2)
 
     box = draw_region(drawing, nmos, x_array, 0.0, "VSS", well=False, west=True)
     box = draw_region(drawing, pmos, x_array, box[3] + 2.5, "VDD", well=True, west=True)
     height = box[3]
-    box = draw_region(drawing, quad, x_channel - 0.5 - region_width(quad, True), plate[3] + 2.5, "tail",
+    box = draw_region(drawing, quad, x_channel - 0.5 - region_width(quad, True), plates[-1][1][3] + 2.5, "tail",
                       well=True, west=False)
     height = max(height, box[3])
 
-    # CAPACITOR TO ITS TRUNKS
-    x_out = x_channel + 0.5 + TRACK * channel_nets.index("OUT")
-    x_vss = x_channel + 0.5 + TRACK * channel_nets.index("VSS")
-    y_vss = plate[1] + 3.0
-    drawing.rect(METAL5, plate[2] - 1.0, y_vss - 1.0, x_vss + 0.5, y_vss + 1.0)
-    drawing.rect(METAL4, x_vss - 0.5, y_vss - 0.5, x_vss + 0.5, y_vss + 0.5)
-    for dx in (-0.25, 0.25):
-        drawing.rect(VIA4, x_vss + dx - 0.095, y_vss - 0.095, x_vss + dx + 0.095, y_vss + 0.095)
-    drawing.via(VIA3, x_vss, y_vss, METAL3, METAL4)
-    y_out = plate[3] - 4.0
-    x_top = plate[2] + 1.6
-    drawing.rect(TOPMETAL1, top_plate[2] - 1.0, y_out - 1.0, x_top + 0.8, y_out + 1.0)
-    drawing.rect(TOPVIA1, x_top - 0.21, y_out - 0.21, x_top + 0.21, y_out + 0.21)
-    drawing.rect(METAL5, x_top - 0.6, y_out - 0.6, x_out + 0.5, y_out + 0.6)
-    drawing.rect(METAL4, x_out - 0.5, y_out - 0.5, x_out + 0.5, y_out + 0.5)
-    for dx in (-0.25, 0.25):
-        drawing.rect(VIA4, x_out + dx - 0.095, y_out - 0.095, x_out + dx + 0.095, y_out + 0.095)
-    drawing.via(VIA3, x_out, y_out, METAL3, METAL4)
+    # CAPACITORS TO THEIR TRUNKS
+    for name, plate, top_plate in plates:
+        device = devices[name]
+        extra += connect_capacitor(drawing, plate, top_plate, device["plus"], trunk_x(device["plus"]),
+                                   device["minus"], trunk_x(device["minus"]))
 
     positions = trunks(drawing, channel_nets, x_channel + 0.5 + TRACK * len(channel_nets),
-                       [("VSS", y_vss), ("OUT", y_out)] + [(net, height) for net in PORTS])
+                       extra + [(net, height) for net in PORTS])
 
     # PORTS
     for index, net in enumerate(PORTS):
