@@ -1,6 +1,6 @@
 # ota_core layout
 
-The OTA core is drawn by `layout/ota_core.py`, a gdstk script that places the kit's SG13_dev PCells (nmosHV, pmosHV, cmim) and adds its own gate straps, tap rings and wiring. `make layout` writes `build/gds/ota_core.gds`. The script reads W, L and ng of every device from the device lines of `cells/ota_core.spice`, so a size change there is picked up on the next build. It stops with a message when a finger pattern no longer gives a device its ng, or when devices that share a diffusion differ in L or finger width.
+The OTA core is drawn by `layout/ota_core.py`, a gdstk script that places the kit's SG13_dev PCells (nmosHV, pmosHV, cmim, rppd) and adds its own gate straps, tap rings and wiring. `make layout` writes `build/gds/ota_core.gds`. The script reads W, L and ng of every device from the device lines of `cells/ota_core.spice`, so a size change there is picked up on the next build. It stops with a message when the floorplan no longer draws a device's ng fingers, when devices that share a diffusion differ in L or finger width, or when a finger is off the 10 nm grid (the PCell then draws no contacts and says nothing).
 
 ![ota_core layout](ota_core_layout.png)
 
@@ -8,16 +8,17 @@ The picture is rendered from the GDS by `layout/render.py` with the kit's layer 
 
 ## Floorplan
 
-The core is 91.8 um by 70.9 um (6507 um2, `ota_core.area_um2` of `signoff run signoff/ota_core.toml`). A vertical channel of Metal3 trunks, one a net, runs through the middle. Every device row gets Metal2 tracks, one a net, with a Via1 on each source or drain stripe of that net, and the tracks run to the channel. Blocks east of the channel reach their trunks on Metal2. The quad and the capacitor sit west of it, and their wires cross the channel on Metal4, so they never meet the Metal2 coming from the east.
+The core is 93.1 um by 105.3 um (9797 um2, `ota_core.area_um2` of `signoff run signoff/ota_core.toml`). A vertical channel of Metal3 trunks, one a net, runs through the middle. Every device row gets Metal2 tracks, one a net, with a Via1 on each source or drain stripe of that net, and the tracks run to the channel. Blocks east of the channel reach their trunks on Metal2. The quad and the capacitor sit west of it, and their wires cross the channel on Metal4, so they never meet the Metal2 coming from the east.
 
 | Place | Contents | Ring |
 |---|---|---|
-| east, bottom | MSg3 MSg4, the mirror row, then M5 M11 M12 M6 | ptap ring on VSS |
+| east, bottom | MSg3 MSg4, two mirror rows, then M5 M6, M11 M12 and M6 M5 | ptap ring on VSS |
 | east, top | M9 M7 M8 M10, then M0 MS0, then MSn5 | NWell with an ntap ring on VDD |
 | west, top | the input quad, two rows | own NWell with an ntap ring on tail |
+| west, middle | Cz (cap_cmim 31.6 um by 31.6 um) with Rz (rppd 1 um by 7.69 um) beside it | |
 | west, bottom | Cc, cap_cmim 40.8 um by 40.8 um | |
 
-Gates are joined by a poly bar with contacts and a Metal1 strap, above the row for one gate net and below it for the other. Cc has its top plate (TopMetal1) on OUT and its Metal5 plate on VSS. The top plate leaves through TopVia1 to a Metal5 island and a via stack onto the OUT trunk. The ports are labelled on the Metal3 trunks at the top edge of the channel (pin and text on 30/2, text on 30/25).
+Gates are joined by a poly bar with contacts and a Metal1 strap, above the row for one gate net and below it for the other. Each capacitor has its top plate (TopMetal1) on its first node (OUT for Cc, cz for Cz) and its Metal5 plate on VSS. The top plate leaves through TopVia1 to a Metal5 island and a via stack onto its trunk. M5 and M6 are drawn as two PCells of half their fingers each, in the first and third cascode rows, so that no row grows wider than the mirror rows. The ports are labelled on the Metal3 trunks at the top edge of the channel (pin and text on 30/2, text on 30/25).
 
 Trunk order matters for the loop. INP lies two trunks away from OUT and from INN, with VSS and VDD between them. In the first order, with INP beside OUT, the extraction gave 7.5 fF from INP to OUT and 8.4 fF from INP to INN.
 
@@ -27,9 +28,10 @@ Trunk order matters for the loop. INP lies two trunks away from OUT and from INN
 |---|---|---|
 | Quad, upper row | M1a M1b M2a M2b M2b M2a M1b M1a | one finger at each end, all terminals on tail |
 | Quad, lower row | M2a M2b M1a M1b M1b M1a M2b M2a | one finger at each end, all terminals on tail |
-| Mirrors, one row | M3a M4a M3a M3b M4b M4a M4a M3a | one finger at each end, all terminals on VSS |
+| Mirrors, upper row | M3a M4a M4a M4b M3b M3a M4a M3a | one finger at each end, all terminals on VSS |
+| Mirrors, lower row | M3a M4a M3a M3b M4b M4a M4a M3a | one finger at each end, all terminals on VSS |
 
-In the quad, the INP pair and the INN pair form ABBA over BAAB, and each of the four halves is symmetric about the centre of its row, so all four share one centroid. Each pair of fingers shares its drain, and the tail is the shared source between pairs. In the mirror row, M3a takes pair slots 0, 2 and 7 and M3b slot 3 (centroid 3 for both), and M4a takes slots 1, 5 and 6 and M4b slot 4 (centroid 4 for both), so each 3:1 mirror shares one centroid. The two mirrors are one slot apart, because a row of eight pairs cannot give both a one-pair device and a three-pair device the row centre. The cascodes, the PMOS mirror and the switches are single PCells placed symmetrically in their rows.
+In the quad, the INP pair and the INN pair form ABBA over BAAB, and each of the four halves is symmetric about the centre of its row, so all four share one centroid. Each pair of fingers shares its drain, and the tail is the shared source between pairs. In the lower mirror row, M3a takes pair slots 0, 2 and 7 and M3b slot 3 (centroid 3 for both), and M4a takes slots 1, 5 and 6 and M4b slot 4 (centroid 4 for both), so each 3:1 mirror shares one centroid within the row. The upper row is the lower one mirrored, where both centroids move to 4 and 3, so over the two rows all four devices share the centre of the array. The cascodes, the PMOS mirror and the switches are single PCells placed symmetrically in their rows.
 
 The dummies' gates are tied to their source net, so netgen drops them as shorted devices.
 
@@ -39,25 +41,31 @@ The NMOS block sits inside a ptap ring. Our own measurement (`python3 -m foster_
 
 ## Results
 
-`signoff run signoff/ota_core.toml` ends in SIGNOFF PASS. KLayout's deck finds no DRC error, and LVS matches 101 extracted devices against the schematic after parallel fingers are merged and the shorted dummies dropped. The planted fault (below) is caught.
+`signoff run signoff/ota_core.toml` ends in SIGNOFF PASS. KLayout's deck finds no DRC error, and LVS matches the 151 extracted devices (each MOS finger is one) against the schematic after parallel fingers are merged and the shorted dummies dropped. The planted fault (below) is caught.
 
-Magic's extraction (capacitance only) gives 361.6 fF of wiring in all (`ota_core.wiring_fF`), against 135 fF of wire loads that the schematic carried. The largest node totals are g4 60.8 fF, g3 57.9 fF, tail 55.9 fF, x4 54.3 fF and x3 50.7 fF, against 15 to 20 fF estimated. The largest couplings are OUT to VSS (19.2 fF), INN to tail (12.1 fF) and INP to tail (11.0 fF). The quad's gate bars and straps run over its own well, which is tail.
+Magic's extraction (capacitance only) gives 577.8 fF of wiring in all (`ota_core.wiring_fF`). The schematic carried 135 fF of wire loads before the core was drawn. The largest node totals are VCN 131.1 fF, g4 91.5 fF, x3 88.7 fF, g3 88.5 fF and x4 83.0 fF. The largest couplings are VCN to VSS (84.4 fF), whose gate bars and straps run the length of three cascode rows, g3 and g4 to VSS (29.9 fF and 29.0 fF), OUT to VSS (24.6 fF) and x3 to x4 (21.7 fF). INP and INN carry 20.6 fF and 23.5 fF, of which 11.0 fF and 12.1 fF go to tail, because the quad's gate bars and straps run over its own well.
+
+The table compares the extracted core with its schematic at the same sizes, which no longer carries wire loads (`signoff sim ... --schematic`).
 
 | Figure | Bench and corner | Schematic | Extracted |
 |---|---|---|---|
-| dc_gain_db | gain (ota_core.toml), tt | 77.8 | 77.8 |
-| dc_gain_db | gain (ota_core.toml), ss_cold | 76.3 | 76.3 |
-| dc_gain_db | gain (ota_core.toml), ss_hot | 78.6 | 78.6 |
-| dc_gain_db | gain (ota_core.toml), ff_cold | 76.2 | 76.2 |
-| dc_gain_db | gain (ota_core.toml), ff_hot | 78.1 | 78.1 |
-| dc_gain_db | gain (foster_mux.toml), ss_hot and ff_hot | 78.6, 78.1 | 78.6, 78.1 |
-| phase_margin_deg | loop, ff_cold | 60.9 | 61.6 |
-| phase_margin_deg | loop, tt | 66.6 | 67.2 |
-| unity_mhz | loop, tt | 22.5 | 22.6 |
-| wakeup_us | scan, ss_cold | 0.797 | 0.778 |
-| settle_ns (channel_switch) | scan, ss_cold | 200.6 | 200.0 |
+| dc_gain_db | gain, tt | 83.5 | 83.5 |
+| dc_gain_db | gain, ss_cold | 83.0 | 83.0 |
+| dc_gain_db | gain, ss_hot | 84.4 | 84.4 |
+| dc_gain_db | gain, ff_cold | 81.6 | 81.6 |
+| dc_gain_db | gain, ff_hot | 83.2 | 83.2 |
+| phase_margin_deg | loop, ff_cold | 63.8 | 63.8 |
+| phase_margin_deg | loop, tt | 69.8 | 69.6 |
+| unity_mhz | loop, ff_cold | 25.7 | 25.9 |
+| unity_mhz | loop, tt | 17.8 | 17.8 |
+| wakeup_us | scan, ss_cold | 1.033 | 1.056 |
+| settle_ns (channel_switch) | scan, ss_cold | 249.7 | 246.5 |
+| error_mv (function) | scan, ss_cold | 0.114 | 0.123 |
+| hold_error_mv (sample_hold) | scan, ss_cold | 0.422 | 0.407 |
 
-The schematic column is the README's run, with the wire loads. The DC gain does not depend on capacitance, so it is unchanged. The phase margin gained 0.6 to 0.7 deg even though the extracted folding and mirror nodes carry more than their estimates. We have not traced the gain to one node.
+The extracted gain figures come from both `gain` in `signoff/foster_mux.toml` and `gain` (benches/core_gain.sp) in `signoff/ota_core.toml`, which agree to 0.01 dB. The DC gain does not depend on capacitance, so it is unchanged. The phase margin moves by 0.2 deg at most, and the wake-up by 23 ns.
+
+The first floorplan, drawn for the earlier sizes (one mirror row, 1 um cascodes, Cc alone), was 6507 um2 with 361.6 fF of wiring. It gave 61.6 deg at ff_cold against 60.9 deg for its schematic with wire loads, and the same DC gain at every corner.
 
 ## Planted fault
 
@@ -69,6 +77,9 @@ The schematic column is the README's run, with the wire loads. The DC gain does 
 - **Metal3 under its minimum area (M3.d).** Nets met in one row only (t0, s7 and s8) got a trunk of a single via landing. Such nets now stay on their Metal2 track and get no trunk.
 - **Shorts after the quad moved west of the channel.** Its Metal2 tracks met the Metal2 coming from the east block in the channel, and LVS reported ENB and VDD merged with x3, g4 and x4. The west side now crosses the channel on Metal4.
 - **Metal3 area again at the Metal4 crossings.** The Metal3 landing of each Via2 and Via3 stack was 0.3 um square. It is now 0.5 um long.
+- **The mirrored mirror row did not build.** Reversing the finger list kept each finger's source and drain in their old order, and the script stopped on a finger that shared no net with its neighbour. Each finger's ends are now swapped as well.
+- **Port pin past the end of its trunk (Pin.f_M3).** With the labels staggered over 4 um, the pin of EN, whose trunk is short, stuck out below the Metal3. Every port trunk now reaches at least 4 um down from the top edge.
+- **function rows not measured at ss_cold after the resizing.** `scan` printed error_mv = 0.123, and signoff took so small a figure against a 5 mV limit for one that lacks its unit prefix. The figure is in mV (foster_mux/scan.py), so the scan bench lists it in `as_printed`.
 - **Phase margin 60.4 deg at ff_cold on the first extraction.** OUT and INN trunks lay beside INP, with 7.5 fF and 8.4 fF of coupling into the + input, which hangs on the mux resistance. With INP moved two trunks away the margin was 61.9 deg, and 61.6 deg after the floorplan was compacted from 8829 um2 to 6507 um2.
 
 ## Open items
