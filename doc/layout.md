@@ -8,7 +8,7 @@ The picture is rendered from the GDS by `layout/render.py` with the kit's layer 
 
 ## Floorplan
 
-The core is 93.1 um by 105.3 um (9797 um2, `ota_core.area_um2` of `signoff run signoff/ota_core.toml`). A vertical channel of Metal3 trunks, one a net, runs through the middle. Every device row gets Metal2 tracks, one a net, with a Via1 on each source or drain stripe of that net, and the tracks run to the channel. Blocks east of the channel reach their trunks on Metal2. The quad and the capacitor sit west of it, and their wires cross the channel on Metal4, so they never meet the Metal2 coming from the east.
+The core is 93.1 um by 105.3 um (9797 um2, `ota_core.area_um2` of `signoff run signoff/ota_core.toml`). A vertical channel of Metal3 trunks, one a net, runs through the middle. Every device row gets Metal2 tracks, one a net, with a Via1 on each source or drain stripe of that net, and the tracks run to the channel. Blocks east of the channel reach their trunks on Metal2. The quad, the two capacitors and Rz sit west of it, and their wires cross the channel on Metal4, so they never meet the Metal2 coming from the east.
 
 | Place | Contents | Ring |
 |---|---|---|
@@ -37,13 +37,13 @@ The dummies' gates are tied to their source net, so netgen drops them as shorted
 
 ## Latch-up and taps
 
-The NMOS block sits inside a ptap ring. Our own measurement (`python3 -m foster_mux.rules build/gds/ota_core.gds`, bench `rules`) puts every part of the N+ area outside an NWell within 15.2 um of a substrate tie, against 20 um for LU.b, and finds no space beside wide Metal1 to Metal5 or TopMetal2 under its bar. Both wells are closed by ntap rings. All tracks, straps and ring metal are 0.3 um wide at 0.3 um space, so the wide-metal rules can only apply near Cc's plate and its Metal4 and Metal5 connections.
+The NMOS block sits inside a ptap ring. Our own measurement (`python3 -m foster_mux.rules build/gds/ota_core.gds`, bench `rules`) puts every part of the N+ area outside an NWell within 17.8 um of a substrate tie, against 20 um for LU.b, and finds no space beside wide Metal1 to Metal5 or TopMetal2 under its bar. Both wells are closed by ntap rings. All tracks, straps and ring metal are 0.3 um wide at 0.3 um space, so the wide-metal rules can only apply near the capacitor plates and their Metal4 and Metal5 connections.
 
 ## Results
 
 `signoff run signoff/ota_core.toml` ends in SIGNOFF PASS. KLayout's deck finds no DRC error, and LVS matches the 151 extracted devices (each MOS finger is one) against the schematic after parallel fingers are merged and the shorted dummies dropped. The planted fault (below) is caught.
 
-Magic's extraction (capacitance only) gives 577.8 fF of wiring in all (`ota_core.wiring_fF`). The schematic carried 135 fF of wire loads before the core was drawn. The largest node totals are VCN 131.1 fF, g4 91.5 fF, x3 88.7 fF, g3 88.5 fF and x4 83.0 fF. The largest couplings are VCN to VSS (84.4 fF), whose gate bars and straps run the length of three cascode rows, g3 and g4 to VSS (29.9 fF and 29.0 fF), OUT to VSS (24.6 fF) and x3 to x4 (21.7 fF). INP and INN carry 20.6 fF and 23.5 fF, of which 11.0 fF and 12.1 fF go to tail, because the quad's gate bars and straps run over its own well.
+Magic's extraction (capacitance only) gives 577.8 fF of wiring in all (`ota_core.wiring_fF`). The schematic carried 135 fF of wire loads before the core was drawn. The largest node totals are VCN 131.1 fF, g4 91.5 fF, x3 88.7 fF, g3 88.5 fF and x4 83.0 fF. The largest couplings are VCN to VSS (84.4 fF), whose gate bars and straps run the length of three cascode rows, g3 and g4 to VSS (29.9 fF and 29.0 fF), OUT to VSS (24.6 fF) and x3 to x4 (21.7 fF). INP and INN carry 20.6 fF and 23.5 fF, of which 10.9 fF and 12.0 fF go to tail. The quad's gate bars and straps run over its own well, which is tail.
 
 The table compares the extracted core with its schematic at the same sizes, which no longer carries wire loads (`signoff sim ... --schematic`).
 
@@ -63,7 +63,7 @@ The table compares the extracted core with its schematic at the same sizes, whic
 | error_mv (function) | scan, ss_cold | 0.114 | 0.123 |
 | hold_error_mv (sample_hold) | scan, ss_cold | 0.422 | 0.407 |
 
-The extracted gain figures come from both `gain` in `signoff/foster_mux.toml` and `gain` (benches/core_gain.sp) in `signoff/ota_core.toml`, which agree to 0.01 dB. The DC gain does not depend on capacitance, so it is unchanged. The phase margin moves by 0.2 deg at most, and the wake-up by 23 ns.
+The extracted gain figures come from `gain` (benches/core_gain.sp) in `signoff/ota_core.toml`, and `gain` in `signoff/foster_mux.toml` gave the same to 0.01 dB at ss_hot and ff_hot. The DC gain does not depend on capacitance, so it is unchanged. The phase margin moves by 0.2 deg at most, and the wake-up by 23 ns.
 
 The first floorplan, drawn for the earlier sizes (one mirror row, 1 um cascodes, Cc alone), was 6507 um2 with 361.6 fF of wiring. It gave 61.6 deg at ff_cold against 60.9 deg for its schematic with wire loads, and the same DC gain at every corner.
 
