@@ -38,7 +38,7 @@ Every switch is idle while EN is high. With EN low, MS0 opens the tail, MSg3 and
 
 ## Results
 
-The core is drawn (`layout/ota_core.py`), and its wire loads were removed from the netlist once extraction gave the real ones. The layout note has the extracted figures. The table below holds schematic figures of the OTA with the bias and the wire loads, from `signoff sim signoff/foster_mux.toml BENCH --corner CORNER`. The loop bench drives INP through the 10 kohm source and mux4, and loads OUT with outsw and the 2 pF cap_cmim.
+Schematic figures, OTA with the bias, from `signoff sim signoff/foster_mux.toml BENCH --corner CORNER`. The loop bench drives INP through the 10 kohm source and mux4, and loads OUT with outsw and the 2 pF cap_cmim.
 
 | Corner | dc_gain_db | phase_margin_deg | unity_mhz | headroom_mv (0.5 / 1.0 / 1.7 V in) | idd_ua_in100 |
 |---|---|---|---|---|---|
@@ -63,4 +63,4 @@ The supply current is that of the OTA and the bias together at 1.0 V input. The 
 - f_u is 22.5 MHz at tt and 16.2 MHz at ss_hot, below the planned 28 MHz and 20 MHz, and the ideal slew rate falls to about 3 x 52 uA / 4.7 pF = 33 V/us at tt. The channel-switch budget must be rechecked with these figures.
 - The quad has 26.9 um2 a half rather than 40 um2. From the sizes, the offset sigma is estimated at 1.96 mV (mirrors), 0.97 mV (quad) and 0.35 mV (M9 M10), 2.2 mV in all. This is a hand estimate, and the `offset` bench has not been run.
 - A scratch transient of a 0.5 V to 1.7 V step through the mux settled within 1 mV in 90 ns (rise) and 72 ns (fall) at tt, and 101 ns and 71 ns at ss_cold, but overshot by 71 mV at tt and 115 mV at ff_cold after slewing. The `scan` bench should confirm this with the sequencer.
-- The headroom bench probes the OTA's devices by their schematic names, which the extracted core numbers afresh, so it gives no figure now that the core is drawn (see the layout note). The gain bench probes only the bias, and startup probes no OTA device.
+- The gain, headroom and startup benches probe devices by their schematic names, so they will need the labels of the drawn core once it is extracted.
