@@ -370,7 +370,7 @@ def floorplan(kit, devices):
         return Unit(kit, devices, single(name, devices[name]["ng"] // parts))
 
     nmos = [
-        Band([alone("MSg3"), alone("MSg4")], top=["ENB"]),
+        Band([alone("MSx3"), alone("MSg3"), alone("MSg4"), alone("MSx4")], top=["ENB"]),
         Band([mirror_rows[0]], top=["g3"], bottom=["g4"]),
         Band([mirror_rows[1]], top=["g3"], bottom=["g4"]),
         Band([alone("M5", 2), alone("M6", 2)], top=["VCN"]),
@@ -382,7 +382,7 @@ def floorplan(kit, devices):
     pmos = [
         Band([alone("M9"), alone("M7"), alone("M8"), alone("M10")], top=["n5"], bottom=["VCP"]),
         Band([alone("M0"), alone("MS0")], top=["VBP"], bottom=["ENB"]),
-        Band([alone("MSn5")], top=["EN"]),
+        Band([alone("MSs7"), alone("MSn5"), alone("MSt0"), alone("MSs8")], top=["EN"]),
     ]
 
     drawn = {}
