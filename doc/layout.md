@@ -8,12 +8,12 @@ The picture is rendered from the GDS by `layout/render.py` with the kit's layer 
 
 ## Floorplan
 
-The core is 93.1 um by 105.3 um (9797 um2, `ota_core.area_um2` of `signoff run signoff/ota_core.toml`). A vertical channel of Metal3 trunks, one a net, runs through the middle. Every device row gets Metal2 tracks, one a net, with a Via1 on each source or drain stripe of that net, and the tracks run to the channel. Blocks east of the channel reach their trunks on Metal2. The quad, the two capacitors and Rz sit west of it, and their wires cross the channel on Metal4, so they never meet the Metal2 coming from the east.
+The core is 94.9 um by 108.3 um (10271 um2, `ota_core.area_um2` of `signoff run signoff/ota_core.toml`). A vertical channel of Metal3 trunks, one a net, runs through the middle. Every device row gets Metal2 tracks, one a net, with a Via1 on each source or drain stripe of that net, and the tracks run to the channel. Blocks east of the channel reach their trunks on Metal2. The quad, the two capacitors and Rz sit west of it, and their wires cross the channel on Metal4, so they never meet the Metal2 coming from the east.
 
 | Place | Contents | Ring |
 |---|---|---|
-| east, bottom | MSg3 MSg4, two mirror rows, then M5 M6, M11 M12 and M6 M5 | ptap ring on VSS |
-| east, top | M9 M7 M8 M10, then M0 MS0, then MSn5 | NWell with an ntap ring on VDD |
+| east, bottom | the pulls MSx3 MSg3 MSg4 MSx4, two mirror rows, then M5 M6, M11 M12 and M6 M5 | ptap ring on VSS |
+| east, top | M9 M7 M8 M10, then M0 MS0, then the pulls MSs7 MSn5 MSt0 MSs8 | NWell with an ntap ring on VDD |
 | west, top | the input quad, two rows | own NWell with an ntap ring on tail |
 | west, middle | Cz (cap_cmim 31.6 um by 31.6 um) with Rz (rppd 1 um by 7.69 um) beside it | |
 | west, bottom | Cc, cap_cmim 40.8 um by 40.8 um | |
@@ -41,31 +41,35 @@ The NMOS block sits inside a ptap ring. Our own measurement (`python3 -m foster_
 
 ## Results
 
-`signoff run signoff/ota_core.toml` ends in SIGNOFF PASS. KLayout's deck finds no DRC error, and LVS matches the 151 extracted devices (each MOS finger is one) against the schematic after parallel fingers are merged and the shorted dummies dropped. The planted fault (below) is caught.
+`signoff run signoff/ota_core.toml` ends in SIGNOFF PASS. KLayout's deck finds no DRC error, and LVS matches the 156 extracted devices (each MOS finger is one) against the schematic after parallel fingers are merged and the shorted dummies dropped. The planted fault (below) is caught.
 
-Magic's extraction (capacitance only) gives 577.8 fF of wiring in all (`ota_core.wiring_fF`). The schematic carried 135 fF of wire loads before the core was drawn. The largest node totals are VCN 131.1 fF, g4 91.5 fF, x3 88.7 fF, g3 88.5 fF and x4 83.0 fF. The largest couplings are VCN to VSS (84.4 fF), whose gate bars and straps run the length of three cascode rows, g3 and g4 to VSS (29.9 fF and 29.0 fF), OUT to VSS (24.6 fF) and x3 to x4 (21.7 fF). INP and INN carry 20.6 fF and 23.5 fF, of which 10.9 fF and 12.0 fF go to tail. The quad's gate bars and straps run over its own well, which is tail.
+Magic's extraction (capacitance only) gives 624.3 fF of wiring in all (`ota_core.wiring_fF`). The schematic carried 135 fF of wire loads before the core was drawn. The largest node totals are VCN 132.2 fF, g4 94.9 fF, x3 94.5 fF, x4 89.8 fF and g3 89.1 fF. The largest couplings are VCN to VSS (84.7 fF), whose gate bars and straps run the length of three cascode rows, g4 and g3 to VSS (28.7 fF and 27.2 fF), OUT to VSS (25.1 fF) and x3 to x4 (22.7 fF). INP and INN carry 21.4 fF and 24.4 fF, of which 10.9 fF and 12.0 fF go to tail. The quad's gate bars and straps run over its own well, which is tail.
 
 The table compares the extracted core with its schematic at the same sizes, which no longer carries wire loads (`signoff sim ... --schematic`).
 
 | Figure | Bench and corner | Schematic | Extracted |
 |---|---|---|---|
-| dc_gain_db | gain, tt | 83.5 | 83.5 |
-| dc_gain_db | gain, ss_cold | 83.0 | 83.0 |
-| dc_gain_db | gain, ss_hot | 84.4 | 84.4 |
-| dc_gain_db | gain, ff_cold | 81.6 | 81.6 |
-| dc_gain_db | gain, ff_hot | 83.2 | 83.2 |
-| phase_margin_deg | loop, ff_cold | 63.8 | 63.8 |
-| phase_margin_deg | loop, tt | 69.8 | 69.6 |
-| unity_mhz | loop, ff_cold | 25.7 | 25.9 |
+| dc_gain_db (1.0 V output) | gain, tt | 81.5 | 81.5 |
+| dc_gain_db | gain, ss_cold | 82.2 | 82.2 |
+| dc_gain_db | gain, ss_hot | 80.0 | 80.0 |
+| dc_gain_db | gain, ff_cold | 81.4 | 81.4 |
+| dc_gain_db | gain, ff_hot | 80.0 | 80.0 |
+| dc_gain_swing_db (0.5 and 1.7 V) | gain, ss_hot | 73.0 | 73.0 |
+| dc_gain_swing_db | gain, ff_hot | 70.5 | 70.5 |
+| phase_margin_deg | loop, ff_cold | 64.5 | 63.9 |
+| phase_margin_deg | loop, tt | 69.7 | 69.0 |
+| gain_margin_db | loop, ff_cold | 15.5 | 14.0 |
+| unity_mhz | loop, ff_cold | 23.2 | 23.3 |
 | unity_mhz | loop, tt | 17.8 | 17.8 |
-| wakeup_us | scan, ss_cold | 1.033 | 1.056 |
-| settle_ns (channel_switch) | scan, ss_cold | 249.7 | 246.5 |
-| error_mv (function) | scan, ss_cold | 0.114 | 0.123 |
-| hold_error_mv (sample_hold) | scan, ss_cold | 0.422 | 0.407 |
+| wakeup_us | scan, ss_cold | 0.612 | 0.624 |
+| settle_ns (channel_switch) | scan, ss_cold | 228.9 | 227.9 |
+| error_mv (function) | scan, ss_cold | 0.124 | 0.134 |
+| hold_error_mv (sample_hold) | scan, ss_cold | 0.422 | 0.406 |
+| wake_overshoot_mv | scan, ss_cold | 29.8 | 36.5 |
 
-The extracted gain figures come from `gain` (benches/core_gain.sp) in `signoff/ota_core.toml`, and `gain` in `signoff/foster_mux.toml` gave the same to 0.01 dB at ss_hot and ff_hot. The DC gain does not depend on capacitance, so it is unchanged. The phase margin moves by 0.2 deg at most, and the wake-up by 23 ns.
+The extracted gain figures come from `gain` (benches/core_gain.sp) in `signoff/ota_core.toml`, and `gain` in `signoff/foster_mux.toml` gave the same at ss_hot and ff_hot. The DC gain does not depend on capacitance, so it is unchanged. The phase margin loses 0.6 to 0.7 deg, the gain margin 1.5 dB at ff_cold, and the wake-up 12 ns with 6.7 mV more overshoot.
 
-The first floorplan, drawn for the earlier sizes (one mirror row, 1 um cascodes, Cc alone), was 6507 um2 with 361.6 fF of wiring. It gave 61.6 deg at ff_cold against 60.9 deg for its schematic with wire loads, and the same DC gain at every corner.
+The first floorplan, drawn for the earlier sizes (one mirror row, 1 um cascodes, Cc alone), was 6507 um2 with 361.6 fF of wiring. It gave 61.6 deg at ff_cold against 60.9 deg for its schematic with wire loads, and the same DC gain at every corner. The second, for the resized core before the sleep pulls and the new VCN bias, was 9797 um2 with 577.8 fF and gave 63.8 deg at ff_cold.
 
 ## Planted fault
 
