@@ -58,15 +58,4 @@ XMSt0 t0 EN VDD VDD sg13_hv_pmos w=0.5u l=0.6u
 XMSs7 s7 EN VDD VDD sg13_hv_pmos w=0.5u l=0.6u
 XMSs8 s8 EN VDD VDD sg13_hv_pmos w=0.5u l=0.6u
 
-* WIRE LOADS
-XCw1 tail VSS cparasitic c=20f
-XCw2 x3 VSS cparasitic c=15f
-XCw3 x4 VSS cparasitic c=15f
-XCw4 g3 VSS cparasitic c=15f
-XCw5 g4 VSS cparasitic c=15f
-XCw6 n5 VSS cparasitic c=15f
-XCw7 OUT VSS cparasitic c=20f
-XCw8 INP VSS cparasitic c=10f
-XCw9 INN VSS cparasitic c=10f
-
 .ends ota_core
