@@ -2,17 +2,22 @@
 + VDD_LS VDD_BIAS VDD_OTA VDD_SW VDDL VSS
 
 * LEVEL SHIFTERS
-Xls_bias BIAS_EN bias_en33 bias_en33b VDDL VDD_LS VSS lvlshift
-Xls_ota OTA_EN ota_en33 ota_en33b VDDL VDD_LS VSS lvlshift
-Xls_sel0 SEL0 sel0_33 sel0_33b VDDL VDD_LS VSS lvlshift
-Xls_sel1 SEL1 sel1_33 sel1_33b VDDL VDD_LS VSS lvlshift
-Xls_sel2 SEL2 sel2_33 sel2_33b VDDL VDD_LS VSS lvlshift
-Xls_sel3 SEL3 sel3_33 sel3_33b VDDL VDD_LS VSS lvlshift
-Xls_out OUT_EN out_en33 out_en33b VDDL VDD_LS VSS lvlshift
+* hold clears every shifter while VDDL is absent, so nothing is enabled from VDD33 alone.
+Xdet VDDL hold VDD_LS VSS vddl_det
+Xls_bias BIAS_EN bias_en33 bias_en33b hold VDDL VDD_LS VSS lvlshift
+Xls_ota OTA_EN ota_en33 ota_en33b hold VDDL VDD_LS VSS lvlshift
+Xls_sel0 SEL0 sel0_33 sel0_33b hold VDDL VDD_LS VSS lvlshift
+Xls_sel1 SEL1 sel1_33 sel1_33b hold VDDL VDD_LS VSS lvlshift
+Xls_sel2 SEL2 sel2_33 sel2_33b hold VDDL VDD_LS VSS lvlshift
+Xls_sel3 SEL3 sel3_33 sel3_33b hold VDDL VDD_LS VSS lvlshift
+Xls_out OUT_EN out_en33 out_en33b hold VDDL VDD_LS VSS lvlshift
+
+* SWITCH DRIVERS
+Xdrv sel0_33 sel1_33 sel2_33 sel3_33 g0 gb0 g1 gb1 g2 gb2 g3 gb3 VDD_SW VSS seldrv
 
 * ANALOG PATH
 Xbias bias_en33 bias_en33b vbp vcn vcp VDD_BIAS VSS bias
-Xmux IN0 IN1 IN2 IN3 sel0_33 sel0_33b sel1_33 sel1_33b sel2_33 sel2_33b sel3_33 sel3_33b mux_out VDD_SW VSS mux4
+Xmux IN0 IN1 IN2 IN3 g0 gb0 g1 gb1 g2 gb2 g3 gb3 mux_out VDD_SW VSS mux4
 Xota mux_out ota_out ota_out vbp vcn vcp ota_en33 ota_en33b VDD_OTA VSS ota_core
 Xout ota_out OUT out_en33 out_en33b VDD_SW VSS outsw
 
@@ -29,6 +34,7 @@ Xw_ota_en ota_en33 VSS cparasitic c=15f
 Xw_ota_enb ota_en33b VSS cparasitic c=15f
 Xw_out_en out_en33 VSS cparasitic c=10f
 Xw_out_enb out_en33b VSS cparasitic c=10f
+Xw_hold hold VSS cparasitic c=15f
 .ends foster_mux_blocks
 
 .subckt foster_mux_analog IN0 IN1 IN2 IN3 OUT BIAS_EN OTA_EN SEL0 SEL1 SEL2 SEL3 OUT_EN VDD33 VDDL VSS

@@ -10,6 +10,7 @@ import numpy as np
 
 HV_DEVICES = ("sg13_hv_nmos", "sg13_hv_pmos")
 RATED_V = 3.3
+SUPPLY_NODE = "vdd33"
 
 
 class StressError(ValueError):
@@ -190,6 +191,33 @@ def stress(devices: list[Device], waves: dict[str, np.ndarray]) -> tuple[int, fl
     return over, worst_v, worst_device
 
 
+def excess(devices: list[Device], waves: dict[str, np.ndarray], supply: str = SUPPLY_NODE) -> tuple[float, str]:
+    """Worst voltage between any two terminals of any device, less the supply at that instant."""
+    if not devices:
+        raise StressError("no HV device in the netlist")
+    if supply not in waves:
+        raise StressError(f"supply node {supply} was not saved")
+    rail = waves[supply]
+
+    def node(name: str) -> np.ndarray:
+        if name in ("0", "gnd"):
+            return np.zeros(len(rail))
+        if name not in waves:
+            raise StressError(f"node {name} was not saved")
+        return waves[name]
+
+    worst_v = -np.inf
+    worst_device = ""
+    for device in devices:
+        terminals = [node(name) for name in (device.drain, device.gate, device.source, device.body)]
+        for first in range(4):
+            for second in range(first + 1, 4):
+                peak = float(np.max(np.abs(terminals[first] - terminals[second]) - rail))
+                if peak > worst_v:
+                    worst_v, worst_device = peak, device.path
+    return worst_v, worst_device
+
+
 def main(argv=None) -> int:
     argv = sys.argv[1:] if argv is None else argv
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
@@ -197,7 +225,9 @@ def main(argv=None) -> int:
     try:
         top, subcircuits = read_netlist(folder / "run.sp", [folder, Path.cwd()])
         devices = hv_devices(top, subcircuits)
-        over, worst_v, worst_device = stress(devices, read_raw(raw))
+        waves = read_raw(raw)
+        over, worst_v, worst_device = stress(devices, waves)
+        excess_v, excess_device = excess(devices, waves)
     except (StressError, OSError) as error:
         print(f"stress: {error}", file=sys.stderr)
         return 1
@@ -207,6 +237,8 @@ def main(argv=None) -> int:
     print(f"overstress_v = {worst_v:.4g}")
     print(f"stress_checked_devices = {len(devices)}")
     print(f"worst stressed device: {worst_device}")
+    print(f"overstress_excess_mv = {excess_v * 1e3:.4g}")
+    print(f"worst device above the supply: {excess_device}")
     return 0
 
 

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from foster_mux.stress import StressError, hv_devices, read_netlist, read_raw, stress
+from foster_mux.stress import StressError, excess, hv_devices, read_netlist, read_raw, stress
 
 DECK = """* stress case
 .include block.spice
@@ -99,3 +99,66 @@ def test_missing_include_fails(tmp_path):
     (tmp_path / "run.sp").write_text(DECK)
     with pytest.raises(StressError):
         read_netlist(tmp_path / "run.sp", [tmp_path])
+
+
+# EXCESS OVER THE SUPPLY
+
+def waves_for(netlist, tmp_path, supply, inner, low=None):
+    time = np.linspace(0, 10e-9, supply.size)
+    low = 0 * time if low is None else low
+    write_raw(tmp_path / "e.raw", {"time": time, "a": low, "xtop.mid": inner, "y": 0 * time, "vdd": supply,
+                                    "vdd33": supply})
+    return read_raw(tmp_path / "e.raw")
+
+
+def test_dip_below_ground_is_excess(netlist, tmp_path):
+    supply = np.full(11, 3.6)
+    low = np.zeros(11)
+    low[4] = -0.12
+    waves = waves_for(netlist, tmp_path, supply, supply, low)
+    worst, device = excess(hv_devices(*netlist), waves)
+    assert worst == pytest.approx(0.12)
+    assert device == "xtop.xinv1.xmp"
+
+
+def test_full_supply_is_no_excess(netlist, tmp_path):
+    supply = np.full(11, 3.6)
+    waves = waves_for(netlist, tmp_path, supply, np.full(11, 3.0))
+    worst, _ = excess(hv_devices(*netlist), waves)
+    assert worst == pytest.approx(0.0)
+
+
+def test_supply_is_taken_at_each_instant(netlist, tmp_path):
+    supply = np.linspace(0.0, 3.6, 11)
+    inner = np.full(11, 3.0)
+    waves = waves_for(netlist, tmp_path, supply, inner)
+    worst, _ = excess(hv_devices(*netlist), waves)
+    assert worst == pytest.approx(3.0)
+
+
+def test_worst_device_in_either_order(tmp_path):
+    (tmp_path / "run.sp").write_text(DECK)
+    (tmp_path / "block.spice").write_text(BLOCK)
+    devices = hv_devices(*read_netlist(tmp_path / "run.sp", [tmp_path]))
+    time = np.linspace(0, 10e-9, 11)
+    supply = np.full(11, 3.6)
+    first = np.zeros(11)
+    first[3] = -0.1
+    second = np.zeros(11)
+    second[7] = -0.25
+    write_raw(tmp_path / "o.raw", {"time": time, "a": first, "xtop.mid": supply, "y": second,
+                                   "vdd": supply, "vdd33": supply})
+    waves = read_raw(tmp_path / "o.raw")
+    for order in (devices, devices[::-1]):
+        worst, device = excess(order, waves)
+        assert worst == pytest.approx(0.25)
+        assert device.startswith("xtop.xinv2.")
+    worst, device = excess(devices[:2], waves)
+    assert worst == pytest.approx(0.1) and device.startswith("xtop.xinv1.")
+
+
+def test_missing_supply_fails(netlist, tmp_path):
+    time = np.linspace(0, 10e-9, 11)
+    write_raw(tmp_path / "s.raw", {"time": time, "a": 0 * time, "xtop.mid": 0 * time, "y": 0 * time, "vdd": 0 * time})
+    with pytest.raises(StressError):
+        excess(hv_devices(*netlist), read_raw(tmp_path / "s.raw"))

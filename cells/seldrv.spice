@@ -1,0 +1,106 @@
+.subckt seldrv S0 S1 S2 S3 G0 GB0 G1 GB1 G2 GB2 G3 GB3 VDD VSS
+
+* RELEASE SENSE
+* freeN is high once channel N is neither requested nor conducting. The NOR input on GN
+* trips near the NMOS threshold, where that gate has stopped conducting for a 0.5 V tap.
+* Its weak pull-up (0.3/2 um) sets the break of 1.5 to 2.6 ns, and the two inverters
+* behind it give freeN a sharp edge, since a slow GBN edge would let the mux4 dummies
+* release their charge before the main gate turns on.
+XNR0a slow0 S0 VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1
+XNR0b slow0 G0 VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
+XPR0a rise0 S0 VDD VDD sg13_hv_pmos w=0.3u l=2u ng=1   ; sets the break
+XPR0b slow0 G0 rise0 VDD sg13_hv_pmos w=0.3u l=2u ng=1
+XNB0a busy0 slow0 VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1
+XPB0a busy0 slow0 VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
+XNB0b free0 busy0 VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1
+XPB0b free0 busy0 VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
+
+XNR1a slow1 S1 VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1
+XNR1b slow1 G1 VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
+XPR1a rise1 S1 VDD VDD sg13_hv_pmos w=0.3u l=2u ng=1
+XPR1b slow1 G1 rise1 VDD sg13_hv_pmos w=0.3u l=2u ng=1
+XNB1a busy1 slow1 VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1
+XPB1a busy1 slow1 VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
+XNB1b free1 busy1 VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1
+XPB1b free1 busy1 VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
+
+XNR2a slow2 S2 VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1
+XNR2b slow2 G2 VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
+XPR2a rise2 S2 VDD VDD sg13_hv_pmos w=0.3u l=2u ng=1
+XPR2b slow2 G2 rise2 VDD sg13_hv_pmos w=0.3u l=2u ng=1
+XNB2a busy2 slow2 VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1
+XPB2a busy2 slow2 VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
+XNB2b free2 busy2 VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1
+XPB2b free2 busy2 VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
+
+XNR3a slow3 S3 VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1
+XNR3b slow3 G3 VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
+XPR3a rise3 S3 VDD VDD sg13_hv_pmos w=0.3u l=2u ng=1
+XPR3b slow3 G3 rise3 VDD sg13_hv_pmos w=0.3u l=2u ng=1
+XNB3a busy3 slow3 VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1
+XPB3a busy3 slow3 VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
+XNB3b free3 busy3 VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1
+XPB3b free3 busy3 VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
+
+* CHANNEL 0
+* GBN falls only while SN is high and every other channel is free, so no two channels are
+* granted at once and a second request drops the first. GN follows one inverter later,
+* which makes the NMOS gate the last to turn off and the one the others sense.
+XNG0a GB0 S0 n0a VSS sg13_hv_nmos w=2u l=0.6u ng=1   ; four in series, about 0.5 um, for a few 100 ps into 35 fF
+XNG0b n0a free1 n0b VSS sg13_hv_nmos w=2u l=0.6u ng=1
+XNG0c n0b free2 n0c VSS sg13_hv_nmos w=2u l=0.6u ng=1
+XNG0d n0c free3 VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1
+XPG0a GB0 S0 VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1
+XPG0b GB0 free1 VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
+XPG0c GB0 free2 VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
+XPG0d GB0 free3 VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
+XNO0 G0 GB0 VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1   ; holds the off gate within 60 mV of VSS as mux_out steps
+XPO0 G0 GB0 VDD VDD sg13_hv_pmos w=4u l=0.5u ng=1
+* The capacitors hold each gate within 50 mV of its rail while a sense input or mux_out
+* steps, because the driver that holds it is the one just turning off.
+XCg0 G0 VSS cap_cmim w=4.5u l=4.5u
+XCgb0 GB0 VSS cap_cmim w=4.5u l=4.5u
+
+* CHANNEL 1
+XNG1a GB1 S1 n1a VSS sg13_hv_nmos w=2u l=0.6u ng=1
+XNG1b n1a free0 n1b VSS sg13_hv_nmos w=2u l=0.6u ng=1
+XNG1c n1b free2 n1c VSS sg13_hv_nmos w=2u l=0.6u ng=1
+XNG1d n1c free3 VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1
+XPG1a GB1 S1 VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1
+XPG1b GB1 free0 VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
+XPG1c GB1 free2 VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
+XPG1d GB1 free3 VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
+XNO1 G1 GB1 VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1
+XPO1 G1 GB1 VDD VDD sg13_hv_pmos w=4u l=0.5u ng=1
+XCg1 G1 VSS cap_cmim w=4.5u l=4.5u
+XCgb1 GB1 VSS cap_cmim w=4.5u l=4.5u
+
+* CHANNEL 2
+XNG2a GB2 S2 n2a VSS sg13_hv_nmos w=2u l=0.6u ng=1
+XNG2b n2a free0 n2b VSS sg13_hv_nmos w=2u l=0.6u ng=1
+XNG2c n2b free1 n2c VSS sg13_hv_nmos w=2u l=0.6u ng=1
+XNG2d n2c free3 VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1
+XPG2a GB2 S2 VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1
+XPG2b GB2 free0 VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
+XPG2c GB2 free1 VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
+XPG2d GB2 free3 VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
+XNO2 G2 GB2 VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1
+XPO2 G2 GB2 VDD VDD sg13_hv_pmos w=4u l=0.5u ng=1
+XCg2 G2 VSS cap_cmim w=4.5u l=4.5u
+XCgb2 GB2 VSS cap_cmim w=4.5u l=4.5u
+
+* CHANNEL 3
+XNG3a GB3 S3 n3a VSS sg13_hv_nmos w=2u l=0.6u ng=1
+XNG3b n3a free0 n3b VSS sg13_hv_nmos w=2u l=0.6u ng=1
+XNG3c n3b free1 n3c VSS sg13_hv_nmos w=2u l=0.6u ng=1
+XNG3d n3c free2 VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1
+XPG3a GB3 S3 VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1
+XPG3b GB3 free0 VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
+XPG3c GB3 free1 VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
+XPG3d GB3 free2 VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
+XNO3 G3 GB3 VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1
+XPO3 G3 GB3 VDD VDD sg13_hv_pmos w=4u l=0.5u ng=1
+XCg3 G3 VSS cap_cmim w=4.5u l=4.5u
+XCgb3 GB3 VSS cap_cmim w=4.5u l=4.5u
+
+.ends
