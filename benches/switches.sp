@@ -126,7 +126,7 @@ meas dc outsw_ron_ohm max r_sw
 
 * TRANSIENT
 save vdd vddl ls_in en_mid enb_mid out_lo out_mid out_hi i(vls) i(vam_lo) i(vam_hi)
-save g0 gb0 g1 gb1 g2 gb2 g3 gb3 swap_out
+save g0 gb0 g1 gb1 g2 gb2 g3 gb3 swap_out xmux_swap.tap1 xmux_swap.tap2 ota_lo ota_mid ota_hi en_lo en_hi
 tran 20p 800n
 meas tran vdd_v find v(vdd) at=90n
 meas tran vddl_v find v(vddl) at=90n
@@ -206,6 +206,21 @@ let gate_over_mv = (gb1_high - vdd_v) * 1e3
 echo "idle_gate_mv = $&idle_gate_mv"
 echo "gate_under_mv = $&gate_under_mv"
 echo "gate_over_mv = $&gate_over_mv"
+
+* DRAIN-SOURCE VOLTAGE WHILE ON
+* The short switches (L 0.45 and 0.4 um) are judged by the largest Vds they see with their
+* NMOS gate above 1 V: mux4 as a channel connects, outsw as it connects a held 2 pF.
+let on1 = v(g1) gt 1
+let on2 = v(g2) gt 1
+let vds_mux = vecmax(abs(v(xmux_swap.tap1) - v(swap_out)) * on1 * (time ge 550n))
+let vds_mux2 = vecmax(abs(v(xmux_swap.tap2) - v(swap_out)) * on2)
+let mux_vds_on_mv = max(vds_mux, vds_mux2) * 1e3
+echo "mux_vds_on_mv = $&mux_vds_on_mv"
+let sw_lo = vecmax(abs(v(ota_lo) - v(out_lo)) * (v(en_lo) gt 1))
+let sw_mid = vecmax(abs(v(ota_mid) - v(out_mid)) * (v(en_mid) gt 1))
+let sw_hi = vecmax(abs(v(ota_hi) - v(out_hi)) * (v(en_hi) gt 1))
+let outsw_vds_on_mv = max(max(sw_lo, sw_mid), sw_hi) * 1e3
+echo "outsw_vds_on_mv = $&outsw_vds_on_mv"
 .endc
 
 .end
