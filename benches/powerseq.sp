@@ -12,6 +12,8 @@ Vdd33_a vdd33 vdd33_a 0
 * Kit buffers on VDDL ask for the awake state on channel 1 whenever VDDL is up.
 Rhigh vddl ask_high 1k
 Rlow 0 ask_low 1k
+XCw_high ask_high 0 cparasitic c=10f
+XCw_low ask_low 0 cparasitic c=10f
 
 * COPY A
 Xbuf_bias_a bias_a ask_high vddl 0 sg13g2_buf_1
@@ -58,6 +60,8 @@ Xcs_b out_b 0 cap_cmim w=36.5u l=36.5u
 .ic v(xmacro_a.xblocks.xls_bias.x1)=0 v(xmacro_a.xblocks.xls_bias.x2)={vdd} v(xmacro_a.xblocks.xls_ota.x1)=0 v(xmacro_a.xblocks.xls_ota.x2)={vdd} v(xmacro_a.xblocks.xls_sel0.x1)=0 v(xmacro_a.xblocks.xls_sel0.x2)={vdd} v(xmacro_a.xblocks.xls_sel1.x1)=0 v(xmacro_a.xblocks.xls_sel1.x2)={vdd} v(xmacro_a.xblocks.xls_sel2.x1)=0 v(xmacro_a.xblocks.xls_sel2.x2)={vdd} v(xmacro_a.xblocks.xls_sel3.x1)=0 v(xmacro_a.xblocks.xls_sel3.x2)={vdd} v(xmacro_a.xblocks.xls_out.x1)=0 v(xmacro_a.xblocks.xls_out.x2)={vdd}
 .ic v(xmacro_b.xblocks.xls_bias.x1)={vdd} v(xmacro_b.xblocks.xls_bias.x2)=0 v(xmacro_b.xblocks.xls_ota.x1)={vdd} v(xmacro_b.xblocks.xls_ota.x2)=0 v(xmacro_b.xblocks.xls_sel0.x1)={vdd} v(xmacro_b.xblocks.xls_sel0.x2)=0 v(xmacro_b.xblocks.xls_sel1.x1)={vdd} v(xmacro_b.xblocks.xls_sel1.x2)=0 v(xmacro_b.xblocks.xls_sel2.x1)={vdd} v(xmacro_b.xblocks.xls_sel2.x2)=0 v(xmacro_b.xblocks.xls_sel3.x1)={vdd} v(xmacro_b.xblocks.xls_sel3.x2)=0 v(xmacro_b.xblocks.xls_out.x1)={vdd} v(xmacro_b.xblocks.xls_out.x2)=0
 .ic v(xmacro_a.xblocks.xdet.d)=0 v(xmacro_b.xblocks.xdet.d)=0
+.ic v(xmacro_a.xblocks.xdet.db)={vdd} v(xmacro_b.xblocks.xdet.db)={vdd}
+.ic v(xmacro_a.xblocks.hold)=0 v(xmacro_b.xblocks.hold)=0
 .ic v(out_a)=0 v(out_b)=0
 
 .option method=gear reltol=1e-4 rshunt=1e13

@@ -188,8 +188,9 @@ echo "break_ns = $&break_ns"
 
 * CHARGE LEFT ON MUX_OUT
 * mux_out just before the new channel's PMOS gate starts to fall, against the old tap.
-meas tran left_up find v(swap_out) when v(gb2)=3.0 td=550n fall=1
-meas tran left_down find v(swap_out) when v(gb1)=3.0 td=650n fall=1
+let gate_start = 0.9 * vdd_v
+meas tran left_up find v(swap_out) when v(gb2)=$&gate_start td=550n fall=1
+meas tran left_down find v(swap_out) when v(gb1)=$&gate_start td=650n fall=1
 let lefts = vector(2)
 let lefts[0] = abs(left_up - 0.5)
 let lefts[1] = abs(left_down - 1.7)

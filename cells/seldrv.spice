@@ -56,11 +56,11 @@ XPG0c GB0 free2 VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
 XPG0d GB0 free3 VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
 XNO0 G0 GB0 VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1   ; holds the off gate within 60 mV of VSS as mux_out steps
 XPO0 G0 GB0 VDD VDD sg13_hv_pmos w=4u l=0.5u ng=1
-* The MOS capacitors, about 30 fF each, hold each gate within 50 mV of its rail while a
+* The MOS capacitors, about 30 fF on Gn and 45 fF on GBn, hold each gate within 50 mV of its rail while a
 * sense input or mux_out steps, because the driver that holds it is the one turning off.
 * They sit in accumulation on the side where a kick would overstress the driver.
 XCg0 VSS G0 VSS VSS sg13_hv_nmos w=4u l=1.6u ng=1
-XCgb0 VDD GB0 VDD VDD sg13_hv_pmos w=4u l=1.6u ng=1
+XCgb0 VDD GB0 VDD VDD sg13_hv_pmos w=6u l=1.6u ng=1
 
 * CHANNEL 1
 XNG1a GB1 S1 n1a VSS sg13_hv_nmos w=2u l=0.6u ng=1
@@ -74,7 +74,7 @@ XPG1d GB1 free3 VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
 XNO1 G1 GB1 VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1
 XPO1 G1 GB1 VDD VDD sg13_hv_pmos w=4u l=0.5u ng=1
 XCg1 VSS G1 VSS VSS sg13_hv_nmos w=4u l=1.6u ng=1
-XCgb1 VDD GB1 VDD VDD sg13_hv_pmos w=4u l=1.6u ng=1
+XCgb1 VDD GB1 VDD VDD sg13_hv_pmos w=6u l=1.6u ng=1
 
 * CHANNEL 2
 XNG2a GB2 S2 n2a VSS sg13_hv_nmos w=2u l=0.6u ng=1
@@ -88,7 +88,7 @@ XPG2d GB2 free3 VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
 XNO2 G2 GB2 VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1
 XPO2 G2 GB2 VDD VDD sg13_hv_pmos w=4u l=0.5u ng=1
 XCg2 VSS G2 VSS VSS sg13_hv_nmos w=4u l=1.6u ng=1
-XCgb2 VDD GB2 VDD VDD sg13_hv_pmos w=4u l=1.6u ng=1
+XCgb2 VDD GB2 VDD VDD sg13_hv_pmos w=6u l=1.6u ng=1
 
 * CHANNEL 3
 XNG3a GB3 S3 n3a VSS sg13_hv_nmos w=2u l=0.6u ng=1
@@ -102,6 +102,6 @@ XPG3d GB3 free2 VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
 XNO3 G3 GB3 VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1
 XPO3 G3 GB3 VDD VDD sg13_hv_pmos w=4u l=0.5u ng=1
 XCg3 VSS G3 VSS VSS sg13_hv_nmos w=4u l=1.6u ng=1
-XCgb3 VDD GB3 VDD VDD sg13_hv_pmos w=4u l=1.6u ng=1
+XCgb3 VDD GB3 VDD VDD sg13_hv_pmos w=6u l=1.6u ng=1
 
 .ends

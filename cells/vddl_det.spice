@@ -2,9 +2,10 @@
 
 * SENSE
 * D is pulled up by 24 PMOS of 0.3/10 um in series with their gates on VDDL, about 50 nA at
-* ff_hot with VDDL up, and down by a stacked NMOS pair on VDDL that wins once VDDL passes
-* 0.59 V (ff_hot) to 0.78 V (ss_cold). With VDDL absent nothing pulls D down, so the stack
-* draws no current. The capacitor lets D follow a fast VDD33 ramp.
+* ff_hot with VDDL up, and down by a stacked NMOS pair on VDDL. With VDDL absent nothing
+* pulls D down, so the stack draws no current once D is high. XPF closes the loop, so D
+* goes to the rail instead of crawling up the first inverter's crowbar region, and VDDL must
+* reach about 0.9 to 1.0 V to pull it down again.
 XPS1 s1 VDDL VDD VDD sg13_hv_pmos w=0.3u l=10u ng=1
 XPS2 s2 VDDL s1 VDD sg13_hv_pmos w=0.3u l=10u ng=1
 XPS3 s3 VDDL s2 VDD sg13_hv_pmos w=0.3u l=10u ng=1
@@ -29,9 +30,9 @@ XPS21 s21 VDDL s20 VDD sg13_hv_pmos w=0.3u l=10u ng=1
 XPS22 s22 VDDL s21 VDD sg13_hv_pmos w=0.3u l=10u ng=1
 XPS23 s23 VDDL s22 VDD sg13_hv_pmos w=0.3u l=10u ng=1
 XPS24 D VDDL s23 VDD sg13_hv_pmos w=0.3u l=10u ng=1
-XN1 D VDDL n1 VSS sg13_hv_nmos w=0.3u l=2u ng=1
-XN2 n1 VDDL VSS VSS sg13_hv_nmos w=0.3u l=2u ng=1
-XCu VDD D cap_cmim w=5u l=5u
+XN1 D VDDL n1 VSS sg13_hv_nmos w=1u l=1u ng=1
+XN2 n1 VDDL VSS VSS sg13_hv_nmos w=1u l=1u ng=1
+XPF D DB VDD VDD sg13_hv_pmos w=0.3u l=10u ng=1
 
 * OUTPUT
 XNA DB D VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1

@@ -2,23 +2,47 @@
 
 ## Design
 
-The mux, the output switch and the level shifters are all sg13_hv circuits on VDD33 that carry no static current. Every SEL and enable line comes from its own level shifter, which gives both polarities at 3.3 V.
+The mux, the output switch, the switch drivers and the level shifters are all sg13_hv circuits on VDD33 that carry no static current. The VDDL detector is the one exception, at about 50 nA while VDDL is up. Every SEL and enable line comes from its own level shifter, the four SEL lines then pass through the switch drivers, and every shifter is cleared by the detector while VDDL is absent.
 
-- `mux4` has four channels. Each is a 2 kohm rppd followed by an NMOS and PMOS transmission gate onto the shared OUT (mux_out), which drives the OTA's PMOS input pair.
+- `mux4` has four channels. Each is a 2 kohm rppd followed by an NMOS and PMOS transmission gate onto the shared OUT (mux_out), which drives the OTA's PMOS input pair. Each channel also has a half-size NMOS and PMOS dummy on OUT, driven in the opposite phase, and a small inverter that makes the NMOS dummy's gate from SELn.
+- `seldrv` turns the four level-shifted SEL lines into the gate pairs of mux4 with a break-before-make interlock (see below).
 - `outsw` is one transmission gate from ota_out (A) to the ADC's 2 pF capacitor (B), with dummy devices of about half size on B that take up the channel charge when the switch opens.
-- `lvlshift` has an input inverter at VDDL, a cross-coupled sg13_hv latch and a VDD33 output chain. Seven copies are placed (BIAS_EN, OTA_EN, SEL0 to SEL3, OUT_EN).
+- `lvlshift` has input gates at VDDL, a cascoded cross-coupled sg13_hv latch with a clear input (HOLD), and a VDD33 output chain. Seven copies are placed (BIAS_EN, OTA_EN, SEL0 to SEL3, OUT_EN).
+- `vddl_det` raises HOLD while VDDL is absent.
 
 With the NMOS body at VSS and the PMOS body at VDD33, the PMOS is off over the lower half of the signal range, and at 1.7 V both devices are close to cut-off. The on-resistance therefore peaks at the top of the range, and that is where the widths were set (ss_cold, 3.0 V, -40 C).
 
-The gates keep minimum length (0.45 um NMOS, 0.4 um PMOS) because the off gates are driven beyond the signal range. Three off channels leak at most 0.38 nA into mux_out at ff_hot, which puts about 5 uV on the 12 kohm source path. The level shifter has L of 0.6 um or more on every device that holds VDD33 when off.
+### Break-before-make
+
+The sequencer moves SEL from the old channel to the new one on one clock edge, so the break is made in `seldrv`. For channel n the PMOS gate GBn is a four-input NAND of SELn and freeM of the three other channels, and the NMOS gate Gn is GBn inverted. freeM is high only while SELM is low and GM is below the NMOS threshold, which is about where a gate stops conducting for a 0.5 V tap. A channel is therefore granted only while it is the only one requested and every other channel's NMOS gate, the last of its pair to turn off, is off. Two requests at once grant nothing.
+
+The release sense is a NOR with a weak pull-up (0.3/2 um), which sets the break, followed by two inverters that sharpen freeM. A slow freeM edge let GBn fall slowly, so the new channel's NMOS dummy released its charge before the main NMOS turned on and mux_out dipped by a further 90 mV. Each gate carries a MOS capacitor of about 30 fF, which keeps it within 50 mV of its rail while a sense input or mux_out steps (see Design failures).
+
+While every channel is open mux_out floats for the break, so the charge that the turning-off pair leaves there must be taken back on the same node. The dummies on OUT do that: when channel n turns off, its PMOS dummy (gate Gn) and then its NMOS dummy (gate the inverse of Gn) turn on just after the main devices turn off, and the channel that turns on releases its dummies' charge just after its main devices have connected it to its tap.
+
+### Level shifter
+
+Each pull-down gate of the latch rises fast and falls slowly (0.15/2 um NMOS in the input gates), so the new pull-down is on before the old one lets go. The node being released is then pulled up by its PMOS while its pull-down is still turning off, and the pull-down's channel charge drains to VSS. A cascode (gate at VDD33) between each pull-down and the latch keeps the rising pull-down gate from lifting the high node above VDD33. The latch PMOS are the smallest that pass the ss_cold check at VDDL 0.95 V (0.3/0.6 um), because their gate area couples the falling node into the one being released. HOLD pulls X2 low through a 1/0.6 um NMOS, which clears Y (Y follows X2).
+
+### VDDL detector
+
+A stack of 24 PMOS of 0.3/10 um with their gates on VDDL pulls node D towards VDD33, and a stacked NMOS pair with its gates on VDDL pulls it down. With VDDL up the NMOS pair wins and the stack draws about 50 nA. With VDDL absent nothing pulls D down, so D rises, a 0.3/10 um PMOS driven from the first inverter takes it to the rail, and HOLD goes high. The stack then carries no current. VDDL must rise to about 0.9 to 1.0 V to pull D down again, so HOLD is released only once the level shifters can flip.
+
+### Lengths of the switches
+
+mux4 and outsw keep L of 0.45 um (NMOS) and 0.4 um (PMOS), below the 0.6 and 0.5 um for which the process specification (section HV-NMOS and HV-PMOS) rates the gate at 3.3 V. Their gate-source voltage is at most VDD33 less the 0.5 V bottom of the signal range, 3.1 V at the 3.6 V corners. While a gate is high, the largest Vds is a short step at connection. In `switches` at tt, the channel that connects sees 1.29 V for a few ns, and outsw sees the difference between ota_out and the held sample (up to the 1.2 V signal range). Both fall to millivolts as the node settles. Lengthening both switches to the rated lengths at the same on-resistance raises the gate area about 1.8 times, and with it the charge that the dummies must cancel on mux_out and on the held sample, so the rated lengths are not used.
 
 ## Ports
 
 | Subcircuit | Ports, in order | Notes |
 |---|---|---|
 | `mux4` | IN0 IN1 IN2 IN3 SEL0 SEL0B SEL1 SEL1B SEL2 SEL2B SEL3 SEL3B OUT VDD VSS | SELn high and SELnB low connect INn to OUT |
+| `seldrv` | S0 S1 S2 S3 G0 GB0 G1 GB1 G2 GB2 G3 GB3 VDD VSS | Sn from the SEL level shifters, Gn and GBn to mux4 |
 | `outsw` | A B EN ENB VDD VSS | EN = OUT_EN, ENB its complement, both at 3.3 V |
-| `lvlshift` | A Y YB VDDL VDD VSS | A at VDDL levels, Y follows A and YB is its complement, both at VDD |
+| `lvlshift` | A Y YB HOLD VDDL VDD VSS | A at VDDL levels, Y follows A and YB is its complement, HOLD high clears Y |
+| `vddl_det` | VDDL HOLD VDD VSS | HOLD high while VDDL is absent |
+
+The ports of `foster_mux`, `foster_mux_analog` and `foster_mux_blocks` are unchanged. The detector sits on VDD_LS and the switch drivers on VDD_SW, so `pd` counts them with the level shifters and the switches.
 
 ## Sizes
 
@@ -27,22 +51,32 @@ The gates keep minimum length (0.45 um NMOS, 0.4 um PMOS) because the off gates 
 | mux4 rppd | 1 / 7.6 | 2.0 kohm at res_typ |
 | mux4 NMOS | 8 / 0.45, 2 fingers | TG 682 ohm worst at ss_cold |
 | mux4 PMOS | 6 / 0.4, 2 fingers | carries the top of the range |
+| mux4 dummies | 4 / 0.45 and 3 / 0.4 | half of the switch, on OUT only |
+| seldrv NAND | 2 / 0.6 NMOS in series, 2 and 1 / 0.5 PMOS | GBn and Gn switch in a few 100 ps into about 35 fF |
+| seldrv sense pull-up | 0.3 / 2 | sets the break, 1.5 to 2.6 ns |
+| seldrv gate capacitors | 4 / 1.6 | about 30 fF on each gate |
 | outsw NMOS | 32.4 / 0.45, 4 fingers | TG 282 ohm worst at ss_hot |
 | outsw PMOS | 21.6 / 0.4, 3 fingers | carries the top of the range |
 | outsw NMOS dummy | 15.1 / 0.45 | trimmed against ota_core, then scaled with the switch |
 | outsw PMOS dummy | 12.3 / 0.4 | trimmed against ota_core, then scaled with the switch |
-| lvlshift input inverter | 0.5 and 1 / 0.13 (sg13_lv) | sees VDDL only |
-| lvlshift pull-downs | 6 / 0.6 | 14.9 uA/um at VGS 1.08 V, ss_cold table |
-| lvlshift latch PMOS | 0.5 / 2 | 17 uA/um at VSG 2.5 V, ss_cold table, about a tenth of the pull-down |
+| lvlshift input gates | 0.15 / 2 NMOS, 1 / 0.13 PMOS (sg13_lv) | pull-down gates rise fast and fall slowly |
+| lvlshift pull-downs | 10 / 0.6 | flip at VDDL 0.95 V with VDD33 3.6 V at ss and -40 C |
+| lvlshift cascodes | 0.3 / 0.6 | gate at VDD33 |
+| lvlshift latch PMOS | 0.3 / 0.6 | least gate area that still holds |
+| lvlshift clear | 1 / 0.6 | beats a latch PMOS |
 | lvlshift output drivers | 2 and 4 / 0.6 | turn the outsw gate off 0.5 to 1.4 ns after A falls |
+| vddl_det stack | 24 x 0.3 / 10 | about 50 nA at ff_hot with VDDL up |
+| vddl_det pull-down | 2 x 1 / 1 | beats the stack and the feedback PMOS above 0.9 to 1.0 V of VDDL |
 
-The input inverter uses sg13_lv devices because it only sees VDDL. An sg13_hv inverter would have about 0.35 V of overdrive at 1.08 V and -40 C.
+The input gates use sg13_lv devices because they only see VDDL. An sg13_hv inverter would have about 0.35 V of overdrive at 1.08 V and -40 C.
 
 Both level-shifter outputs are taken from the same latch node (X2), and YB is one small inverter behind Y. When A falls, Y drops 0.15 to 0.3 ns before YB rises. The outsw dummies cancel only in this order (see below).
 
 ## Testbench
 
 `benches/switches.sp` measures every block at the corner it is run at. The level shifter is fed by a kit sg13g2_buf_1 at VDDL from a 1 ns edge and is loaded with an outsw gate, which is about four times the gate area of a mux4 SEL pair (14.6 um2 against 3.6 um2 on the EN side). The outsw under test sees the OTA as its closed-loop output resistance (1/Gm, a 1.6 kohm rppd) and a copy of the Cc of ota_core (cap_cmim, 40.8 um square) on A, with the 2 pF cap_cmim on B. This stand-in must follow Cc if ota_core changes, because the held-sample error depends on how the charge splits between A and B.
+
+The channel swap drives SEL1 and SEL2 from kit buffers through four level shifters and `seldrv` into a mux4 whose taps sit at 1.0, 0.5, 1.7 and 1.3 V behind 10 kohm. SEL1 falls and SEL2 rises on the same source edge, and 100 ns later they swap back. The OTA input is stood in for by 100 fF of cap_cmim, with 30 fF of wire. The transient supplies ramp from 0 V (VDD33 by 20 ns, VDDL from 30 to 50 ns), so the operating point is that of an unpowered circuit and needs no transient fallback, and the on-resistance sweep has its own constant supplies.
 
 | Figure | Definition |
 |---|---|
@@ -52,6 +86,22 @@ Both level-shifter outputs are taken from the same latch node (X2), and YB is on
 | ls_leak_na | worse VDD current of one lvlshift in its two static states, transient average over 50 ns, 150 ns after each edge |
 | mux_leak_na | current drawn from the on channel's 10 kohm source by three off channels at the other end of the range, OUT at 0.5 V and at 1.7 V |
 | outsw_kick_mv | worst change of the held sample at 0.5, 1.0 and 1.7 V when EN falls while A is still driven |
+| break_ns | least time, over both swap directions, from the later gate of the old channel off to the earlier gate of the new channel on; a gate is off with the NMOS gate below 0.5 V and the PMOS gate above 1.7 V, outside the signal range |
+| mux_charge_mv | mux_out against the old tap just before the new channel's PMOS gate starts to fall, the worse swap |
+| idle_gate_mv | highest NMOS gate of an unused channel during the swaps |
+| gate_under_mv, gate_over_mv | how far the switched channel's NMOS gate goes below VSS and its PMOS gate above VDD33 |
+| mux_vds_on_mv, outsw_vds_on_mv | largest drain-source voltage of a switch while its NMOS gate is above 1 V |
+
+`benches/powerseq.sp` holds two copies of `foster_mux_analog`, each driven by kit buffers that ask for the awake state on channel 1 (IN0 to IN3 at 1.0, 0.5, 1.7 and 1.3 V behind 10 kohm, 2 pF on OUT). VDD33 is up from the start. VDDL is absent until 2 us, up from 2.3 to 4 us, and absent again from 4.1 to 6 us. At t = 0 every level shifter of copy A is set high by `.ic` (four channels, the OTA and the bias on) and every one of copy B low, and both detectors start with D low, as if VDDL were up. The first 1.5 us are left out of the figures, because that state is set on purpose.
+
+| Figure | Definition |
+|---|---|
+| channels_on_max | most channels on at once in either copy from 1.5 us; a channel is on while its NMOS gate is above 1 V or its PMOS gate is more than 1 V below VDD33 |
+| awake_channels | channels on at 3.9 us, awake, the fewer of the two copies |
+| idd33_absent_na | highest VDD33 current of either copy averaged over 1.5 to 2 us and 5.5 to 6 us, with VDDL absent |
+| idd33_awake_ua | VDD33 current of copy A awake, 3.5 to 4 us |
+
+`foster_mux/stress.py`, the post script of `scan` and `pd`, also prints `overstress_excess_mv`. That is the worst voltage between any two terminals of any HV device less VDD33 at the same instant, so a node 30 mV below VSS facing a gate at VDD33 reads 30 mV.
 
 ## Results
 
@@ -99,8 +149,22 @@ A scratch run with bias and ota_core in unity gain driving outsw, fed from a 10 
 - **Thin level-shifter margin.** The first latch (4 um pull-downs, 0.5/1 um PMOS) met 10 ns at ss_cold, but at 3.6 V it needed 9 ns at VDDL 1.0 V and did not flip within 100 ns at 0.95 V. The pull-downs were widened to 6 um and the PMOS lengthened to 2 um.
 - **Operating point with open switches.** With every switch open, mux_out and B float. A scratch operating point failed at tt (all gmin and source stepping failed, with a nonsense supply current), while at ff_hot it converged with mux_out at 3.42 V, held there by junction leakage. Currents in this state must come from a transient. At ff_hot the converged point gave 0.25 nA for mux4 and 0.18 nA for outsw from VDD33.
 - **Output switch above 300 ohm at ss_hot.** The first outsw (24 and 16 um) reached 377 ohm at ss_hot in the `switches` bench of the whole signoff run, against the 300 ohm budget. The switch and both dummies were widened by 1.35 (32.4 and 21.6 um, dummies 15.1 and 12.3 um), which gives 282 ohm at ss_hot and 56 ohm at ff_cold. In `scan` the held sample then moved 0.34 mV at tt and 0.14 mV at ff_cold, and the loop margin at ff_cold stayed at 60.9 degrees.
+- **Latch node below ground (L4).** The first level shifter took both pull-down gates straight from A and its inverse. The pull-down that turned off dumped its channel charge onto a latch node that nothing held at that moment, so the low node went 0.61 V below VSS at ff_cold in a scratch deck of one shifter driving an outsw (4.22 V across oxide in `scan`). The high node also rose 0.15 V above VDD33 as the other pull-down's gate rose. The attempts, all schematic, ff_cold, in that scratch deck:
+  1. Cross-coupled NMOS keepers (1/0.6 um) on the latch nodes: -0.14 and -0.22 V.
+  2. Half-size dummies on the latch nodes driven from the opposite input: -0.23 and -0.32 V alone, -0.10 and -0.15 V with the keepers. The input inverter's delay left the dummy late.
+  3. Cascodes with their gate at VDD33 between pull-downs and latch, with keepers: the overshoot went to 0.01 V, the dip stayed at -0.10 and -0.14 V.
+  4. Non-overlapping pull-down gates from a NOR pair, so the old pull-down was off before the new one turned on, with keepers: -0.10 and -0.14 V. The dip then came from the falling node coupling into the released one through the latch PMOS gate, because the released node had no driver left.
+  5. The opposite order, as built: the new pull-down turns on fast and the old one turns off slowly, without keepers, with 0.3/0.6 um latch PMOS and 10 um pull-downs: -0.030 and -0.033 V at ff_cold, -0.036 and -0.037 V at ff_hot, the first output inverter -0.035 V. The flip at ss_cold takes 2.6 ns, and 3.6 ns at VDDL 0.95 V with VDD33 at 3.6 V.
+- **Switch gates beyond the rails.** A first `seldrv` turned the gates off slowly (weak NMOS), so that the channel charge could drain to the tap. The off gates were then held so weakly that mux_out's 1.2 V step pushed them 140 to 160 mV past the rails (ff_cold), and the charge still dipped mux_out by 150 to 230 mV, because the 12 kohm source with about 200 fF needs more than a few ns. The drivers are now strong and the dummies on OUT take up the charge.
+- **Dummies released early.** With a slowly rising freeM, GBn fell over 3 ns and the new channel's NMOS dummy, then driven from GBn, released its charge before the main NMOS turned on, which added about 90 mV to the dip. freeM is now sharpened by two inverters, and the NMOS dummy is driven from the inverse of Gn inside mux4.
+- **Gate kicks from the sense inputs.** The last sense input to rise kicked GBn up through its NAND PMOS before the NMOS stack could pull down (58 mV above VDD33 at tt), and GBn's fall kicked Gn below VSS (44 mV). A 30 fF capacitor on each gate brings this to 46 and 29 mV at tt. Made with cap_cmim, these capacitors broke the operating point of `pd` (gmin and source stepping and the transient fallback all failed). MOS capacitors in accumulation on the kicked side did not.
+- **Detector crawling up.** Without the feedback PMOS, D rose towards VDD33 only on the stack current (about 120 nA into about 60 fF, including a cap_cmim to VDD33) after VDDL was lost, so the first inverter sat in its switching region. `powerseq` at tt read 3.76 uA 1.5 us into the VDDL dip. With the feedback PMOS and without the capacitor it reads 26.6 nA.
+- **Operating point of switches (L6).** The bench reached its operating point only through the transient fallback, and with the new latches and drivers the fallback failed too. Nodesets of the static states and rshunt of 1e13 ohm did not help, because the held outsw samples at 0.5 V are set by junction leakage alone. The transient supplies now ramp from 0 V, and the log carries no fallback note at any corner.
 
 ## Open items
 
-- The dummy trim holds for the present ota_core only. It must be checked again whenever Cc or the output stage of ota_core changes, and at ff_cold once that corner converges.
+- The dummy trim of outsw holds for the present ota_core only. It must be checked again whenever Cc or the output stage of ota_core changes, and at ff_cold once that corner converges. outsw_kick_mv reads 0.92 mV at tt in `switches`.
+- mux4 keeps 0.45 and 0.4 um gates, below the lengths of the oxide rating (see Lengths of the switches).
+- The charge left on mux_out at the end of the break is 39 mV at tt (mux_charge_mv). It is restored through the new channel, and `switch_dip_mv` in `scan` judges what reaches OUT.
+- `scan` on this branch stops at its operating point at tt (transient fallback, timestep too small), also with the lvlshift, mux4 and top level of main put back, so no `scan` figure of the new switch path is recorded here.
 - At the 3.6 V corners every level-shifter device and every TG gate holds the full supply across its oxide (R5). This is accepted and not designed against here.
