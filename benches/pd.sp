@@ -3,8 +3,9 @@
 .include cells/sequencer.spice
 
 * SUPPLIES, ONE AMMETER A BLOCK
-Vdd33 vdd33 0 {vdd}
-Vddl vddl 0 {vddl}
+* Both supplies ramp from 0 V in 100 ns, so the operating point is the unpowered one.
+Vdd33 vdd33 0 pwl(0 0 100n {vdd})
+Vddl vddl 0 pwl(0 0 100n {vddl})
 Vls vdd33 vdd_ls 0
 Vbias vdd33 vdd_bias 0
 Vota vdd33 vdd_ota 0

@@ -16,7 +16,7 @@ With the NMOS body at VSS and the PMOS body at VDD33, the PMOS is off over the l
 
 The sequencer moves SEL from the old channel to the new one on one clock edge, so the break is made in `seldrv`. For channel n the PMOS gate GBn is a four-input NAND of SELn and freeM of the three other channels, and the NMOS gate Gn is GBn inverted. freeM is high only while SELM is low and GM is below the NMOS threshold, which is about where a gate stops conducting for a 0.5 V tap. A channel is therefore granted only while it is the only one requested and every other channel's NMOS gate, the last of its pair to turn off, is off. Two requests at once grant nothing.
 
-The release sense is a NOR with a weak pull-up (0.3/2 um), which sets the break, followed by two inverters that sharpen freeM. A slow freeM edge let GBn fall slowly, so the new channel's NMOS dummy released its charge before the main NMOS turned on and mux_out dipped by a further 90 mV. Each gate carries a MOS capacitor of about 30 fF, which keeps it within 50 mV of its rail while a sense input or mux_out steps (see Design failures).
+The release sense is a NOR with a weak pull-up (0.3/2 um), which sets the break, followed by two inverters that sharpen freeM. A slow freeM edge let GBn fall slowly, so the new channel's NMOS dummy released its charge before the main NMOS turned on and mux_out dipped by a further 90 mV. Each gate carries a MOS capacitor (about 30 fF on Gn and 45 fF on GBn), which keeps it within about 50 mV of its rail while a sense input or mux_out steps (see Design failures).
 
 While every channel is open mux_out floats for the break, so the charge that the turning-off pair leaves there must be taken back on the same node. The dummies on OUT do that: when channel n turns off, its PMOS dummy (gate Gn) and then its NMOS dummy (gate the inverse of Gn) turn on just after the main devices turn off, and the channel that turns on releases its dummies' charge just after its main devices have connected it to its tap.
 
@@ -30,7 +30,7 @@ A stack of 24 PMOS of 0.3/10 um with their gates on VDDL pulls node D towards VD
 
 ### Lengths of the switches
 
-mux4 and outsw keep L of 0.45 um (NMOS) and 0.4 um (PMOS), below the 0.6 and 0.5 um for which the process specification (section HV-NMOS and HV-PMOS) rates the gate at 3.3 V. Their gate-source voltage is at most VDD33 less the 0.5 V bottom of the signal range, 3.1 V at the 3.6 V corners. While a gate is high, the largest Vds is a short step at connection. In `switches` at tt, the channel that connects sees 1.29 V for a few ns, and outsw sees the difference between ota_out and the held sample (up to the 1.2 V signal range). Both fall to millivolts as the node settles. Lengthening both switches to the rated lengths at the same on-resistance raises the gate area about 1.8 times, and with it the charge that the dummies must cancel on mux_out and on the held sample, so the rated lengths are not used.
+mux4 and outsw keep L of 0.45 um (NMOS) and 0.4 um (PMOS), below the 0.6 and 0.5 um for which the process specification (section HV-NMOS and HV-PMOS) rates the gate at 3.3 V. Their NMOS gate-source voltage is at most VDD33 less the 0.5 V bottom of the signal range, 3.1 V at the 3.6 V corners, and the PMOS gate-to-well voltage is the full VDD33, as accepted under R5. While a gate is high, the largest Vds is a short step at connection. In `switches` at tt, the channel that connects sees 1.29 V for a few ns, and outsw sees the difference between ota_out and the held sample (up to the 1.2 V signal range). Both fall to millivolts as the node settles. Lengthening both switches to the rated lengths at the same on-resistance raises the gate area about 1.8 times, and with it the charge that the dummies must cancel on mux_out and on the held sample, so the rated lengths are not used.
 
 ## Ports
 
@@ -53,8 +53,8 @@ The ports of `foster_mux`, `foster_mux_analog` and `foster_mux_blocks` are uncha
 | mux4 PMOS | 6 / 0.4, 2 fingers | carries the top of the range |
 | mux4 dummies | 4 / 0.45 and 3 / 0.4 | half of the switch, on OUT only |
 | seldrv NAND | 2 / 0.6 NMOS in series, 2 and 1 / 0.5 PMOS | GBn and Gn switch in a few 100 ps into about 35 fF |
-| seldrv sense pull-up | 0.3 / 2 | sets the break, 1.5 to 2.6 ns |
-| seldrv gate capacitors | 4 / 1.6 | about 30 fF on each gate |
+| seldrv sense pull-up | 0.3 / 2 | sets the break, 1.2 to 3.5 ns |
+| seldrv gate capacitors | 4 / 1.6 on Gn, 6 / 1.6 on GBn | about 30 and 45 fF |
 | outsw NMOS | 32.4 / 0.45, 4 fingers | TG 282 ohm worst at ss_hot |
 | outsw PMOS | 21.6 / 0.4, 3 fingers | carries the top of the range |
 | outsw NMOS dummy | 15.1 / 0.45 | trimmed against ota_core, then scaled with the switch |
@@ -105,41 +105,79 @@ The channel swap drives SEL1 and SEL2 from kit buffers through four level shifte
 
 ## Results
 
-Schematic figures, run with `signoff sim signoff/foster_mux.toml switches --corner CORNER` from the project root. The tables in this section were made with the first outsw (24 and 16 um, dummies 11.2 and 9.1 um), before it was widened (see Design failures).
+Schematic figures, run with `signoff sim signoff/foster_mux.toml BENCH --corner CORNER` from the project root on the switches branch.
 
-| Corner | mux_ron_ohm | outsw_ron_ohm | ls_delay_ns | ls_leak_na | mux_leak_na | outsw_kick_mv |
-|---|---|---|---|---|---|---|
-| tt | 413 | 146 | 2.93 | 0.11 | 0.010 | 0.57 |
-| ss_cold | 682 | 268 | 3.19 | 0.10 | 0.010 | 0.36 |
-| ss_hot | 1047 | 377 | 4.74 | 0.12 | 0.15 | 0.34 |
-| ff_cold | 213 | 74 | 1.92 | 0.13 | 0.010 | 0.78 |
-| ff_hot | 394 | 134 | 3.04 | 0.75 | 0.38 | 0.72 |
+### switches
 
-The budgets are TG resistance below 1 kohm (mux4) and 300 ohm (outsw) at ss_cold, level-shifter delay below 10 ns at ss_cold, and at most 14 nA per level shifter at ff_hot. Note that the mux4 TG reaches 1047 ohm at ss_hot. That is outside its budget corner and adds under 1% to the 12 kohm source path.
+The ff_cold row was run after the rise-node PMOS went into `seldrv` (see scan below), the other rows before it. All rows have 45 fF on GBn.
 
-Below about 0.15 nA the leakage figures are the ngspice gmin floor. With gmin at 1e-15 S, ss_cold gives 0.0001 nA for the level shifter and ff_hot is unchanged.
+| Corner | mux_ron_ohm | outsw_ron_ohm | ls_delay_ns | ls_leak_na | mux_leak_na | outsw_kick_mv | break_ns | mux_charge_mv | gate_under_mv | gate_over_mv |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 413 | 110 | 3.05 | 0.883 | 0.00094 | 0.924 | 2.15 | 39.4 | 27.9 | 42.6 |
+| ss_cold | 682 | 208 | 2.76 | 0.719 | 4.9e-05 | 0.559 | 1.99 | 27.9 | 25.2 | 46 |
+| ss_hot | 1047 | 282 | 5 | 1.38 | 0.274 | 0.476 | 3.48 | 26.4 | 25 | 40.4 |
+| ff_cold | 213 | 55.8 | 2.15 | 0.652 | 0.0145 | 1.52 | 1.19 | 55.8 | 39.7 | 45.6 |
+| ff_hot | 394 | 99.2 | 3.99 | 1.9 | 0.596 | 1.37 | 2.59 | 53.2 | 33.9 | 50.7 |
 
-We also ran the bench deck outside signoff at crossings that the corner list leaves out. All figures stayed inside their budgets.
+The budgets are TG resistance below 1 kohm (mux4) and 300 ohm (outsw) at ss_cold, level-shifter delay below 10 ns at ss_cold, at most 14 nA per level shifter at ff_hot, and a break of at least 0.5 ns. Note that the mux4 TG reaches 1047 ohm at ss_hot. That is outside its budget corner and adds under 1% to the 12 kohm source path. Below about 0.15 nA the leakage figures are the ngspice gmin floor.
 
-| Crossing | mux_ron_ohm | outsw_ron_ohm | ls_delay_ns | outsw_kick_mv |
+The break is held at 0.5 ns because that is about three gate delays of `seldrv` at ff_cold, the fastest corner, where the least break (1.19 ns) is measured. A smaller break would leave the interlock resting on the sense threshold alone, which moves with the NMOS threshold across corners. The channel that connects sees up to 1.31 V across it for a few ns (mux_vds_on_mv at ff_cold), and an unused channel's NMOS gate moves by at most 6 mV.
+
+### powerseq
+
+| Corner | channels_on_max | awake_channels | idd33_absent_na | idd33_awake_ua |
 |---|---|---|---|---|
-| ss, -40 C, 3.6 V, VDDL 1.08 V | 271 | 96 | 2.81 | 0.54 |
-| ss, 125 C, 3.6 V, VDDL 1.08 V | 505 | 172 | 4.03 | 0.51 |
-| ff, 125 C, 3.0 V, VDDL 1.08 V, bcs passives | 682 | 243 | 3.83 | 0.38 |
-| ss, -40 C, 3.0 V, VDDL 1.08 V, bcs passives | 683 | 268 | 3.11 | 0.37 |
+| tt | 1 | 1 | 26.6 | 119 |
+| ss_cold | 1 | 1 | 14.5 | 83.2 |
+| ss_hot | 1 | 1 | 46.1 | 126 |
+| ff_cold | 1 | 1 | 10.7 | 121 |
+| ff_hot | 1 | 1 | 61.6 | 178 |
 
-At ss and -40 C with VDD33 at 3.6 V, the level shifter still flips with VDDL at 0.95 V (4.9 ns) and 0.9 V (13.4 ns).
+VDDL late and VDDL lost give currents of the same order. The larger of the two is the lost case, 1.5 us after the dip, where the detector's stack is still bringing D to the rail. The tt, ss_cold, ss_hot and ff_hot rows were run before 10 fF of wire was put on the two control nets and before the gate capacitors on GBn grew from 30 to 45 fF. ff_cold at first stopped on a timestep at the VDDL return, which the wire load cured.
 
-A scratch channel switch from 0.5 V to 1.7 V, with two level shifters, a 50 ns break, 10 kohm sources and 0.5 pF on mux_out, settled within 1 mV in 55 ns (tt), 66 ns (ss_cold) and 71 ns (ss_hot) from the source edge of SEL1. While all channels are open, the turn-off charge pulls mux_out down by 46 to 64 mV, and this settles with the rest of the step.
+### pd
 
-A scratch run with bias and ota_core in unity gain driving outsw, fed from a 10 kohm source, gave the held-sample change below at each input. At ff_cold the operating point of that deck did not converge (timestep too small), so that corner is missing.
+| Corner | idd33_na | ls_na (shifters and detector) | sw_na | overstress_excess_mv |
+|---|---|---|---|---|
+| tt | - | - | - | - |
+| ss_cold | 35.7 | 35.6 | 0.0868 | 0 |
+| ss_hot | 26.3 | 23.8 | 0.967 | 0 |
+| ff_cold | 72.9 | 72.6 | 0.179 | 0 |
+| ff_hot | 62 | 49.9 | 4.47 | 0 |
 
-| Corner | 0.5 V (mV) | 1.0 V (mV) | 1.7 V (mV) |
-|---|---|---|---|
-| tt | 0.52 | -0.12 | -0.52 |
-| ss_cold | 0.31 | -0.19 | -0.34 |
-| ss_hot | 0.18 | -0.26 | -0.31 |
-| ff_hot | 0.95 | 0.09 | -0.59 |
+ls_na now includes the detector, which draws most of it. The seven shifters of the first cut drew 4.9 nA at ff_hot.
+
+### scan
+
+`scan` with main's sequencer merged (SEL moves on one edge) reached its operating point at ff_cold and missed it at tt (see Open items).
+
+| Figure | ff_cold, first seldrv | ff_cold, rise nodes pinned |
+|---|---|---|
+| wakeup_us | 0.582 | 0.5824 |
+| settle_ns | 112.2 | 112 |
+| switch_dip_mv | 87.4 | 87.09 |
+| hold_error_mv | 0.416 | 0.4166 |
+| error_mv | 0.204 | 0.2044 |
+| overstress_excess_mv | 1551 | 604 |
+
+In the first run the worst device above the supply was XPR0b of `seldrv`. The node between the two series PMOS of each release sense floated while both were off, and the gate edges kicked it about 1.5 V below VSS. A 0.3/0.6 um PMOS from VDD to that node, gated by the NOR output, now holds it at VDD33 whenever the NOR output is low. That brought the excess down to 604 mV, still on the release sense (XPR1b), so the fix is not complete (see Open items).
+
+### Level shifter alone
+
+A scratch deck of one level shifter fed by a kit buffer and loaded by an outsw (not a signoff bench) gave the figures below for the shifter as built.
+
+| Corner | latch nodes, least (mV) | first inverter, least (mV) | Y, YB above VDD33 (mV) | delay rise, fall (ns) |
+|---|---|---|---|---|
+| ff_cold | -30, -33 | -35 | 32, 48 | 2.0 |
+| ff_hot | -36, -37 | -42 | 31, 49 | 3.7 |
+| ss_cold | | | | 2.57, 1.34 |
+| ss, -40 C, 3.6 V, VDDL 0.95 V | | | | 3.64, 3.52 |
+
+The outputs Y and YB rise above VDD33 by up to 49 mV at the fast corners. That comes from the outsw gate they drive, whose channel couples the two outputs, and it sits just inside the 50 mV of the stress rows.
+
+### Earlier figures
+
+These were made with the first level shifter and outsw, before this revision, and are kept for the trim history. A scratch channel switch from 0.5 V to 1.7 V, with two level shifters, a 50 ns break, 10 kohm sources and 0.5 pF on mux_out, settled within 1 mV in 55 ns (tt), 66 ns (ss_cold) and 71 ns (ss_hot) from the source edge of SEL1. A scratch run with bias and ota_core in unity gain driving the first outsw gave held-sample changes of 0.18 to 0.95 mV over 0.5 to 1.7 V at tt, ss_cold, ss_hot and ff_hot.
 
 ## Design failures
 
@@ -157,7 +195,7 @@ A scratch run with bias and ota_core in unity gain driving outsw, fed from a 10 
   5. The opposite order, as built: the new pull-down turns on fast and the old one turns off slowly, without keepers, with 0.3/0.6 um latch PMOS and 10 um pull-downs: -0.030 and -0.033 V at ff_cold, -0.036 and -0.037 V at ff_hot, the first output inverter -0.035 V. The flip at ss_cold takes 2.6 ns, and 3.6 ns at VDDL 0.95 V with VDD33 at 3.6 V.
 - **Switch gates beyond the rails.** A first `seldrv` turned the gates off slowly (weak NMOS), so that the channel charge could drain to the tap. The off gates were then held so weakly that mux_out's 1.2 V step pushed them 140 to 160 mV past the rails (ff_cold), and the charge still dipped mux_out by 150 to 230 mV, because the 12 kohm source with about 200 fF needs more than a few ns. The drivers are now strong and the dummies on OUT take up the charge.
 - **Dummies released early.** With a slowly rising freeM, GBn fell over 3 ns and the new channel's NMOS dummy, then driven from GBn, released its charge before the main NMOS turned on, which added about 90 mV to the dip. freeM is now sharpened by two inverters, and the NMOS dummy is driven from the inverse of Gn inside mux4.
-- **Gate kicks from the sense inputs.** The last sense input to rise kicked GBn up through its NAND PMOS before the NMOS stack could pull down (58 mV above VDD33 at tt), and GBn's fall kicked Gn below VSS (44 mV). A 30 fF capacitor on each gate brings this to 46 and 29 mV at tt. Made with cap_cmim, these capacitors broke the operating point of `pd` (gmin and source stepping and the transient fallback all failed). MOS capacitors in accumulation on the kicked side did not.
+- **Gate kicks from the sense inputs.** The last sense input to rise kicked GBn up through its NAND PMOS before the NMOS stack could pull down (58 mV above VDD33 at tt), and GBn's fall kicked Gn below VSS (44 mV). Capacitors of 30 fF on each gate brought this to 46 and 29 mV at tt, and 45 fF on GBn to 43 and 28 mV (51 mV above VDD33 at ff_hot). Made with cap_cmim, these capacitors broke the operating point of `pd` (gmin and source stepping and the transient fallback all failed). MOS capacitors in accumulation on the kicked side did not.
 - **Detector crawling up.** Without the feedback PMOS, D rose towards VDD33 only on the stack current (about 120 nA into about 60 fF, including a cap_cmim to VDD33) after VDDL was lost, so the first inverter sat in its switching region. `powerseq` at tt read 3.76 uA 1.5 us into the VDDL dip. With the feedback PMOS and without the capacitor it reads 26.6 nA.
 - **Operating point of switches (L6).** The bench reached its operating point only through the transient fallback, and with the new latches and drivers the fallback failed too. Nodesets of the static states and rshunt of 1e13 ohm did not help, because the held outsw samples at 0.5 V are set by junction leakage alone. The transient supplies now ramp from 0 V, and the log carries no fallback note at any corner.
 
@@ -166,5 +204,7 @@ A scratch run with bias and ota_core in unity gain driving outsw, fed from a 10 
 - The dummy trim of outsw holds for the present ota_core only. It must be checked again whenever Cc or the output stage of ota_core changes, and at ff_cold once that corner converges. outsw_kick_mv reads 0.92 mV at tt in `switches`.
 - mux4 keeps 0.45 and 0.4 um gates, below the lengths of the oxide rating (see Lengths of the switches).
 - The charge left on mux_out at the end of the break is 39 mV at tt (mux_charge_mv). It is restored through the new channel, and `switch_dip_mv` in `scan` judges what reaches OUT.
+- `overstress_excess_mv` in `scan` reads 604 mV at ff_cold on XPR1b of `seldrv`, against 50 mV, so the row `stress_excess_scan` is on the pending list. Attempts so far: gate capacitors on Gn and GBn (gate kicks down to 28 to 51 mV in `switches`), then a PMOS that holds the node between the release sense's series PMOS at VDD33 (1551 mV down to 604 mV). The terminal pair and the instant of the remaining 604 mV have not been traced yet. The OTA's enable edges (ota_enable_edges on the pending list) would also exceed the row.
 - `scan` on this branch stops at its operating point at tt (transient fallback, timestep too small), also with the lvlshift, mux4 and top level of main put back, so no `scan` figure of the new switch path is recorded here.
+- The detector releases HOLD at VDDL of about 0.97 V at ss_cold (a scratch ramp of the detector alone), 110 mV below the lowest VDDL. A VDDL that droops towards that level would clear the enables.
 - At the 3.6 V corners every level-shifter device and every TG gate holds the full supply across its oxide (R5). This is accepted and not designed against here.
