@@ -3,7 +3,8 @@
 .include cells/sequencer.spice
 
 * SUPPLIES, ONE AMMETER A BLOCK
-* Both supplies ramp from 0 V in 100 ns, so the operating point is the unpowered one.
+* Both supplies ramp from 0 V in 100 ns, so the operating point is the unpowered one. The
+* waveform is kept from 0.5 us only, so the stress figures cover the asleep state, not the ramp.
 Vdd33 vdd33 0 pwl(0 0 100n {vdd})
 Vddl vddl 0 pwl(0 0 100n {vddl})
 Vls vdd33 vdd_ls 0
@@ -46,7 +47,7 @@ Xcs out 0 cap_cmim w=36.5u l=36.5u
 * current, so the sequencer's own leakage is missing until its gate-level netlist runs here.
 .control
 save all
-tran 1n 3u
+tran 1n 3u 0.5u
 write stress.raw
 meas tran idd33_a avg i(vdd33) from=2u to=3u
 meas tran iddl_a avg i(vddl) from=2u to=3u

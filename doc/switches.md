@@ -139,13 +139,13 @@ VDDL late and VDDL lost give currents of the same order. The larger of the two i
 
 | Corner | idd33_na | ls_na (shifters and detector) | sw_na | overstress_excess_mv |
 |---|---|---|---|---|
-| tt | - | - | - | - |
+| tt | 46.4 | 45.6 | 0.658 | 0.0045 |
 | ss_cold | 35.7 | 35.6 | 0.0868 | 0 |
 | ss_hot | 26.3 | 23.8 | 0.967 | 0 |
 | ff_cold | 72.9 | 72.6 | 0.179 | 0 |
 | ff_hot | 62 | 49.9 | 4.47 | 0 |
 
-ls_na now includes the detector, which draws most of it. The seven shifters of the first cut drew 4.9 nA at ff_hot.
+ls_na now includes the detector, which draws most of it. The seven shifters of the first cut drew 4.9 nA at ff_hot. With the detector's feedback PMOS, the asleep operating point at tt failed in the transient fallback too, so `pd` now ramps both supplies from 0 V in 100 ns and keeps its waveform from 0.5 us. The tt row was run that way, the others before the change. Kept from t = 0, the ramp at tt showed 7.65 V on the bias start-up devices MU8 and MU9 (excess 5.9 V), which is outside this note's blocks and is left to the bias note.
 
 ### scan
 
