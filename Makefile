@@ -30,7 +30,7 @@ channel: all
 
 # CROSSINGS, OUTSIDE CI
 # One job a bench, its corners one after another, so no two runs share a folder. Use make -j4.
-CROSSING_BENCHES := gain loop headroom startup switches pd sequence
+CROSSING_BENCHES := gain loop headroom startup switches powerseq pd sequence
 CROSSING_CORNERS := ss_cold_3v6 ff_hot_3v0 ss_hot_bcs ff_cold_wcs
 
 crossings: all
