@@ -3,8 +3,11 @@
 .include cells/sequencer.spice
 
 * SUPPLIES
-Vdd33 vdd33 0 {vdd}
-Vddl vddl 0 {vddl}
+* Both ramp from 0 V in 100 ns, so the operating point is the unpowered one, which converges
+* without the transient fallback. The record starts at 200 ns, so its figures cover the macro
+* from its asleep state on, not the ramp.
+Vdd33 vdd33 0 pwl(0 0 100n {vdd})
+Vddl vddl 0 pwl(0 0 100n {vddl})
 
 * DIVIDER TAPS, 10 KOHM SOURCES
 Vsrc0 src0 0 1.0
@@ -41,7 +44,7 @@ Xcs out 0 cap_cmim w=36.5u l=36.5u
 .option method=gear reltol=1e-4 abstol=1e-12 vntol=1e-7 rshunt=1e13
 .control
 save all
-tran 0.2n 8.1u 0 1n
+tran 0.2n 8.1u 200n 1n
 wrdata scan.dat v(out) v(ready) v(en) v(clk) v(ch0) v(ch1) v(src0) v(src1) v(src2) v(src3)
 write stress.raw
 meas tran idd33_scan_a avg i(vdd33) from=7.0u to=7.5u

@@ -3,14 +3,12 @@
 * RELEASE SENSE
 * freeN is high once channel N is neither requested nor conducting. The NOR input on GN
 * trips near the NMOS threshold, where that gate has stopped conducting for a 0.5 V tap.
-* Its weak pull-up (0.3/2 um) sets the break of 1.2 to 3.5 ns, and the two inverters
+* Its weak pull-up (0.3/4 um), gated by GN alone, sets the break, and the two inverters
 * behind it give freeN a sharp edge, since a slow GBN edge would let the mux4 dummies
 * release their charge before the main gate turns on.
 XNR0a slow0 S0 VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1
 XNR0b slow0 G0 VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
-XPR0a rise0 S0 VDD VDD sg13_hv_pmos w=0.3u l=2u ng=1   ; sets the break
-XPR0b slow0 G0 rise0 VDD sg13_hv_pmos w=0.3u l=2u ng=1
-XPK0 rise0 slow0 VDD VDD sg13_hv_pmos w=0.3u l=0.6u ng=1   ; pins rise0 to VDD while the stack is off, or the gates kick it past the rails
+XPR0 slow0 G0 VDD VDD sg13_hv_pmos w=0.3u l=4u ng=1   ; sets the break; SN overrides it only during a grant
 XNB0a busy0 slow0 VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1
 XPB0a busy0 slow0 VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
 XNB0b free0 busy0 VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1
@@ -18,9 +16,7 @@ XPB0b free0 busy0 VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
 
 XNR1a slow1 S1 VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1
 XNR1b slow1 G1 VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
-XPR1a rise1 S1 VDD VDD sg13_hv_pmos w=0.3u l=2u ng=1
-XPR1b slow1 G1 rise1 VDD sg13_hv_pmos w=0.3u l=2u ng=1
-XPK1 rise1 slow1 VDD VDD sg13_hv_pmos w=0.3u l=0.6u ng=1
+XPR1 slow1 G1 VDD VDD sg13_hv_pmos w=0.3u l=4u ng=1
 XNB1a busy1 slow1 VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1
 XPB1a busy1 slow1 VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
 XNB1b free1 busy1 VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1
@@ -28,9 +24,7 @@ XPB1b free1 busy1 VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
 
 XNR2a slow2 S2 VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1
 XNR2b slow2 G2 VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
-XPR2a rise2 S2 VDD VDD sg13_hv_pmos w=0.3u l=2u ng=1
-XPR2b slow2 G2 rise2 VDD sg13_hv_pmos w=0.3u l=2u ng=1
-XPK2 rise2 slow2 VDD VDD sg13_hv_pmos w=0.3u l=0.6u ng=1
+XPR2 slow2 G2 VDD VDD sg13_hv_pmos w=0.3u l=4u ng=1
 XNB2a busy2 slow2 VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1
 XPB2a busy2 slow2 VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
 XNB2b free2 busy2 VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1
@@ -38,9 +32,7 @@ XPB2b free2 busy2 VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
 
 XNR3a slow3 S3 VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1
 XNR3b slow3 G3 VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1
-XPR3a rise3 S3 VDD VDD sg13_hv_pmos w=0.3u l=2u ng=1
-XPR3b slow3 G3 rise3 VDD sg13_hv_pmos w=0.3u l=2u ng=1
-XPK3 rise3 slow3 VDD VDD sg13_hv_pmos w=0.3u l=0.6u ng=1
+XPR3 slow3 G3 VDD VDD sg13_hv_pmos w=0.3u l=4u ng=1
 XNB3a busy3 slow3 VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1
 XPB3a busy3 slow3 VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
 XNB3b free3 busy3 VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1
