@@ -51,7 +51,7 @@ The plan of foster-mux was reviewed by reading and hand calculation before the c
      - 1 mV settling lies inside ngspice's default tolerance (reltol 1e-3 is 1.7 mV at 1.7 V).
      - medium
      - Whole-circuit transients use reltol 1e-4, gear integration and a bounded step.
-     - ``scan`` options; the comparison at reltol 1e-5 at ss_cold is not run yet and is on the pending list
+     - ``scan`` options; ``make reltol`` ran ``scan`` at ss_cold at reltol 1e-5 and 1e-4, recorded in the channel note
    * - R9
      - The power-down budget counted one off device per level shifter, where there are four.
      - medium
@@ -95,7 +95,7 @@ The plan of foster-mux was reviewed by reading and hand calculation before the c
    * - L4
      - The level-shifter latch node dipped about 0.56 V below ground at each edge, so gate oxide saw 4.22 V at ff_cold and 3.86 V at tt. mux4 and outsw used L of 0.45 and 0.4 um, under the lengths for which the process specification rates 3.3 V.
      - high
-     - See the switches note for the level shifter and the switch lengths. Floating OTA nodes that the enable edges drove past the rails (M10 at 3.63 V at ss_cold) are held at a rail while asleep.
+     - Each latch pull-down now turns on fast and off slowly, so the new one is on before the old one lets go, and the latch nodes stay within about 37 mV of VSS. Floating OTA nodes that the enable edges drove past the rails (M10 at 3.63 V at ss_cold) are held at a rail while asleep. mux4 and outsw keep L of 0.45 and 0.4 um: their largest Vds while the gate is high is a step of 1.29 V for a few ns at connection (``switches`` at tt), and the rated lengths would put 1.8 times the gate charge on mux_out and on the held sample. The drivers of ``seldrv`` still kick their inner nodes past the rails, 350 mV above VDD33 at ff_cold, so ``stress_excess_scan`` is pending after three recorded attempts.
      - ``scan`` and ``pd`` (own rows ``stress_excess_scan`` and ``stress_excess_pd``, at most 50 mV above VDD33 at every corner), ``switches`` (row ``level_shift_delay``)
    * - L5
      - The permanent start-up leak (0.043 to 0.35 uA) set about 18% of the reference current, and its spread entered every branch.

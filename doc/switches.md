@@ -16,7 +16,7 @@ With the NMOS body at VSS and the PMOS body at VDD33, the PMOS is off over the l
 
 The sequencer moves SEL from the old channel to the new one on one clock edge, so the break is made in `seldrv`. For channel n the PMOS gate GBn is a four-input NAND of SELn and freeM of the three other channels, and the NMOS gate Gn is GBn inverted. freeM is high only while SELM is low and GM is below the NMOS threshold, which is about where a gate stops conducting for a 0.5 V tap. A channel is therefore granted only while it is the only one requested and every other channel's NMOS gate, the last of its pair to turn off, is off. Two requests at once grant nothing.
 
-The release sense is a NOR with a weak pull-up (0.3/2 um), which sets the break, followed by two inverters that sharpen freeM. A slow freeM edge let GBn fall slowly, so the new channel's NMOS dummy released its charge before the main NMOS turned on and mux_out dipped by a further 90 mV. Each gate carries a MOS capacitor (about 30 fF on Gn and 45 fF on GBn), which keeps it within about 50 mV of its rail while a sense input or mux_out steps (see Design failures).
+The release sense is a ratioed NOR: SELn and Gn pull its output down, and a weak PMOS (0.3/4 um) gated by Gn alone pulls it up and sets the break. Two inverters behind it sharpen freeM. A slow freeM edge let GBn fall slowly, so the new channel's NMOS dummy released its charge before the main NMOS turned on and mux_out dipped by a further 90 mV. Each gate carries a MOS capacitor (about 30 fF on Gn and 45 fF on GBn), which keeps it within about 50 mV of its rail while a sense input or mux_out steps (see Design failures).
 
 While every channel is open mux_out floats for the break, so the charge that the turning-off pair leaves there must be taken back on the same node. The dummies on OUT do that: when channel n turns off, its PMOS dummy (gate Gn) and then its NMOS dummy (gate the inverse of Gn) turn on just after the main devices turn off, and the channel that turns on releases its dummies' charge just after its main devices have connected it to its tap.
 
@@ -160,7 +160,7 @@ ls_na now includes the detector, which draws most of it. The seven shifters of t
 | error_mv | 0.204 | 0.2044 |
 | overstress_excess_mv | 1551 | 604 |
 
-In the first run the worst device above the supply was XPR0b of `seldrv`. The node between the two series PMOS of each release sense floated while both were off, and the gate edges kicked it about 1.5 V below VSS. A 0.3/0.6 um PMOS from VDD to that node, gated by the NOR output, now holds it at VDD33 whenever the NOR output is low. That brought the excess down to 604 mV, still on the release sense (XPR1b), so the fix is not complete (see Open items).
+In the first run the worst device above the supply was XPR0b of `seldrv`. The node between the two series PMOS of each release sense floated while both were off, and the gate edges kicked it about 1.5 V below VSS. A 0.3/0.6 um PMOS from VDD to that node, gated by the NOR output, now holds it at VDD33 whenever the NOR output is low. That brought the excess down to 604 mV, still on the release sense (XPR1b). The series PMOS gated by SELn was then removed, so the pull-up is one weak PMOS gated by Gn and no stack node is left. A level-shifter edge on SELn had kicked that node about 0.6 V above VDD33, where the drain junction clamped it. SELn high with Gn low now draws the pull-up's few microamperes through the NMOS of SELn, which only lasts for the break, or while the interlock refuses two requests. In a scratch copy of `switches` at ff_cold that keeps every node, the worst device then sat 344 mV above VDD33 (XNG0a, the stack node n0a of the grant NAND, and the NOR output slow1 kicked below VSS as G1 falls), so the fix is still not complete (see Open items).
 
 ### Level shifter alone
 
@@ -204,7 +204,7 @@ These were made with the first level shifter and outsw, before this revision, an
 - The dummy trim of outsw holds for the present ota_core only. It must be checked again whenever Cc or the output stage of ota_core changes, and at ff_cold once that corner converges. outsw_kick_mv reads 0.92 mV at tt in `switches`.
 - mux4 keeps 0.45 and 0.4 um gates, below the lengths of the oxide rating (see Lengths of the switches).
 - The charge left on mux_out at the end of the break is 39 mV at tt (mux_charge_mv). It is restored through the new channel, and `switch_dip_mv` in `scan` judges what reaches OUT.
-- `overstress_excess_mv` in `scan` reads 604 mV at ff_cold on XPR1b of `seldrv`, against 50 mV, so the row `stress_excess_scan` is on the pending list. Attempts so far: gate capacitors on Gn and GBn (gate kicks down to 28 to 51 mV in `switches`), then a PMOS that holds the node between the release sense's series PMOS at VDD33 (1551 mV down to 604 mV). The terminal pair and the instant of the remaining 604 mV have not been traced yet. The OTA's enable edges (ota_enable_edges on the pending list) would also exceed the row.
-- `scan` on this branch stops at its operating point at tt (transient fallback, timestep too small), also with the lvlshift, mux4 and top level of main put back, so no `scan` figure of the new switch path is recorded here.
+- `overstress_excess_mv` in `scan` reads 348 mV at tt and 350 mV at ff_cold (on XPR0 and XNG0a of `seldrv`), against 50 mV, so the row `stress_excess_scan` is on the pending list. Three attempts are recorded above: gate capacitors on Gn and GBn (gate kicks down to 28 to 51 mV in `switches`), a PMOS that held the node between the release sense's series PMOS at VDD33 (1551 mV down to 604 mV), and a release sense without that node (604 mV down to about 350 mV). What is left is the stack nodes of the grant NAND and the NOR output, which the gate edges kick past the rails.
+- `scan` failed its asleep operating point once the new switch path was in. Its supplies now ramp from 0 V and its record starts at 200 ns, so the figures above come from the asleep state on.
 - The detector releases HOLD at VDDL of about 0.97 V at ss_cold (a scratch ramp of the detector alone), 110 mV below the lowest VDDL. A VDDL that droops towards that level would clear the enables.
 - At the 3.6 V corners every level-shifter device and every TG gate holds the full supply across its oxide (R5). This is accepted and not designed against here.

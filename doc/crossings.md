@@ -1,0 +1,34 @@
+# Crossings
+
+The five corners hold process, supply and temperature together. Each block's shortest bench was also run once at the crossings that the specification's ranges allow, with `make -j3 crossings` (configuration `crossings/foster_mux_crossings.toml`, the locked corners plus the four below). All figures are schematic, except ota_core, which is its extracted layout. The run was made on commit ada86d7 and is not part of CI.
+
+| Crossing | Process | VDD33 | VDDL | Temp | res, cap |
+|---|---|---|---|---|---|
+| ss_cold_3v6 | ss | 3.6 | 1.32 | -40 | wcs |
+| ff_hot_3v0 | ff | 3.0 | 1.08 | 125 | bcs |
+| ss_hot_bcs | ss | 3.0 | 1.08 | 125 | bcs |
+| ff_cold_wcs | ff | 3.6 | 1.32 | -40 | wcs |
+
+## Results
+
+| Bench and figure | Limit | ss_cold_3v6 | ff_hot_3v0 | ss_hot_bcs | ff_cold_wcs |
+|---|---|---|---|---|---|
+| gain, dc_gain_db | at least 66 dB | 82.2 | 79.6 | 79.6 | 82.1 |
+| gain, dc_gain_swing_db | at least 66 dB | 77.2 | 71.2 | 70.3 | 77.3 |
+| headroom, headroom_mv | at least 50 mV | 71.2 | 80.7 | 74.1 | 59.4 |
+| loop, phase_margin_deg | at least 60 deg | 71.5 | 66.0 | 67.0 | 70.5 |
+| startup, settle_ns | at most 1000 ns | 201.4 | 144.8 | 142.2 | 152.1 |
+| switches, break_ns | at least 0.5 ns | 1.76 | 3.18 | 3.63 | SWITCH_FFC_BREAK |
+| switches, ls_delay_ns | at most 10 ns | 2.64 | 4.25 | 4.95 | SWITCH_FFC_DELAY |
+| switches, mux_ron_ohm | at most 1000 ohm at ss_cold | 270 | 682 | 1047 | SWITCH_FFC_RON |
+| switches, outsw_ron_ohm | at most 300 ohm | 72.3 | 180.9 | 282.1 | SWITCH_FFC_OUTSW |
+| pd, idd33_na | at most 200 nA at ff_hot | 62.7 | 49.5 | 32.4 | PD_FFC |
+| powerseq, channels_on_max | at most 1 | no operating point | 1 | 1 | no operating point |
+| powerseq, idd33_absent_na | at most 200 nA | no operating point | 59.4 | 46.4 | no operating point |
+| sequence, wake_ready_cycles | at least 34 | 34 | 34 | 34 | 34 |
+
+## Failures
+
+- **powerseq at the cold crossings.** The bench's operating point fails at ss_cold_3v6 and ff_cold_wcs ("Transient op failed, timestep too small"), so the supply-order rows have no figure there. It converges at the five locked corners. This is not mended yet and stands on the pending list.
+- **pd printed its stress figure below the printing gate.** At ff_hot_3v0, ss_hot_bcs and ff_cold_wcs `overstress_excess_mv` read 0.008 to 0.013 mV, which signoff took for a figure in the wrong unit, so the run counted as failed. The pd bench now lists the figure as printed in mV.
+- **mux4 on-resistance at ss_hot_bcs.** 1047 ohm at 125 C with the low-resistance passives, against the 1000 ohm that the project row holds at ss_cold only. The same device reads 1047 ohm at ss_hot, where the row does not bind, because the on-resistance budget is set at ss_cold. The series rppd is left out of this figure, so the crossing adds nothing of its own.
