@@ -17,6 +17,20 @@ Wire loads (cparasitic) are placed on mux_out, ota_out, OUT, the three bias nets
 
 `foster_mux/stress.py` flattens the deck's netlist and reads every node of the transient from its raw file. It prints the count of HV devices with more than 3.3 V between gate and any other terminal, or from drain to source, and the worst such voltage.
 
+## Tolerance
+
+`make reltol` ran `scan` at ss_cold once at the deck's reltol of 1e-4 and once at 1e-5, outside CI, on commit ada86d7 (schematic, with the extracted ota_core).
+
+| Figure | reltol 1e-4 | reltol 1e-5 |
+|---|---|---|
+| settle_ns | 163.51 | 163.71 |
+| rise_ns, fall_ns | 163.51, 134.01 | 163.71, 134.10 |
+| wakeup_us | 0.6065 | 0.6066 |
+| error_mv | 0.126 | 0.126 |
+| hold_error_mv | 0.403 | 0.405 |
+
+The settling figures agree within 0.2%, inside the 2% that the tolerance check asks for.
+
 ## Design failures
 
 - **Operating points of the asleep circuit.** With every switch open, OUT and mux_out are held only by junction leakage. The pd bench failed its operating point with 1.7 V on every input (it passed at 1.5 V and failed at 1.3 and 1.6 V), and 8 of the 40 offset samples failed theirs. The pd and scan decks now set OUT to 0 V with `.ic` and give every node 1e13 ohm (rshunt), well under 0.1 nA in all. The channel benches instead ramp the supplies from 0 V, which made every offset sample converge.

@@ -18,11 +18,11 @@ The five corners hold process, supply and temperature together. Each block's sho
 | headroom, headroom_mv | at least 50 mV | 71.2 | 80.7 | 74.1 | 59.4 |
 | loop, phase_margin_deg | at least 60 deg | 71.5 | 66.0 | 67.0 | 70.5 |
 | startup, settle_ns | at most 1000 ns | 201.4 | 144.8 | 142.2 | 152.1 |
-| switches, break_ns | at least 0.5 ns | 1.76 | 3.18 | 3.63 | SWITCH_FFC_BREAK |
-| switches, ls_delay_ns | at most 10 ns | 2.64 | 4.25 | 4.95 | SWITCH_FFC_DELAY |
-| switches, mux_ron_ohm | at most 1000 ohm at ss_cold | 270 | 682 | 1047 | SWITCH_FFC_RON |
-| switches, outsw_ron_ohm | at most 300 ohm | 72.3 | 180.9 | 282.1 | SWITCH_FFC_OUTSW |
-| pd, idd33_na | at most 200 nA at ff_hot | 62.7 | 49.5 | 32.4 | PD_FFC |
+| switches, break_ns | at least 0.5 ns | 1.76 | 3.18 | 3.63 | 1.54 |
+| switches, ls_delay_ns | at most 10 ns | 2.64 | 4.25 | 4.95 | 2.17 |
+| switches, mux_ron_ohm | at most 1000 ohm at ss_cold | 270 | 682 | 1047 | 213 |
+| switches, outsw_ron_ohm | at most 300 ohm | 72.3 | 180.9 | 282.1 | 55.8 |
+| pd, idd33_na | at most 200 nA at ff_hot | 62.7 | 49.5 | 32.4 | 76.9 |
 | powerseq, channels_on_max | at most 1 | no operating point | 1 | 1 | no operating point |
 | powerseq, idd33_absent_na | at most 200 nA | no operating point | 59.4 | 46.4 | no operating point |
 | sequence, wake_ready_cycles | at least 34 | 34 | 34 | 34 | 34 |
