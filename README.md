@@ -1,6 +1,6 @@
 # foster-mux
 
-foster-mux is a hard analog macro on IHP SG13G2 through which a power-management chip's housekeeping ADC samples its rail dividers. Four divider taps are selected by a break-before-make mux of sg13_hv transmission gates, each behind an rppd series resistor, and buffered by a recycling folded-cascode OTA (K = 3) in unity gain. An output switch drives the ADC's 2 pF sampling capacitor. A self-biased beta-multiplier reference with a start-up branch biases the OTA, level shifters bring the 1.2 V logic to 3.3 V, and a sequencer in SystemVerilog wakes the channel from EN, connects it after a fixed count of 20 MHz cycles and raises READY once the output has settled. The macro sleeps between conversions.
+foster-mux is a hard analog macro on IHP SG13G2 through which a power-management chip's housekeeping ADC samples its rail dividers. Four divider taps are selected by a mux of sg13_hv transmission gates, each behind an rppd series resistor, whose 3.3 V drivers make the break between channels with an interlock, and buffered by a recycling folded-cascode OTA (K = 3) in unity gain. An output switch drives the ADC's 2 pF sampling capacitor. A self-biased beta-multiplier reference with a start-up branch biases the OTA, level shifters bring the 1.2 V logic to 3.3 V and are held low while VDDL is absent, and a sequencer in SystemVerilog wakes the channel from EN, connects it after a fixed count of 20 MHz cycles and raises READY once the output has settled. The macro sleeps between conversions.
 
 The topology follows "The Recycling Folded Cascode: A General Enhancement of the Folded Cascode Amplifier" (Assaad and Silva-Martinez, IEEE JSSC 2009), sections II and III.
 
@@ -10,13 +10,14 @@ IN1 -[rppd]-|TG1|-+                   +---------+
 IN2 -[rppd]-|TG2|-+--- mux_out ------>|+        |
 IN3 -[rppd]-|TG3|-+                   | RFC OTA |--+-- ota_out --|OUTSW|-- OUT ==> 2 pF (ADC)
        (mux4)   ^                 +-->|-        |  |
-                |                 |   +---------+  = Cc 2.5 pF
+                |                 |   +---------+  = Cc 2.5 pF, and 1.5 pF behind 2 kohm
                 |                 +----------------+
-                |                        ^ VBP VCN VCP
-                |                 +------+-------------------------------+
+       seldrv (interlock)                ^ VBP VCN VCP
+                ^                 +------+-------------------------------+
                 |                 | bias: beta multiplier, start-up, PD  |
                 |                 +--------------------------------------+
      lvlshift x7 (1.2 V to 3.3 V) <-- BIAS_EN OTA_EN SEL[3:0] OUT_EN
+                ^ HOLD from vddl_det (VDDL absent)
 CLK EN RST_N CH[1:0] --> sequencer --> READY
 ```
 
