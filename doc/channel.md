@@ -8,7 +8,7 @@ Wire loads (cparasitic) are placed on mux_out, ota_out, OUT, the three bias nets
 
 | Bench | Circuit | Notes |
 |---|---|---|
-| scan | `foster_mux` with the sequencer, 2 pF cap_cmim, 10 kohm sources at 1.0, 0.5, 1.7 and 1.3 V | EN at 525 ns with CH = 1, CH = 0 written at cycle 3 of wake-up, then 0 to 1, 1 to 2, 2 to 1 and 1 to 3 a microsecond apart, EN low at 7.525 us |
+| scan | `foster_mux` with the sequencer, 2 pF cap_cmim, 10 kohm sources at 1.0, 0.5, 1.7 and 1.3 V | supplies ramp from 0 V in 100 ns and the record starts at 200 ns, EN at 525 ns with CH = 1, CH = 0 written at cycle 3 of wake-up, then 0 to 1, 1 to 2, 2 to 1 and 1 to 3 a microsecond apart, EN low at 7.525 us |
 | active, offset | `foster_mux_analog` with its controls held by kit buffers (`benches/channel.inc`, `benches/wake.inc`) | supplies ramp from 0 V, the channel wakes in the sequencer's order |
 | noise | the same channel at DC (`benches/awake.inc`) | one point at 100 kHz |
 | pd | sequencer and `foster_mux_blocks`, EN low, clock running | VDD33 split per block |
