@@ -23,41 +23,46 @@ CLK EN RST_N CH[1:0] --> sequencer --> READY
 
 ## Results
 
-All figures below are schematic figures, taken before the OTA core was drawn (the model is not written yet). The drawn core's own figures, extracted, are in `doc/layout.md`. They come from one `signoff run signoff/foster_mux.toml`, as `make test` runs it, with the blocks as transistors and the sequencer in d_cosim. Where the specification holds a row on the extracted core, the figure here is still the schematic's.
+The figures below come from one clean-clone `signoff run signoff/foster_mux.toml` of commit 58af081, as `make test` runs it. Every bench there simulates the OTA core as its extracted layout (capacitance only) and every other block as its schematic, with the sequencer in d_cosim. The drawn core's own configuration, `signoff run signoff/ota_core.toml` of the same commit, ends in SIGNOFF PASS: zero DRC errors, an LVS match, core_dc_gain met on the extracted core at all five corners, the planted layout fault caught, and `ota_core.area_um2` = 10271 um2 (94.9 by 108.3 um). The model is not written yet.
 
-| Row | Limit | Worst (corner) | tt | Status |
-|---|---|---|---|---|
-| wakeup, EN to 1 mV of final, 1.0 V input | at most 2 us | 0.797 us (ss_cold) | 0.574 us | met on the schematic |
-| channel_switch, 0.5 to 1.7 V both ways | at most 300 ns | 200.6 ns (ss_cold) | 156.4 ns | met on the schematic |
-| dc_gain at 1.0 V output | at least 66 dB | 76.2 dB (ff_cold) | 77.8 dB | met on the schematic |
-| phase_margin, with outsw, 2 pF and the source through mux4 | at least 60 deg | 60.9 deg (ff_cold) | 66.6 deg | met on the schematic |
-| offset_sigma, 40 fixed seeds at 27 C | at most 2.5 mV | 2.21 mV (tt) | 2.21 mV | met on the schematic |
-| powerdown_current at ff_hot | at most 200 nA | 10.5 nA (ff_hot) | | met on the schematic |
-| active_current at tt | at most 160 uA | 117.3 uA (tt) | 117.3 uA | met on the schematic |
-| function_typical and function, error at READY | at most 5 mV | 0.41 mV (ff_hot) | 0.24 mV | met on the schematic |
-| ready_settled, OUT against its final value at READY | at most 1 mV | 0.010 mV (ss_cold) | 0.001 mV | met on the schematic |
-| bias_startup, long and one-cycle sleep | at most 1000 ns | 588 ns (ss_cold) | 354 ns | met on the schematic |
-| logic_bench, logic_reset | 0 | 0 | 0 | met |
-| model_wakeup | at most 15% | | | pending, no model yet |
-| flow_route, flow_slack_slow, flow_slack_fast | 0, 0 ns, 0 ns | | | pending, no flow yet |
-| channel_switch_fast (stretch) | at most 150 ns | 200.6 ns (ss_cold) | 156.4 ns | missed, printed only |
-| input_noise at 100 kHz (stretch, .noise estimate) | at most 40 nV/rtHz | 35.4 (ss_hot) | 28.3 | met at four corners, ff_cold not converged |
+| Row | Limit | Worst (corner) | tt |
+|---|---|---|---|
+| wakeup | at most 2 us | 0.6065 us (ss_cold) | 0.581 us |
+| channel_switch | at most 300 ns | 163.5 ns (ss_cold) | 119.5 ns |
+| dc_gain (extracted core) | at least 66 dB | 79.98 dB (ss_hot) | 81.54 dB |
+| phase_margin (extracted core) | at least 60 deg | 64.5 deg (ff_cold) | 69.27 deg |
+| offset_sigma | at most 2.5 mV | 1.99 mV (tt, sigma of 40 samples) | |
+| powerdown_current | at most 200 nA | 67.54 nA (ff_hot) | |
+| active_current | at most 160 uA | 119.1 uA (tt) | 119.1 uA |
+| function_typical | at most 5 mV | 0.1601 mV (tt) | 0.1601 mV |
+| function | at most 5 mV | 0.2685 mV (ff_hot) | 0.1601 mV |
+| ready_settled | at most 1 mV | 0.01143 mV (ss_cold) | 0.005836 mV |
+| bias_startup | at most 1000 ns | 200.7 ns (ss_cold) | 149.2 ns |
+| logic_bench | at most 0 | 0 (tt) | 0 |
+| logic_reset | at most 0 | 0 (tt) | 0 |
+| channel_switch_fast (stretch) | at most 150 ns | 163.5 ns (ss_cold) | 119.5 ns |
+| input_noise (stretch) | at most 40 nV/rtHz | 33.12 nV/rtHz (ss_hot) | 26.97 nV/rtHz |
+| sample_hold | at most 1 mV | 0.4532 mV (ff_cold) | 0.1844 mV |
+| sequence_ready | at least 34 | 34 (ff_cold) | 34 |
+| headroom_margin | at least 50 mV | 68.2 mV (ss_cold) | 94.42 mV |
+| dc_gain_swing | at least 66 dB | 70.53 dB (ff_hot) | 76.45 dB |
+| mux_on_resistance | at most 1000 ohm | 681.8 ohm (ss_cold) | |
+| outsw_on_resistance | at most 300 ohm | 282.1 ohm (ss_hot) | 109.5 ohm |
+| level_shift_delay | at most 10 ns | 5.003 ns (ss_hot) | 3.051 ns |
+| level_shift_leakage | at most 14 nA | 1.904 nA (ff_hot) | |
+| latchup_tie_distance | at most 20 um | 17.84 um (tt) | 17.84 um |
+| wide_metal_spacing | at most 0 | 0 (tt) | 0 |
+| break_before_make | at least 0.5 ns | 1.537 ns (ff_cold) | 2.246 ns |
+| stress_excess_scan | at most 50 mV | 365.8 mV (ss_cold) | 348.1 mV |
+| stress_excess_pd | at most 50 mV | 0.01315 mV (ss_hot) | 0.007159 mV |
+| supply_order_channels | at most 1 | 1 (tt, ss_hot, ff_hot), no operating point at ss_cold and ff_cold | 1 |
+| supply_order_current | at most 200 nA | 61.27 nA (ff_hot), no operating point at ss_cold and ff_cold | 24.14 nA |
+| wake_overshoot | at most 120 mV | 35.58 mV (ff_cold) | 29.06 mV |
+| switch_dip | at most 120 mV | 92.89 mV (ff_cold) | 61.49 mV |
 
-The project adds rows of its own from the design budgets and the design review.
+Rows of the project's own are included: they come from the design budgets and the design review (`doc/design_review.rst`). stress_excess_scan is missed and stands on the pending list with its three attempts, and so do the supply-order rows at the two cold corners, where powerseq finds no operating point. The stretch row channel_switch_fast is missed at ss_cold only.
 
-| Row | Limit | Worst (corner) | tt | Status |
-|---|---|---|---|---|
-| sample_hold, OUT 0.5 us after EN falls | at most 1 mV | 0.44 mV (ss_hot) | 0.34 mV | met on the schematic |
-| sequence_ready, READY cycle in ngspice | at least 34 | 34 | 34 | met |
-| headroom_margin, vds - vdsat of the OTA at 0.5 to 1.7 V | at least 50 mV | -71.7 mV (ff_hot) | 91.3 mV | missed at ss_hot and ff_hot, pending |
-| mux_on_resistance at ss_cold | at most 1000 ohm | 682 ohm | | met on the schematic |
-| outsw_on_resistance | at most 300 ohm | 282 ohm (ss_hot) | 110 ohm | met on the schematic |
-| level_shift_delay | at most 10 ns | 4.78 ns (ss_hot) | 2.97 ns | met on the schematic |
-| level_shift_leakage at ff_hot | at most 14 nA | 0.75 nA | | met on the schematic |
-
-Other figures of the same run: unity-gain frequency 22.4 MHz at tt and 16.1 MHz at ss_hot; 3.3 V current while scanning 72.6 uA (ss_cold) to 179.1 uA (ff_hot); in power-down at ff_hot the level shifters draw 4.9 nA, the bias 1.5 nA, the OTA 2.7 nA and the switches 1.4 nA. The logic supply reads 868 nA at ff_hot, but that covers the kit buffers and level-shifter inputs only, because d_cosim draws no supply current, so the sequencer's own leakage is missing until its gate-level netlist is simulated. Gate-oxide stress (R5 of the design review): at 3.6 V, 119 of 137 HV devices see more than 3.3 V in scan at ff_cold, and the worst is 4.22 V, where the level-shifter output stages dip about 0.56 V below ground at each edge (3.86 V at tt).
-
-One `scan` run at tt takes about 1 min 47 s of one core, and the whole `signoff run` took 6 minutes on 8 cores (R7).
+The spec group of that run took 1148 s on 8 cores, with scan at five corners and the 40 offset samples sharing them (R7). Records that CI does not make are in the notes: the crossings (`make crossings`, `doc/crossings.md`) and the tolerance check (`make reltol`, settle_ns 163.51 ns at reltol 1e-4 against 163.71 ns at 1e-5 at ss_cold, `doc/channel.md`). The offset run with 40 seeds at ss_cold and ff_hot (`make offsets`) has not been recorded.
 
 ## Ports
 
@@ -103,5 +108,6 @@ What CI runs (pytest, then `signoff run` on each configuration in `signoff/`, th
 | `benches/` | ngspice decks |
 | `foster_mux/` | Python: gm/ID tables, settling and stress measurements, logic runner |
 | `signoff/` | the configuration, the locked limits copy and the pending list |
+| `crossings/` | configurations for the records outside CI: the crossing corners (`make crossings`) and the tolerance check (`make reltol`) |
 | `tests/` | pytest for the Python |
 | `doc/` | design notes and the design review table |
