@@ -4,10 +4,11 @@
 .include benches/awake.inc
 
 * The DC solution starts from the awake state, skips the direct iteration and gives every node
-* 1e12 ohm (1 pA at 1 V, noise far below the source's). It then converges at every corner by
-* gmin stepping alone, where it had needed the transient fallback.
+* 1e11 ohm (10 pA at 1 V, noise far below the source's). It then converges at every corner by
+* gmin stepping alone. With 1e12 ohm, ss_cold needed the transient fallback, because the off
+* stack nodes of the switch drivers sit near -0.27 V there on leakage alone.
 .include benches/awake.ns
-.option noopiter rshunt=1e12
+.option noopiter rshunt=1e11
 
 .control
 * one point at 100 kHz, because meas does not read noise plots

@@ -7,6 +7,8 @@ module seq_bench;
   localparam int WRITE_DELAY = 2;   // controller clock-to-output after an edge
   localparam int SAMPLE      = 5;   // outputs are read this long after an edge
   localparam int NONE        = -1000000;
+  localparam int WAKE_COUNT   = 14;  // settle counts of the sequencer
+  localparam int SWITCH_COUNT = 5;
 
   logic       clk = 1'b0;
   logic       rst_n;
@@ -109,10 +111,10 @@ module seq_bench;
         if (last_bias_fall != NONE)
           check(e - last_bias_fall >= 8, $sformatf("bias_en low for %0d cycles only", e - last_bias_fall));
         wake_edge     = e;
-        ready_allowed = e + 34;
+        ready_allowed = e + WAKE_COUNT;
       end
-      if (bias_now && bias_was && code_at_edge !== code_before && e + 6 > ready_allowed)
-        ready_allowed = e + 6;
+      if (bias_now && bias_was && code_at_edge !== code_before && e + SWITCH_COUNT > ready_allowed)
+        ready_allowed = e + SWITCH_COUNT;
 
       // order after wake
       if (ota_now)
@@ -131,7 +133,7 @@ module seq_bench;
         last_sel_drop = e;
       if (ready_now) begin
         check(ready_allowed != NONE && e >= ready_allowed, "ready before the settle count ran out");
-        check(e - last_sel_drop >= 6, "ready within 6 cycles of a sel change");
+        check(e - last_sel_drop >= SWITCH_COUNT, "ready too soon after a sel change");
         check(sel_now == 4'b0001 << ch, "ready while sel differs from the code");
         check(bias_now && ota_now && out_now, "ready while not fully awake");
       end
@@ -179,10 +181,10 @@ module seq_bench;
       sel_exp = 4'b0001 << second;
 
     if (change == NONE || change <= 0) begin
-      ready_exp = rel >= 34;
+      ready_exp = rel >= WAKE_COUNT;
     end else begin
-      settled   = (change + 6 > 34) ? change + 6 : 34;
-      ready_exp = (rel >= 34 && rel < change - 1) || rel >= settled;
+      settled   = (change + SWITCH_COUNT > WAKE_COUNT) ? change + SWITCH_COUNT : WAKE_COUNT;
+      ready_exp = (rel >= WAKE_COUNT && rel < change - 1) || rel >= settled;
     end
 
     return {ready_exp, 1'b1, ota_exp, sel_exp, out_exp};

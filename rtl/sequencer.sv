@@ -14,8 +14,8 @@ module sequencer (
 );
 
   // TIMING IN CLOCK CYCLES
-  localparam logic [5:0] SETTLE_WAKE   = 6'd34;
-  localparam logic [5:0] SETTLE_SWITCH = 6'd6;
+  localparam logic [5:0] SETTLE_WAKE   = 6'd14;
+  localparam logic [5:0] SETTLE_SWITCH = 6'd5;
   localparam logic [3:0] OTA_CYCLE     = 4'd6;
   localparam logic [3:0] CONNECT_CYCLE = 4'd8;
   localparam logic [3:0] SLEEP_CYCLES  = 4'd8;

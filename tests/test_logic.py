@@ -36,8 +36,8 @@ def test_reset_passes_on_the_product(tmp_path, capsys):
 
 
 @pytest.mark.parametrize("name, old, new", [
-    ("early_ready", "SETTLE_WAKE   = 6'd34", "SETTLE_WAKE   = 6'd33"),
-    ("short_reload", "SETTLE_SWITCH = 6'd6", "SETTLE_SWITCH = 6'd5"),
+    ("early_ready", "SETTLE_WAKE   = 6'd14", "SETTLE_WAKE   = 6'd13"),
+    ("short_reload", "SETTLE_SWITCH = 6'd5", "SETTLE_SWITCH = 6'd4"),
     ("ungated_ready", "assign ready = ready_q && !change;", "assign ready = ready_q;"),
     ("short_sleep", "SLEEP_CYCLES  = 4'd8", "SLEEP_CYCLES  = 4'd7"),
     ("late_sel", "sel_next   = ota_next ? 4'b0001 << ch", "sel_next   = ota_next ? 4'b0001 << channel"),
