@@ -30,8 +30,8 @@ The plan of foster-mux was reviewed by reading and hand calculation before the c
    * - R4
      - READY could rise early after a channel write during wake-up (at cycle 8 with OUT near 0 V after a write at cycle 2).
      - high
-     - One settle counter, loaded with 34 at wake and reloaded with the larger of its remainder and 6 on each change. SEL never rises before cycle 8.
-     - ``seq_bench`` (a write at every cycle from 3 before to 40 after wake), ``scan`` (a write at cycle 3, row ``ready_settled``)
+     - One settle counter, loaded at wake and reloaded with the larger of its remainder and the switch count on each change. The counts (14 and 5 cycles) follow the worst transistor settling with at least 25% margin. SEL never rises before cycle 6 and OUT_EN never before cycle 8.
+     - ``seq_bench`` (a write at every cycle from 3 before to 40 after wake), ``scan`` (a write at cycle 3, row ``ready_settled``), planted logic fault ``reload_when_idle``
    * - R5
      - At 3.6 V the level shifters, output inverters and rail switches hold 3.6 V across HV gate oxide, above the 3.3 V of the process specification.
      - medium
@@ -105,10 +105,10 @@ The plan of foster-mux was reviewed by reading and hand calculation before the c
    * - L6
      - ``scan``, ``startup``, ``noise`` and ``switches`` converged only through ngspice's transient fallback, and ``noise`` failed at ff_cold.
      - medium
-     - ``noise`` starts from nodesets of the awake state, ``startup`` from the awake operating point, ``switches`` from nodesets of its static states.
-     - ``noise`` at five corners (stretch row ``input_noise``); the final run's logs, searched for the fallback note
+     - ``noise`` starts from nodesets of the awake state, one node a line, with 1e11 ohm on every node, ``startup`` from the awake operating point, ``switches`` from nodesets of its static states. ``scan`` and ``pd`` start from supplies ramped from 0 V.
+     - ``noise`` at five corners (stretch row ``input_noise``, own row ``noise_operating_point`` on ``op_fallback`` read from the run's log by ``foster_mux/oppoint.py``); ``startup`` and ``switches`` logs searched for the fallback note in the final run
    * - L7
      - With VDD33 up and VDDL below about 0.8 V both latch inputs of every level shifter are low, so any enable can be high, all four channels included (taps shorted, about 125 uA drawn).
      - high
      - A VDDL-good detector in the VDD33 domain holds every level shifter's output low while VDDL is absent, and the interlock grants at most one channel.
-     - ``powerseq`` (own rows ``supply_order_channels`` and ``supply_order_current``)
+     - ``powerseq`` (own rows ``supply_order_channels`` and ``supply_order_current``) at five corners, started from the forced latch states without a DC solution; also at the crossings ss_cold_3v6 and ff_cold_wcs

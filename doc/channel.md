@@ -31,6 +31,17 @@ Wire loads (cparasitic) are placed on mux_out, ota_out, OUT, the three bias nets
 
 The settling figures agree within 0.2%, inside the 2% that the tolerance check asks for.
 
+## Offset at the corners
+
+`make offsets` ran `offset` with 40 fixed-seed mismatch samples at ss_cold and at ff_hot, outside CI, on commit 571c436 (schematic, with the extracted ota_core). The row `offset_sigma` itself is judged at 27 C, where the specification sets it.
+
+| Corner | sigma of offset_mv | lowest, highest sample |
+|---|---|---|
+| ss_cold | 1.96 | -3.42, 3.37 |
+| ff_hot | 2.00 | -3.26, 3.39 |
+
+Both stay under the 2.5 mV limit, so the mirror and quad budget holds at both ends of temperature.
+
 ## Design failures
 
 - **Operating points of the asleep circuit.** With every switch open, OUT and mux_out are held only by junction leakage. The pd bench failed its operating point with 1.7 V on every input (it passed at 1.5 V and failed at 1.3 and 1.6 V), and 8 of the 40 offset samples failed theirs. The pd and scan decks now set OUT to 0 V with `.ic` and give every node 1e13 ohm (rshunt), well under 0.1 nA in all. The channel benches instead ramp the supplies from 0 V, which made every offset sample converge.

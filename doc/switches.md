@@ -92,14 +92,14 @@ The channel swap drives SEL1 and SEL2 from kit buffers through four level shifte
 | gate_under_mv, gate_over_mv | how far the switched channel's NMOS gate goes below VSS and its PMOS gate above VDD33 |
 | mux_vds_on_mv, outsw_vds_on_mv | largest drain-source voltage of a switch while its NMOS gate is above 1 V |
 
-`benches/powerseq.sp` holds two copies of `foster_mux_analog`, each driven by kit buffers that ask for the awake state on channel 1 (IN0 to IN3 at 1.0, 0.5, 1.7 and 1.3 V behind 10 kohm, 2 pF on OUT). VDD33 is up from the start. VDDL is absent until 2 us, up from 2.3 to 4 us, and absent again from 4.1 to 6 us. At t = 0 every level shifter of copy A is set high by `.ic` (four channels, the OTA and the bias on) and every one of copy B low, and both detectors start with D low, as if VDDL were up. The first 1.5 us are left out of the figures, because that state is set on purpose.
+`benches/powerseq.sp` holds two copies of `foster_mux_analog`, each driven by kit buffers that ask for the awake state on channel 1 (IN0 to IN3 at 1.0, 0.5, 1.7 and 1.3 V behind 10 kohm, 2 pF on OUT). VDD33 is up from the start. VDDL is absent until 3 us, up from 3.3 to 5 us, and absent again from 5.1 to 7 us. At t = 0 every level shifter of copy A is set high by `.ic` (four channels, the OTA and the bias on) and every one of copy B low, and both detectors start with D low, as if VDDL were up. The transient starts from these values with every other node at 0 V (`uic`), since a DC solution of the forced state failed at the cold corners. The first 1.5 us are left out of the figures, because that state is set on purpose.
 
 | Figure | Definition |
 |---|---|
 | channels_on_max | most channels on at once in either copy from 1.5 us; a channel is on while its NMOS gate is above 1 V or its PMOS gate is more than 1 V below VDD33 |
-| awake_channels | channels on at 3.9 us, awake, the fewer of the two copies |
-| idd33_absent_na | highest VDD33 current of either copy averaged over 1.5 to 2 us and 5.5 to 6 us, with VDDL absent |
-| idd33_awake_ua | VDD33 current of copy A awake, 3.5 to 4 us |
+| awake_channels | channels on at 4.9 us, awake, the fewer of the two copies |
+| idd33_absent_na | highest VDD33 current of either copy averaged over 2.5 to 3 us and 6.5 to 7 us, with VDDL absent |
+| idd33_awake_ua | VDD33 current of copy A awake, 4.5 to 5 us |
 
 `foster_mux/stress.py`, the post script of `scan` and `pd`, also prints `overstress_excess_mv`. That is the worst voltage between any two terminals of any HV device less VDD33 at the same instant, so a node 30 mV below VSS facing a gate at VDD33 reads 30 mV.
 
@@ -125,15 +125,17 @@ The break is held at 0.5 ns because that is about three gate delays of `seldrv` 
 
 ### powerseq
 
-| Corner | channels_on_max | awake_channels | idd33_absent_na | idd33_awake_ua |
-|---|---|---|---|---|
-| tt | 1 | 1 | 26.6 | 119 |
-| ss_cold | 1 | 1 | 14.5 | 83.2 |
-| ss_hot | 1 | 1 | 46.1 | 126 |
-| ff_cold | 1 | 1 | 10.7 | 121 |
-| ff_hot | 1 | 1 | 61.6 | 178 |
+Run of `signoff sim signoff/foster_mux.toml powerseq` at the five corners with the `uic` start (commit 6d5ae16), schematic with the extracted core:
 
-VDDL late and VDDL lost give currents of the same order. The larger of the two is the lost case, 1.5 us after the dip, where the detector's stack is still bringing D to the rail. The tt, ss_cold, ss_hot and ff_hot rows were run before 10 fF of wire was put on the two control nets and before the gate capacitors on GBn grew from 30 to 45 fF. ff_cold at first stopped on a timestep at the VDDL return, which the wire load cured.
+| Corner | channels_on_max | awake_channels | idd33_absent_na (late, lost) | idd33_awake_ua |
+|---|---|---|---|---|
+| tt | 1 | 1 | 32.2 (32.2, 24.1) | 119 |
+| ss_cold | 1 | 1 | 14.6 (14.2, 14.6) | 83.2 |
+| ss_hot | 1 | 1 | 142 (142, 46.6) | 126 |
+| ff_cold | 1 | 1 | 10.8 (6.5, 10.8) | 121 |
+| ff_hot | 1 | 1 | 108 (108, 61.3) | 178 |
+
+With VDDL late, the window ends 3 us after the forced start. At the hot corners that case still reads two to three times the lost case, which points to nodes that were set to 0 V at the start and are charged by leakage alone. A longer late period has not been simulated, so the late figures are read as bounds. An earlier version of the bench solved the forced state as a DC point and VDDL came up at 2 us. That point failed at ss_cold and ff_cold ("Transient op failed, timestep too small"), and its figures at the other three corners were 26.6 to 61.6 nA.
 
 ### pd
 
