@@ -60,6 +60,7 @@ With EN low, MDp1 and MDp2 pull VBP and VCP to VDD, MDn1 and MDn2 pull VCN and v
 - **A series switch left a floating node.** A switch on EN in series with MST kept the armed start-up out of power-down, but the node between the two floated and was kicked 0.17 V below VSS at each sleep. Arming from sk at VSS removed the switch.
 - **Slow arming after a short sleep or a power-up.** Csu was first recharged only through the 10 um chain. After a one-cycle sleep the chain had to lift sk by itself (619.9 ns at ss_cold), and a wake 0.8 us after the supply ramp left the reference dead for about 350 ns and VCN below 0.6 V for 1 us at ss_cold (scratch transient of the channel). MUP now recharges Csu while asleep. The one-cycle figure at ss_cold fell to 153 ns, and after the same ramp VBP came within 0.1 V of its final value in 50 ns.
 - **The VCN replica scaled with the overdrive (L1).** The old replica, a copy of M6 over a triode device (Mr4) with its gate on VCN, put x4 55 mV above vdsat4a at ss_cold and 170 mV above it at ff_hot, which left M6 in triode at 0.5 V output at 125 C. A plain PMOS diode of 10/1 um held x4 within 4 mV over the five corners but at only 0.11 V. Raising the level by density spread it again (29 mV for 5/1 um), so the level comes from RN and the density from the 30/1 um that keeps the spread to 64 mV (0.200 to 0.264 V).
+- **MUP's edge pumps the chain below VSS (open).** When MUP switches on, su10 rises from near VSS to VDD33 in about 20 ns, and the quasi-static channel charge of MU9 (0.3/10 um) is drawn from su9, which falls to -5.9 V at tt and then passes the pulse down the chain (su8 -5.2 V, su7 -4.1 V). Scratch runs of `pd` recorded from t = 0 at tt, schematic: with both supplies ramped in 100 ns, the chain nodes read -2.3 to -5.9 V (maximum step 1 ns and 0.1 ns alike), and su1 to su3 fall during the ramp itself. With a 1 us ramp su1 to su3 stay above VSS, but su9 still reads -5.2 V when MUP switches on. MUP at 0.3/4 um left -3.5 V. This happens when su10 is low as the macro goes to sleep, which is the case after power-up and after a short wake, not after the long awake periods of `scan`. A 10 um channel fills in about 10 ns, so a charge model that fills it at once overstates the pulse, but no non-quasi-static run was made to bound it. It stands on the pending list.
 
 ## Open items
 
