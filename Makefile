@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all tables rtl layout test pytest signoff channel crossings reltol offsets clean
+.PHONY: all tables rtl layout test pytest signoff channel crossings reltol offsets datasheet clean
 
 all: tables rtl layout
 
@@ -60,6 +60,15 @@ offsets: all
 		signoff sim signoff/foster_mux.toml offset --corner $$corner --samples 40 > build/offsets/$$corner.log 2>&1; \
 	done
 	@grep -h "offset" build/offsets/*.log
+
+# DATASHEET, OUTSIDE CI
+# Tables and plots from the runs left under build/signoff. DATASHEET_RUNS names the folders that
+# hold spec/values.csv (the whole run by default), and the area comes from build/signoff/ota_core.
+DATASHEET_RUNS ?= build/signoff/foster_mux
+
+datasheet:
+	$(PYTHON) -m foster_mux.plots $(if $(OFFSET_VALUES),--offsets $(OFFSET_VALUES))
+	$(PYTHON) -m foster_mux.datasheet $(addprefix --run ,$(DATASHEET_RUNS)) $(if $(DATASHEET_SOURCE),--source "$(DATASHEET_SOURCE)")
 
 # CI
 test: all pytest signoff

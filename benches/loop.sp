@@ -37,6 +37,7 @@ ac dec 40 1k 1G
 let loop = -v(ota_out) / v(fb)
 let loop_db = db(loop)
 let loop_deg = 180 / pi * cph(loop)
+wrdata loop.dat loop_db loop_deg
 meas ac unity_hz when loop_db=0
 meas ac crossing_deg find loop_deg at=unity_hz
 let phase_margin_deg = 180 + crossing_deg

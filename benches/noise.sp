@@ -17,5 +17,11 @@ let input_nv = inoise_spectrum * 1e9
 let output_nv = onoise_spectrum * 1e9
 echo "input_nv = $&input_nv"
 echo "output_nv = $&output_nv"
+
+* DENSITY FROM 1 KHZ TO 10 MHZ
+* The one-point run above makes no integrated plot, so this spectrum is noise2.
+noise v(out) Vsrc0 dec 10 1k 10meg
+setplot noise2
+wrdata noise.dat inoise_spectrum onoise_spectrum
 .endc
 .end

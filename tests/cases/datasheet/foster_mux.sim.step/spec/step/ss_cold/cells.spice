@@ -1,0 +1,1 @@
+* ota_core, extracted by Magic

@@ -98,6 +98,10 @@ What CI runs (pytest, then `signoff run` on each configuration in `signoff/`, th
 
     make test
 
+The datasheet's tables and plots (`doc/datasheet.md`), from the runs that `make test` leaves under `build/signoff/`:
+
+    make datasheet
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -106,8 +110,8 @@ What CI runs (pytest, then `signoff run` on each configuration in `signoff/`, th
 | `cells/` | one hand-written SPICE subcircuit a block, the sequencer's d_cosim wrapper, and the top level `foster_mux.spice` |
 | `rtl/` | the sequencer and its testbench |
 | `benches/` | ngspice decks |
-| `foster_mux/` | Python: gm/ID tables, settling and stress measurements, logic runner |
+| `foster_mux/` | Python: gm/ID tables, settling and stress measurements, logic runner, datasheet tables, plots and area estimate |
 | `signoff/` | the configuration, the locked limits copy and the pending list |
 | `crossings/` | configurations for the records outside CI: the crossing corners (`make crossings`) and the tolerance check (`make reltol`) |
 | `tests/` | pytest for the Python |
-| `doc/` | design notes and the design review table |
+| `doc/` | design notes, the design review table, and the datasheet with its plots |
