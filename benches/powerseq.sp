@@ -60,6 +60,7 @@ Xcs_b out_b 0 cap_cmim w=36.5u l=36.5u
 * The transient starts from these values (uic) with every other node at 0 V. A DC solution of
 * this forced state failed at the cold corners, and the latches only need a start, not a
 * solved point. The VDD33 current settles within about 2 us of it, so the late window ends at 3 us.
+* A 5 ns maximum step stopped on a timestep too small at the crossings ss_cold_3v6 and ff_cold_wcs.
 .ic v(xmacro_a.xblocks.xls_bias.x1)=0 v(xmacro_a.xblocks.xls_bias.x2)={vdd} v(xmacro_a.xblocks.xls_ota.x1)=0 v(xmacro_a.xblocks.xls_ota.x2)={vdd} v(xmacro_a.xblocks.xls_sel0.x1)=0 v(xmacro_a.xblocks.xls_sel0.x2)={vdd} v(xmacro_a.xblocks.xls_sel1.x1)=0 v(xmacro_a.xblocks.xls_sel1.x2)={vdd} v(xmacro_a.xblocks.xls_sel2.x1)=0 v(xmacro_a.xblocks.xls_sel2.x2)={vdd} v(xmacro_a.xblocks.xls_sel3.x1)=0 v(xmacro_a.xblocks.xls_sel3.x2)={vdd} v(xmacro_a.xblocks.xls_out.x1)=0 v(xmacro_a.xblocks.xls_out.x2)={vdd}
 .ic v(xmacro_b.xblocks.xls_bias.x1)={vdd} v(xmacro_b.xblocks.xls_bias.x2)=0 v(xmacro_b.xblocks.xls_ota.x1)={vdd} v(xmacro_b.xblocks.xls_ota.x2)=0 v(xmacro_b.xblocks.xls_sel0.x1)={vdd} v(xmacro_b.xblocks.xls_sel0.x2)=0 v(xmacro_b.xblocks.xls_sel1.x1)={vdd} v(xmacro_b.xblocks.xls_sel1.x2)=0 v(xmacro_b.xblocks.xls_sel2.x1)={vdd} v(xmacro_b.xblocks.xls_sel2.x2)=0 v(xmacro_b.xblocks.xls_sel3.x1)={vdd} v(xmacro_b.xblocks.xls_sel3.x2)=0 v(xmacro_b.xblocks.xls_out.x1)={vdd} v(xmacro_b.xblocks.xls_out.x2)=0
 .ic v(xmacro_a.xblocks.xdet.d)=0 v(xmacro_b.xblocks.xdet.d)=0
@@ -79,7 +80,7 @@ save xmacro_b.xblocks.g0 xmacro_b.xblocks.gb0
 save xmacro_b.xblocks.g1 xmacro_b.xblocks.gb1
 save xmacro_b.xblocks.g2 xmacro_b.xblocks.gb2
 save xmacro_b.xblocks.g3 xmacro_b.xblocks.gb3
-tran 2n 8u 0 5n uic
+tran 2n 8u 0 1n uic
 
 * CHANNELS ON
 * A channel counts as on while its NMOS gate is above 1 V or its PMOS gate is more than 1 V
