@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all tables rtl layout test pytest signoff channel crossings reltol offsets clean
+.PHONY: all tables rtl layout test pytest signoff channel crossings reltol offsets pairs clean
 
 all: tables rtl layout
 
@@ -60,6 +60,19 @@ offsets: all
 		signoff sim signoff/foster_mux.toml offset --corner $$corner --samples 40 > build/offsets/$$corner.log 2>&1; \
 	done
 	@grep -h "offset" build/offsets/*.log
+
+# CHANNEL-SWITCH PAIRS FROM THE MODEL, OUTSIDE CI
+# Each corner's parameters come from the model bench's block simulations, one corner at a time.
+PAIR_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+
+pairs: all
+	@mkdir -p build/pairs
+	@set -e; for corner in $(PAIR_CORNERS); do \
+		rm -f build/pairs/$$corner.json; \
+		signoff sim crossings/model_pairs.toml model_params --corner $$corner > build/pairs/$$corner.log 2>&1; \
+		cp build/signoff/model_pairs.sim.model_params/spec/model_params/$$corner/model_parameters.json build/pairs/$$corner.json; \
+	done
+	$(PYTHON) -m foster_mux.model pairs $(PAIR_CORNERS:%=build/pairs/%.json) --csv doc/model_pairs.csv
 
 # CI
 test: all pytest signoff

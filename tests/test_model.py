@@ -1,0 +1,249 @@
+import json
+import math
+
+import numpy as np
+import pytest
+
+from foster_mux.model import (BenchError, Loop, ParameterError, Parameters, channel_switch, charge_share,
+                              figures, final_value, linear_error, load_parameters, loaded_loop, noise,
+                              parameters_from, save_parameters, sequencer_counts, settle_time, slew_phase,
+                              slew_rate, wakeup)
+from foster_mux.settling import WaveformError
+
+TYPICAL = dict(corner="tt", temp_c=27.0, dc_gain_db=81.5, offset_mv=0.2, unity_mhz=17.7, phase_margin_deg=69.0,
+               slew_up_vus=16.6, slew_down_vus=22.1, ota_cap_pf=4.3, sample_cap_pf=2.16, bias_start_ns=150.0,
+               shift_delay_ns=2.8, noise_nv=27.0, clock_ns=50.0, sync_stages=2, ota_cycle=6, connect_cycle=8)
+
+
+def typical(**changes) -> Parameters:
+    return parameters_from({**TYPICAL, **changes})
+
+
+def reference_settle(loop: Loop, step: float, tolerance=1e-3, dt=2e-12, stop=400e-9) -> float:
+    """Direct integration of the saturating two-pole loop: i' = omega_2 (sat(omega_0 e) - i), e' = -i."""
+    error, current, last_out = step, 0.0, 0.0
+    for index in range(int(stop / dt)):
+        demand = min(max(loop.omega_0 * error, -loop.slew_down), loop.slew_up)
+        current += dt * loop.omega_2 * (demand - current)
+        error -= dt * current
+        if abs(error) > tolerance:
+            last_out = (index + 1) * dt
+    return last_out
+
+
+# PURE SLEW
+
+def test_pure_slew_takes_step_over_slew_rate():
+    loop = Loop(omega_0=2 * math.pi * 20e9, omega_2=2 * math.pi * 100e9, slew_up=10e6, slew_down=40e6)
+    assert settle_time(loop, 1.0) == pytest.approx(100e-9, rel=0.01)
+    assert settle_time(loop, -1.0) == pytest.approx(25e-9, rel=0.01)
+
+
+def test_slew_phase_ends_where_the_pair_leaves_its_limit():
+    loop = Loop(omega_0=1e8, omega_2=1e12, slew_up=20e6, slew_down=20e6)
+    time, error, rate = slew_phase(loop, 1.2)
+    assert error == pytest.approx(0.2)
+    assert rate == pytest.approx(20e6, rel=1e-3)
+    assert time == pytest.approx(1.0 / 20e6, rel=1e-3)
+
+
+# PURE LINEAR SETTLING
+
+def test_first_order_loop_settles_in_log_of_error_over_tolerance():
+    omega_0 = 2 * math.pi * 10e6
+    loop = Loop(omega_0=omega_0, omega_2=1e6 * omega_0, slew_up=1e12, slew_down=1e12)
+    assert settle_time(loop, 0.05) == pytest.approx(math.log(50) / omega_0, rel=0.005)
+    assert settle_time(loop, -0.05) == pytest.approx(math.log(50) / omega_0, rel=0.005)
+
+
+def test_second_order_step_response():
+    loop = loaded_loop(typical())
+    zeta, omega_n = loop.damping, loop.natural
+    sigma, omega_d = zeta * omega_n, omega_n * math.sqrt(1 - zeta ** 2)
+    time = np.linspace(0, 100e-9, 501)
+    expected = 0.01 * np.exp(-sigma * time) * (np.cos(omega_d * time) + sigma / omega_d * np.sin(omega_d * time))
+    assert np.allclose(linear_error(loop, 0.01, 0.0, time), expected, atol=1e-9)
+
+
+def test_loop_from_unity_frequency_and_phase_margin():
+    loop = loaded_loop(typical())
+    omega_c = 2 * math.pi * 17.7e6
+    gain = loop.omega_0 * loop.omega_2 / (omega_c * math.hypot(omega_c, loop.omega_2))
+    phase = 90 + math.degrees(math.atan(omega_c / loop.omega_2))
+    assert gain == pytest.approx(1.0, rel=1e-9)
+    assert 180 - phase == pytest.approx(69.0, rel=1e-9)
+
+
+# STEP INSIDE THE LINEAR RANGE
+
+def test_small_step_does_not_slew():
+    loop = loaded_loop(typical())
+    assert slew_phase(loop, 0.05) == (0.0, 0.05, 0.0)
+    assert settle_time(loop, 0.05) == pytest.approx(reference_settle(loop, 0.05), rel=0.01)
+
+
+def test_step_inside_band_takes_no_time():
+    assert settle_time(loaded_loop(typical()), 0.5e-3) == 0.0
+
+
+# SLEW THEN LINEAR
+
+@pytest.mark.parametrize("step", [1.2, -1.2, 0.4])
+def test_slew_then_linear_matches_direct_integration(step):
+    loop = loaded_loop(typical())
+    assert settle_time(loop, step) == pytest.approx(reference_settle(loop, step), rel=0.01)
+
+
+def test_unequal_slew_rates_in_both_orders():
+    slow_up = Loop(omega_0=1.2e8, omega_2=2.9e8, slew_up=10e6, slew_down=30e6)
+    slow_down = Loop(omega_0=1.2e8, omega_2=2.9e8, slew_up=30e6, slew_down=10e6)
+    assert settle_time(slow_up, 1.2) > 1.8 * settle_time(slow_up, -1.2)
+    assert settle_time(slow_down, -1.2) > 1.8 * settle_time(slow_down, 1.2)
+    assert settle_time(slow_up, 1.2) == pytest.approx(settle_time(slow_down, -1.2), rel=1e-9)
+    assert settle_time(slow_up, -1.2) == pytest.approx(settle_time(slow_down, 1.2), rel=1e-9)
+
+
+def test_channel_switch_up_and_down():
+    parameters = typical(slew_up_vus=10.0, slew_down_vus=30.0)
+    up = channel_switch(parameters, 0.5, 1.7)
+    down = channel_switch(parameters, 1.7, 0.5)
+    assert up > 1.8 * down
+    swapped = typical(slew_up_vus=30.0, slew_down_vus=10.0)
+    assert channel_switch(swapped, 1.7, 0.5) == pytest.approx(up, rel=1e-6)
+
+
+# DC, CHARGE SHARE, NOISE
+
+def test_finite_gain_and_offset():
+    parameters = typical(dc_gain_db=60.0, offset_mv=2.0)
+    assert final_value(parameters, 1.0) == pytest.approx(1.002 * 1000 / 1001, rel=1e-9)
+    assert final_value(typical(dc_gain_db=60.0, offset_mv=-2.0), 1.0) < 1.0
+
+
+def test_charge_share():
+    assert charge_share(typical(ota_cap_pf=4.0, sample_cap_pf=2.0)) == pytest.approx(1 / 3)
+
+
+def test_ktc_of_two_picofarads():
+    figures_ = noise(typical(sample_cap_pf=2.0, temp_c=26.85))
+    assert figures_["ktc_uv"] == pytest.approx(45.5, rel=0.01)
+    louder = noise(typical(noise_nv=54.0))["buffer_noise_uv"]
+    assert louder == pytest.approx(2 * noise(typical())["buffer_noise_uv"], rel=1e-9)
+
+
+# WAKE-UP SEQUENCE
+
+def fast(**changes) -> Parameters:
+    return typical(unity_mhz=5000.0, slew_up_vus=1e5, slew_down_vus=1e5, **changes)
+
+
+def test_wakeup_follows_synchroniser_and_counts():
+    result = wakeup(fast(shift_delay_ns=0.0), en_phase_ns=25.0)
+    assert result.bias_edge == pytest.approx(125e-9)
+    assert result.connect == pytest.approx(525e-9)
+    assert result.settled == pytest.approx(525e-9, abs=2e-9)
+    later = wakeup(fast(shift_delay_ns=0.0), en_phase_ns=5.0)
+    assert later.connect == pytest.approx(545e-9)
+
+
+def test_wakeup_waits_for_a_slow_bias():
+    result = wakeup(fast(shift_delay_ns=0.0, bias_start_ns=600.0))
+    assert result.connect == pytest.approx(525e-9)
+    assert result.settled == pytest.approx(125e-9 + 600e-9, abs=2e-9)
+
+
+def test_wakeup_slews_the_shared_charge():
+    parameters = typical(unity_mhz=5000.0, slew_up_vus=10.0, slew_down_vus=1e5, ota_cap_pf=2.0,
+                         sample_cap_pf=2.0, shift_delay_ns=0.0, offset_mv=0.0)
+    # after the share the output is 0.5 V short, which takes 50 ns at 10 V/us
+    assert wakeup(parameters, out_start=0.0).settled == pytest.approx(575e-9, abs=1.5e-9)
+
+
+# PARAMETER FILE
+
+def test_parameter_file_round_trip(tmp_path):
+    path = tmp_path / "parameters.json"
+    save_parameters(typical(), path)
+    assert load_parameters(path) == typical()
+
+
+def test_missing_parameter_file_fails(tmp_path):
+    with pytest.raises(ParameterError):
+        load_parameters(tmp_path / "none.json")
+
+
+@pytest.mark.parametrize("text", ["", "{", "[1, 2]", '{"corner": "tt"}'])
+def test_garbled_parameter_file_fails(tmp_path, text):
+    path = tmp_path / "parameters.json"
+    path.write_text(text)
+    with pytest.raises(ParameterError):
+        load_parameters(path)
+
+
+@pytest.mark.parametrize("name, value", [("slew_up_vus", "fast"), ("unity_mhz", float("nan")),
+                                          ("sample_cap_pf", -2.0), ("ota_cycle", 6.5), ("phase_margin_deg", 95.0),
+                                          ("connect_cycle", 4)])
+def test_bad_parameter_value_fails(tmp_path, name, value):
+    data = {**TYPICAL, name: value}
+    path = tmp_path / "parameters.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(ParameterError):
+        load_parameters(path)
+
+
+def test_unknown_parameter_fails():
+    with pytest.raises(ParameterError):
+        parameters_from({**TYPICAL, "slew_vus": 20.0})
+
+
+# MEASUREMENTS
+
+def ramp(rate, start=100e-9, low=0.5, high=1.7, stop=400e-9, step=0.1e-9):
+    time = np.arange(0.0, stop, step)
+    if rate > 0:
+        value = np.clip(low + rate * (time - start), low, high)
+        value[time < start] = low
+    else:
+        value = np.clip(high + rate * (time - start), low, high)
+        value[time < start] = high
+    return time, value
+
+
+def test_slew_rate_of_known_ramps():
+    assert slew_rate(*ramp(20e6), 100e-9, 400e-9 - 1e-9) == pytest.approx(20e6, rel=0.005)
+    assert slew_rate(*ramp(-40e6), 100e-9, 400e-9 - 1e-9) == pytest.approx(-40e6, rel=0.005)
+
+
+def test_slew_rate_without_a_step_fails():
+    time = np.linspace(0, 1e-6, 1001)
+    with pytest.raises(WaveformError):
+        slew_rate(time, np.full(time.size, 1.0), 100e-9, 900e-9)
+
+
+def test_slew_rate_on_a_truncated_record_fails():
+    time, value = ramp(20e6, stop=200e-9)
+    with pytest.raises(WaveformError):
+        slew_rate(time, value, 100e-9, 400e-9)
+    with pytest.raises(WaveformError):
+        slew_rate(np.array([]), np.array([]), 0.0, 1.0)
+
+
+def test_figures_read_once_each():
+    log = "out_v_100 = 1.0001\nNote: something\ndc_gain_db = 81.5\n"
+    assert figures(log, ["dc_gain_db", "out_v_100"]) == {"dc_gain_db": 81.5, "out_v_100": 1.0001}
+
+
+@pytest.mark.parametrize("log", ["dc_gain_db = 81.5\n", "dc_gain_db = 81.5\nunity_mhz = \n",
+                                 "dc_gain_db = 81.5\nunity_mhz = nan\n",
+                                 "dc_gain_db = 81.5\nunity_mhz = 1\nunity_mhz = 2\n"])
+def test_missing_or_garbled_figures_fail(log):
+    with pytest.raises(BenchError):
+        figures(log, ["dc_gain_db", "unity_mhz"])
+
+
+def test_sequencer_counts_from_the_rtl(tmp_path):
+    assert sequencer_counts() == {"ota_cycle": 6, "connect_cycle": 8}
+    broken = tmp_path / "sequencer.sv"
+    broken.write_text("module sequencer; endmodule\n")
+    with pytest.raises(BenchError):
+        sequencer_counts(broken)

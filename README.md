@@ -23,7 +23,7 @@ CLK EN RST_N CH[1:0] --> sequencer --> READY
 
 ## Results
 
-The figures below come from one clean-clone `signoff run signoff/foster_mux.toml` of commit 58af081, as `make test` runs it. Every bench there simulates the OTA core as its extracted layout (capacitance only) and every other block as its schematic, with the sequencer in d_cosim. The drawn core's own configuration, `signoff run signoff/ota_core.toml` of the same commit, ends in SIGNOFF PASS: zero DRC errors, an LVS match, core_dc_gain met on the extracted core at all five corners, the planted layout fault caught, and `ota_core.area_um2` = 10271 um2 (94.9 by 108.3 um). The model is not written yet.
+The figures below come from one clean-clone `signoff run signoff/foster_mux.toml` of commit 58af081, as `make test` runs it. Every bench there simulates the OTA core as its extracted layout (capacitance only) and every other block as its schematic, with the sequencer in d_cosim. The drawn core's own configuration, `signoff run signoff/ota_core.toml` of the same commit, ends in SIGNOFF PASS: zero DRC errors, an LVS match, core_dc_gain met on the extracted core at all five corners, the planted layout fault caught, and `ota_core.area_um2` = 10271 um2 (94.9 by 108.3 um). That commit had no model. The model and its bench (row model_wakeup) are described in `doc/model.md`, whose figures come from single-bench runs at each corner.
 
 | Row | Limit | Worst (corner) | tt |
 |---|---|---|---|
@@ -94,6 +94,10 @@ The drawn OTA core, `build/gds/ota_core.gds` (part of `make all`):
 
     make layout
 
+The channel-switch settling of every ordered pair of taps at each corner, from the model with the parameters that its bench simulates at that corner (`doc/model_pairs.csv`, outside CI):
+
+    make pairs
+
 What CI runs (pytest, then `signoff run` on each configuration in `signoff/`, then the pending list):
 
     make test
@@ -105,9 +109,9 @@ What CI runs (pytest, then `signoff run` on each configuration in `signoff/`, th
 | `layout/` | the gdstk script that draws the OTA core from the kit's PCells, and the script that renders its picture |
 | `cells/` | one hand-written SPICE subcircuit a block, the sequencer's d_cosim wrapper, and the top level `foster_mux.spice` |
 | `rtl/` | the sequencer and its testbench |
-| `benches/` | ngspice decks |
-| `foster_mux/` | Python: gm/ID tables, settling and stress measurements, logic runner |
+| `benches/` | ngspice decks, and in `benches/model/` the decks that only the model bench runs |
+| `foster_mux/` | Python: gm/ID tables, settling and stress measurements, the model and its bench, logic runner |
 | `signoff/` | the configuration, the locked limits copy and the pending list |
-| `crossings/` | configurations for the records outside CI: the crossing corners (`make crossings`) and the tolerance check (`make reltol`) |
+| `crossings/` | configurations for the records outside CI: the crossing corners (`make crossings`), the tolerance check (`make reltol`) and the model's parameters alone (`make pairs`) |
 | `tests/` | pytest for the Python |
 | `doc/` | design notes and the design review table |
