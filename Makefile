@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all tables rtl layout test pytest signoff channel crossings reltol offsets datasheet clean
+.PHONY: all tables rtl layout test pytest signoff channel crossings reltol offsets pairs datasheet clean
 
 all: tables rtl layout
 
@@ -69,6 +69,19 @@ DATASHEET_RUNS ?= build/signoff/foster_mux
 datasheet:
 	$(PYTHON) -m foster_mux.plots $(if $(OFFSET_VALUES),--offsets $(OFFSET_VALUES))
 	$(PYTHON) -m foster_mux.datasheet $(addprefix --run ,$(DATASHEET_RUNS)) $(if $(DATASHEET_SOURCE),--source "$(DATASHEET_SOURCE)")
+
+# CHANNEL-SWITCH PAIRS FROM THE MODEL, OUTSIDE CI
+# Each corner's parameters come from the model bench's block simulations, one corner at a time.
+PAIR_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+
+pairs: all
+	@mkdir -p build/pairs
+	@set -e; for corner in $(PAIR_CORNERS); do \
+		rm -f build/pairs/$$corner.json; \
+		signoff sim crossings/model_pairs.toml model_params --corner $$corner > build/pairs/$$corner.log 2>&1; \
+		cp build/signoff/model_pairs.sim.model_params/spec/model_params/$$corner/model_parameters.json build/pairs/$$corner.json; \
+	done
+	$(PYTHON) -m foster_mux.model pairs $(PAIR_CORNERS:%=build/pairs/%.json) --csv doc/model_pairs.csv
 
 # CI
 test: all pytest signoff
