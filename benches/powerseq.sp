@@ -2,10 +2,10 @@
 .include cells/foster_mux.spice
 
 * SUPPLIES
-* VDDL is absent until 3 us, up from 3.3 to 5 us, and absent again from 5.1 to 7 us.
+* VDDL is absent until 4 us, up from 4.3 to 6 us, and absent again from 6.1 to 8 us.
 Vdd33 vdd33 0 {vdd}
 Vdd33_b vdd33 vdd33_b 0
-Vddl vddl 0 pwl(0 0 3u 0 3.3u {vddl} 5u {vddl} 5.1u 0 7u 0 7.3u {vddl})
+Vddl vddl 0 pwl(0 0 4u 0 4.3u {vddl} 6u {vddl} 6.1u 0 8u 0 8.3u {vddl})
 Vdd33_a vdd33 vdd33_a 0
 
 * CONTROLS
@@ -59,7 +59,8 @@ Xcs_b out_b 0 cap_cmim w=36.5u l=36.5u
 * 1.5 us are left out of the figures, because this state is set on purpose at t = 0.
 * The transient starts from these values (uic) with every other node at 0 V. A DC solution of
 * this forced state failed at the cold corners, and the latches only need a start, not a
-* solved point. The VDD33 current settles within about 2 us of it, so the late window ends at 3 us.
+* solved point. At ss_hot the detector needs about 2.5 us to lift D from the forced 0 V, and
+* copy A stays awake until then, so the late window is 3.5 to 4 us.
 * A 5 ns maximum step stopped on a timestep too small at the crossings ss_cold_3v6 and ff_cold_wcs.
 .ic v(xmacro_a.xblocks.xls_bias.x1)=0 v(xmacro_a.xblocks.xls_bias.x2)={vdd} v(xmacro_a.xblocks.xls_ota.x1)=0 v(xmacro_a.xblocks.xls_ota.x2)={vdd} v(xmacro_a.xblocks.xls_sel0.x1)=0 v(xmacro_a.xblocks.xls_sel0.x2)={vdd} v(xmacro_a.xblocks.xls_sel1.x1)=0 v(xmacro_a.xblocks.xls_sel1.x2)={vdd} v(xmacro_a.xblocks.xls_sel2.x1)=0 v(xmacro_a.xblocks.xls_sel2.x2)={vdd} v(xmacro_a.xblocks.xls_sel3.x1)=0 v(xmacro_a.xblocks.xls_sel3.x2)={vdd} v(xmacro_a.xblocks.xls_out.x1)=0 v(xmacro_a.xblocks.xls_out.x2)={vdd}
 .ic v(xmacro_b.xblocks.xls_bias.x1)={vdd} v(xmacro_b.xblocks.xls_bias.x2)=0 v(xmacro_b.xblocks.xls_ota.x1)={vdd} v(xmacro_b.xblocks.xls_ota.x2)=0 v(xmacro_b.xblocks.xls_sel0.x1)={vdd} v(xmacro_b.xblocks.xls_sel0.x2)=0 v(xmacro_b.xblocks.xls_sel1.x1)={vdd} v(xmacro_b.xblocks.xls_sel1.x2)=0 v(xmacro_b.xblocks.xls_sel2.x1)={vdd} v(xmacro_b.xblocks.xls_sel2.x2)=0 v(xmacro_b.xblocks.xls_sel3.x1)={vdd} v(xmacro_b.xblocks.xls_sel3.x2)=0 v(xmacro_b.xblocks.xls_out.x1)={vdd} v(xmacro_b.xblocks.xls_out.x2)=0
@@ -80,7 +81,7 @@ save xmacro_b.xblocks.g0 xmacro_b.xblocks.gb0
 save xmacro_b.xblocks.g1 xmacro_b.xblocks.gb1
 save xmacro_b.xblocks.g2 xmacro_b.xblocks.gb2
 save xmacro_b.xblocks.g3 xmacro_b.xblocks.gb3
-tran 2n 8u 0 1n uic
+tran 2n 9u 0 1n uic
 
 * CHANNELS ON
 * A channel counts as on while its NMOS gate is above 1 V or its PMOS gate is more than 1 V
@@ -93,17 +94,17 @@ let channels[0] = vecmax(on_a)
 let channels[1] = vecmax(on_b)
 let channels_on_max = vecmax(channels)
 echo "channels_on_max = $&channels_on_max"
-meas tran awake_a find on_a at=4.9u
-meas tran awake_b find on_b at=4.9u
+meas tran awake_a find on_a at=5.9u
+meas tran awake_b find on_b at=5.9u
 let awake_channels = min(awake_a, awake_b)
 echo "awake_channels = $&awake_channels"
 
 * VDD33 CURRENT WHILE VDDL IS ABSENT
-meas tran late_a avg i(vdd33_a) from=2.5u to=3u
-meas tran late_b avg i(vdd33_b) from=2.5u to=3u
-meas tran dip_a avg i(vdd33_a) from=6.5u to=7u
-meas tran dip_b avg i(vdd33_b) from=6.5u to=7u
-meas tran awake_a_a avg i(vdd33_a) from=4.5u to=5u
+meas tran late_a avg i(vdd33_a) from=3.5u to=4u
+meas tran late_b avg i(vdd33_b) from=3.5u to=4u
+meas tran dip_a avg i(vdd33_a) from=7.5u to=8u
+meas tran dip_b avg i(vdd33_b) from=7.5u to=8u
+meas tran awake_a_a avg i(vdd33_a) from=5.5u to=6u
 let absent = vector(4)
 let absent[0] = abs(late_a)
 let absent[1] = abs(late_b)

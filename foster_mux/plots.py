@@ -26,7 +26,7 @@ SIZE = (6.0, 4.0)                 # inches at 100 dpi, 600 x 400 px
 DPI = 100
 CORNERS = ["tt", "ss_cold"]
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:red"}
-SWITCH_WINDOW = 350e-9           # s after the registering edge, past READY at six cycles
+SWITCH_WINDOW = 350e-9           # s after the registering edge, past READY at five cycles
 OFFSET_LINE = re.compile(r"^offset_mv = (\S+)\s*$", re.M)
 EXTRACTED_MARK = "extracted by Magic"     # first lines of an extracted cell in a run's cells.spice
 
@@ -287,6 +287,55 @@ def plot_offsets(bench: Path, path: Path) -> dict:
     return {"offsets": offsets, "sigma": sigma}
 
 
+def read_model_pairs(path: Path) -> list[dict]:
+    """Rows of the model's channel-pair table (make pairs)."""
+    if not path.is_file():
+        raise PlotError(f"{path}: no channel-pair table")
+    lines = [line for line in path.read_text().splitlines() if line and not line.startswith("#")]
+    if not lines or lines[0].split(",") != ["corner", "taps", "from_channel", "to_channel", "from_v", "to_v", "settle_ns"]:
+        raise PlotError(f"{path}: not a channel-pair table")
+    rows = []
+    for line in lines[1:]:
+        fields = line.split(",")
+        try:
+            rows.append({"corner": fields[0], "taps": fields[1], "from_v": float(fields[4]),
+                         "to_v": float(fields[5]), "settle_ns": float(fields[6])})
+        except (IndexError, ValueError):
+            raise PlotError(f"{path}: garbled row {line!r}") from None
+    if not rows:
+        raise PlotError(f"{path}: no rows")
+    return rows
+
+
+def plot_pairs(source: Path, path: Path) -> dict:
+    rows = [row for row in read_model_pairs(source) if row["taps"] == "spread"]
+    corners = sorted({row["corner"] for row in rows}, key=lambda name: (name != "tt", name))
+    if not corners:
+        raise PlotError(f"{source}: no rows for the spread taps")
+    figure, axes = plt.subplots(figsize=SIZE)
+    curves = {}
+    palette = ["tab:blue", "tab:red", "tab:orange", "tab:green", "tab:purple"]
+    for number, corner in enumerate(corners):
+        for direction, marker in (("rising", "^"), ("falling", "v")):
+            chosen = sorted((abs(row["to_v"] - row["from_v"]), row["settle_ns"]) for row in rows
+                            if row["corner"] == corner and (row["to_v"] > row["from_v"]) == (direction == "rising"))
+            if not chosen:
+                continue
+            steps, times = zip(*chosen)
+            curves[(corner, direction)] = (np.array(steps), np.array(times))
+            axes.plot(steps, times, marker=marker, linestyle="-" if direction == "rising" else "--",
+                      color=palette[number % len(palette)], label=f"{corner} {direction}")
+    axes.axhline(150, color="grey", linewidth=0.6, linestyle=":")
+    axes.set_xlabel("step between taps (V)")
+    axes.set_ylabel("settling to 1 mV (ns)")
+    axes.set_title("Channel-switch settling of the twelve tap pairs (0.5, 0.9, 1.3, 1.7 V)\n"
+                   "model, parameters from the model bench at each corner", fontsize=9)
+    axes.legend(fontsize=7, ncol=2)
+    figure.tight_layout()
+    save(figure, path, [source])
+    return curves
+
+
 def run_corner(path: Path) -> str:
     return path.parent.name
 
@@ -308,6 +357,7 @@ def main(argv=None) -> int:
     parser.add_argument("--runs", type=Path, default=RUNS, help="folder of signoff's run folders")
     parser.add_argument("--out", type=Path, default=DOC)
     parser.add_argument("--offsets", type=Path, help="spec/offset folder of the run with 40 samples at tt")
+    parser.add_argument("--pairs", type=Path, default=DOC / "model_pairs.csv", help="table written by make pairs")
     options = parser.parse_args(argv)
 
     try:
@@ -317,6 +367,7 @@ def main(argv=None) -> int:
         plot_loop(find("loop", "tt", "loop.dat", options.runs), options.out / "loop.png")
         plot_noise(find("noise", "tt", "noise.dat", options.runs), options.out / "noise.png")
         plot_offsets(options.offsets or offset_bench(options.runs), options.out / "offset.png")
+        plot_pairs(options.pairs, options.out / "model_pairs.png")
     except (PlotError, WaveformError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

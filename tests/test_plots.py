@@ -115,3 +115,32 @@ def test_offset_log_without_figure_fails(runs, tmp_path):
     (copy / "tt_sample_3" / "run.log").write_text("Error: no such vector\n")
     with pytest.raises(plots.PlotError, match="tt_sample_3"):
         plots.read_offsets(copy)
+
+
+PAIRS = """# test table
+corner,taps,from_channel,to_channel,from_v,to_v,settle_ns
+tt,spread,0,1,0.5,0.9,50.0
+tt,spread,0,3,0.5,1.7,100.0
+tt,spread,3,0,1.7,0.5,80.0
+tt,bench,1,2,0.5,1.7,999.0
+"""
+
+
+def test_pairs_split_rising_and_falling(tmp_path, figures):
+    table = tmp_path / "pairs.csv"
+    table.write_text(PAIRS)
+    curves = plots.plot_pairs(table, tmp_path / "pairs.png")
+    steps, times = curves[("tt", "rising")]
+    assert list(steps) == pytest.approx([0.4, 1.2])
+    assert list(times) == [50.0, 100.0]
+    steps, times = curves[("tt", "falling")]
+    assert list(steps) == pytest.approx([1.2]) and list(times) == [80.0]
+
+
+def test_pairs_missing_or_garbled_fail(tmp_path):
+    with pytest.raises(plots.PlotError, match="no channel-pair table"):
+        plots.plot_pairs(tmp_path / "none.csv", tmp_path / "pairs.png")
+    table = tmp_path / "pairs.csv"
+    table.write_text(PAIRS.replace("80.0", "eighty"))
+    with pytest.raises(plots.PlotError, match="garbled"):
+        plots.plot_pairs(table, tmp_path / "pairs.png")
