@@ -192,7 +192,7 @@ The noise density includes the 10 kohm source, the rppd resistor and the transmi
 
 ![Offset histogram](offset.png)
 
-The settling of every ordered pair of four taps spread over the input range comes from the model (`make pairs`), with its parameters from the model bench's block simulations at each corner. The model reads 10 to 26% short of the transistors on full-range steps (see the model note), so these curves rank the pairs and are not a bound.
+The settling of every ordered pair of four taps spread over the input range comes from the model (`make pairs`), with its parameters from the model bench's block simulations at each corner. The model reads 14 to 26% short of the transistors on the full-range step (see the model note), so these curves rank the pairs and are not a bound.
 
 ![Channel-switch pairs from the model](model_pairs.png)
 
