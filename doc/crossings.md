@@ -23,12 +23,12 @@ The five corners hold process, supply and temperature together. Each block's sho
 | switches, mux_ron_ohm | at most 1000 ohm at ss_cold | 270 | 682 | 1047 | 213 |
 | switches, outsw_ron_ohm | at most 300 ohm | 72.3 | 180.9 | 282.1 | 55.8 |
 | pd, idd33_na | at most 200 nA at ff_hot | 62.7 | 49.5 | 32.4 | 76.9 |
-| powerseq, channels_on_max | at most 1 | no operating point | 1 | 1 | no operating point |
-| powerseq, idd33_absent_na | at most 200 nA | no operating point | 59.4 | 46.4 | no operating point |
-| sequence, wake_ready_cycles | at least 34 | 34 | 34 | 34 | 34 |
+| powerseq, channels_on_max | at most 1 | 1 | 1 | 1 | 1 |
+| powerseq, idd33_absent_na | at most 200 nA | 11.2 | 59.6 | 46.6 | 10.8 |
+| sequence, wake_ready_cycles | at least 34 (then) | 34 | 34 | 34 | 34 |
 
 ## Failures
 
-- **powerseq at the cold crossings.** The bench's operating point fails at ss_cold_3v6 and ff_cold_wcs ("Transient op failed, timestep too small"), so the supply-order rows have no figure there. It converges at the five locked corners. This is not mended yet and stands on the pending list.
+- **powerseq at the cold crossings.** The bench's operating point failed at ss_cold_3v6 and ff_cold_wcs ("Transient op failed, timestep too small"), so the supply-order rows had no figure there. The bench now starts its transient from the forced latch states without a DC solution (`uic`), with a 1 ns maximum step, and later holds VDDL absent for 4 us. The powerseq rows above come from that deck (commit after 16d2cfd, `signoff sim crossings/foster_mux_crossings.toml` through a scratch configuration naming the same deck), at all four crossings.
 - **pd printed its stress figure below the printing gate.** At ff_hot_3v0, ss_hot_bcs and ff_cold_wcs `overstress_excess_mv` read 0.008 to 0.013 mV, which signoff took for a figure in the wrong unit, so the run counted as failed. The pd bench now lists the figure as printed in mV.
 - **mux4 on-resistance at ss_hot_bcs.** 1047 ohm at 125 C with the low-resistance passives, against the 1000 ohm that the project row holds at ss_cold only. The same device reads 1047 ohm at ss_hot, where the row does not bind, because the on-resistance budget is set at ss_cold. The series rppd is left out of this figure, so the crossing adds nothing of its own.

@@ -125,17 +125,19 @@ The break is held at 0.5 ns because that is about three gate delays of `seldrv` 
 
 ### powerseq
 
-Run of `signoff sim signoff/foster_mux.toml powerseq` at the five corners with the `uic` start (commit 6d5ae16), schematic with the extracted core:
+Run of `signoff sim signoff/foster_mux.toml powerseq` at the five corners with the `uic` start and a 1 ns maximum step, schematic with the extracted core:
 
 | Corner | channels_on_max | awake_channels | idd33_absent_na (late, lost) | idd33_awake_ua |
 |---|---|---|---|---|
-| tt | 1 | 1 | 32.2 (32.2, 24.1) | 119 |
-| ss_cold | 1 | 1 | 14.6 (14.2, 14.6) | 83.2 |
-| ss_hot | 1 | 1 | 142 (142, 46.6) | 126 |
-| ff_cold | 1 | 1 | 10.8 (6.5, 10.8) | 121 |
-| ff_hot | 1 | 1 | 108 (108, 61.3) | 178 |
+| tt | 1 | 1 | 24.2 (4.85, 24.2) | 119 |
+| ss_cold | 1 | 1 | 14.7 (2.33, 14.7) | 83.2 |
+| ss_hot | 1 | 1 | 46.5 (37.4, 46.5) | 126 |
+| ff_cold | 1 | 1 | 10.9 (1.79, 10.9) | 121 |
+| ff_hot | 1 | 1 | 61.5 (31.8, 61.5) | 178 |
 
-With VDDL late, the window ends 3 us after the forced start. At the hot corners that case still reads two to three times the lost case, which points to nodes that were set to 0 V at the start and are charged by leakage alone. A longer late period has not been simulated, so the late figures are read as bounds. An earlier version of the bench solved the forced state as a DC point and VDDL came up at 2 us. That point failed at ss_cold and ff_cold ("Transient op failed, timestep too small"), and its figures at the other three corners were 26.6 to 61.6 nA.
+The larger of the two cases is the lost one, 1.5 us after the dip, where the detector's stack is still bringing D to the rail. From the forced start, the detector needs about 2.5 us at ss_hot to lift D from 0 V, and copy A draws its awake current (about 144 uA) until then, with at most one channel on. A real power-up starts D at 0 V too, so the macro can sit awake for that long after VDD33 rises with VDDL late. The late window was first 2.5 to 3 us, which still held the tail of that state (142 nA at ss_hot). It now runs from 3.5 to 4 us.
+
+Earlier versions of the bench solved the forced state as a DC point, which failed at ss_cold and ff_cold ("Transient op failed, timestep too small"), and a 5 ns maximum step stopped on a timestep too small at the crossings ss_cold_3v6 and ff_cold_wcs.
 
 ### pd
 
