@@ -25,10 +25,10 @@ The five corners hold process, supply and temperature together. Each block's sho
 | pd, idd33_na | at most 200 nA at ff_hot | 62.7 | 49.5 | 32.4 | 76.9 |
 | powerseq, channels_on_max | at most 1 | 1 | 1 | 1 | 1 |
 | powerseq, idd33_absent_na | at most 200 nA | 11.2 | 59.6 | 46.6 | 10.8 |
-| sequence, wake_ready_cycles | at least 34 (then) | 34 | 34 | 34 | 34 |
+| sequence, wake_ready_cycles | at least 34, the wake count of ada86d7 | 34 | 34 | 34 | 34 |
 
 ## Failures
 
-- **powerseq at the cold crossings.** The bench's operating point failed at ss_cold_3v6 and ff_cold_wcs ("Transient op failed, timestep too small"), so the supply-order rows had no figure there. The bench now starts its transient from the forced latch states without a DC solution (`uic`), with a 1 ns maximum step, and later holds VDDL absent for 4 us. The powerseq rows above come from that deck (commit after 16d2cfd, `signoff sim crossings/foster_mux_crossings.toml` through a scratch configuration naming the same deck), at all four crossings.
+- **powerseq at the cold crossings.** The bench's operating point failed at ss_cold_3v6 and ff_cold_wcs ("Transient op failed, timestep too small"), so the supply-order rows had no figure there. The bench now starts its transient from the forced latch states without a DC solution (`uic`), with a 1 ns maximum step, and later holds VDDL absent for 4 us. The powerseq rows above come from that deck, run at the four crossings with `signoff sim` on the crossings configuration (through a scratch configuration that names the same deck), schematic with the extracted core.
 - **pd printed its stress figure below the printing gate.** At ff_hot_3v0, ss_hot_bcs and ff_cold_wcs `overstress_excess_mv` read 0.008 to 0.013 mV, which signoff took for a figure in the wrong unit, so the run counted as failed. The pd bench now lists the figure as printed in mV.
 - **mux4 on-resistance at ss_hot_bcs.** 1047 ohm at 125 C with the low-resistance passives, against the 1000 ohm that the project row holds at ss_cold only. The same device reads 1047 ohm at ss_hot, where the row does not bind, because the on-resistance budget is set at ss_cold. The series rppd is left out of this figure, so the crossing adds nothing of its own.
