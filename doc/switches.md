@@ -208,7 +208,7 @@ These were made with the first level shifter and outsw, before this revision, an
 - The dummy trim of outsw holds for the present ota_core only. It must be checked again whenever Cc or the output stage of ota_core changes, and at ff_cold once that corner converges. outsw_kick_mv reads 0.92 mV at tt in `switches`.
 - mux4 keeps 0.45 and 0.4 um gates, below the lengths of the oxide rating (see Lengths of the switches).
 - The charge left on mux_out at the end of the break is 39 mV at tt (mux_charge_mv). It is restored through the new channel, and `switch_dip_mv` in `scan` judges what reaches OUT.
-- `overstress_excess_mv` in `scan` reads 348 mV at tt and 350 mV at ff_cold (on XPR0 and XNG0a of `seldrv`), against 50 mV, so the row `stress_excess_scan` is on the pending list. Three attempts are recorded above: gate capacitors on Gn and GBn (gate kicks down to 28 to 51 mV in `switches`), a PMOS that held the node between the release sense's series PMOS at VDD33 (1551 mV down to 604 mV), and a release sense without that node (604 mV down to about 350 mV). What is left is the stack nodes of the grant NAND and the NOR output, which the gate edges kick past the rails.
+- `overstress_excess_mv` in `scan` reads 348 mV at tt and 350 mV at ff_cold (on XPR0 and XNG0a of `seldrv`), against 50 mV, so the row `stress_excess_scan` is on the pending list. Three attempts are recorded above: gate capacitors on Gn and GBn (gate kicks down to 28 to 51 mV in `switches`), a PMOS that held the node between the release sense's series PMOS at VDD33 (1551 mV down to 604 mV), and a release sense without that node (604 mV down to about 350 mV). What is left is the stack nodes of the grant NAND and the NOR output, which the gate edges kick past the rails. A scratch `scan` at tt that kept every node (the stress post script deletes the raw file) then showed where the rest comes from. The NOR output slow0 falls to -0.35 V as G0 falls, because XNR0b turns off and XPR0 turns on through the same gate edge, and nothing holds the node for about 0.3 ns. The grant stack node n0a falls to -0.33 V as S0 falls while the device below it is off. Past these, more than forty nodes go beyond 50 mV of a rail at the logic edges: free0 0.28 V above VDD33, the bias node yr 0.25 V above, the OTA's d3b and d4b 0.17 V below VSS, and the level-shifter inputs 0.1 V below. A fourth fix in seldrv alone would therefore leave the row missed, so it stays pending as out of reach without reworking every 3.3 V edge of the macro.
 - `scan` failed its asleep operating point once the new switch path was in. Its supplies now ramp from 0 V and its record starts at 200 ns, so the figures above come from the asleep state on.
 - The detector releases HOLD at VDDL of about 0.97 V at ss_cold (a scratch ramp of the detector alone), 110 mV below the lowest VDDL. A VDDL that droops towards that level would clear the enables.
 - At the 3.6 V corners every level-shifter device and every TG gate holds the full supply across its oxide (R5). This is accepted and not designed against here.
