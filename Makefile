@@ -2,9 +2,9 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all tables rtl layout test pytest signoff channel crossings reltol offsets clean
+.PHONY: all tables rtl gate_level flow layout test pytest signoff channel crossings reltol offsets clean
 
-all: tables rtl layout
+all: tables rtl gate_level layout
 
 # GM/ID TABLES
 tables: build/gmid/sg13_hv_nmos_tt.csv
@@ -17,6 +17,16 @@ rtl: build/rtl/sequencer.vvp
 
 build/rtl/sequencer.vvp: rtl/sequencer.sv foster_mux/logic.py
 	$(PYTHON) -m foster_mux.logic build
+
+# GATE-LEVEL SEQUENCER FOR PD AND THE RESET TEST
+gate_level: build/gate_level/sequencer_gl.spice
+
+build/gate_level/sequencer_gl.spice: rtl/sequencer.sv cells/sequencer.spice foster_mux/gate_level.py
+	$(PYTHON) -m foster_mux.gate_level build
+
+# SEQUENCER THROUGH THE OPENROAD FLOW, AS THE SEQ_FLOW BENCH RUNS IT
+flow:
+	flow/run.sh
 
 # DRAWN OTA CORE
 layout: build/gds/ota_core.gds

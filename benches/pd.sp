@@ -1,6 +1,6 @@
 * pd: power-down current, whole circuit asleep, VDD33 split per block
 .include cells/foster_mux.spice
-.include cells/sequencer.spice
+.include build/gate_level/sequencer_gl.spice
 
 * SUPPLIES, ONE AMMETER A BLOCK
 * Both supplies ramp from 0 V in 100 ns, so the operating point is the unpowered one. The
@@ -22,8 +22,8 @@ Rsrc1 src1 in1 10k
 Rsrc2 src2 in2 10k
 Rsrc3 src3 in3 10k
 
-* CONTROLLER: CLOCK RUNNING, RESET RELEASED, EN LOW
-Vclk clk_src 0 pulse(0 {vddl} 0 1n 1n 24n 50n)
+* CONTROLLER: RESET RELEASED, EN LOW, CLOCK STOPPED LOW AT 2 US
+Vclk clk_src 0 pulse(0 {vddl} 0 1n 1n 24n 50n 40)
 Vrst rst_src 0 pwl(0 0 225n 0 226n {vddl})
 Ven en 0 0
 Vch0 ch0 0 0
@@ -32,7 +32,7 @@ Rclk clk_src clk 100
 Rrst rst_src rst_n 100
 
 * MACRO, SEQUENCER AND BLOCKS WIRED AS IN THE TOP LEVEL
-Xseq clk rst_n en ch0 ch1 ready bias_en ota_en sel0 sel1 sel2 sel3 out_en vddl 0 sequencer
+Xseq clk rst_n en ch0 ch1 ready bias_en ota_en sel0 sel1 sel2 sel3 out_en vddl 0 sequencer_gl
 Xblocks in0 in1 in2 in3 out bias_en ota_en sel0 sel1 sel2 sel3 out_en vdd_ls vdd_bias vdd_ota vdd_sw vddl 0
 + foster_mux_blocks
 Xcs out 0 cap_cmim w=36.5u l=36.5u
@@ -43,26 +43,27 @@ Xcs out 0 cap_cmim w=36.5u l=36.5u
 * Asleep, several nodes have no DC path but junction leakage, and the operating point fails
 * on them at some input levels. rshunt gives each node 1e13 ohm, under 0.1 nA in all.
 
-* iddl_na covers the kit buffers and level-shifter inputs only. d_cosim draws no supply
-* current, so the sequencer's own leakage is missing until its gate-level netlist runs here.
 .control
 save all
 tran 1n 3u 0.5u
 write stress.raw
 meas tran idd33_a avg i(vdd33) from=2u to=3u
-meas tran iddl_a avg i(vddl) from=2u to=3u
+meas tran iddl_a avg i(vddl) from=1.5u to=2u
+meas tran iddl_stopped_a avg i(vddl) from=2.5u to=3u
 meas tran ils_a avg i(vls) from=2u to=3u
 meas tran ibias_a avg i(vbias) from=2u to=3u
 meas tran iota_a avg i(vota) from=2u to=3u
 meas tran isw_a avg i(vsw) from=2u to=3u
 let idd33_na = -idd33_a * 1e9
 let iddl_na = -iddl_a * 1e9
+let iddl_stopped_na = -iddl_stopped_a * 1e9
 let ls_na = ils_a * 1e9
 let bias_na = ibias_a * 1e9
 let ota_na = iota_a * 1e9
 let sw_na = isw_a * 1e9
 echo "idd33_na = $&idd33_na"
 echo "iddl_na = $&iddl_na"
+echo "iddl_stopped_na = $&iddl_stopped_na"
 echo "ls_na = $&ls_na"
 echo "bias_na = $&bias_na"
 echo "ota_na = $&ota_na"

@@ -1,4 +1,4 @@
-"""Icarus builds of the sequencer: the d_cosim image and the self-checking testbench."""
+"""Icarus builds of the sequencer: the d_cosim image, and the self-checking testbench on the RTL and the gate-level netlist."""
 
 import argparse
 import re
@@ -6,10 +6,15 @@ import subprocess
 import sys
 from pathlib import Path
 
+from foster_mux.kit import KIT
+
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl" / "sequencer.sv"
 BENCH = ROOT / "rtl" / "seq_bench.sv"
 OUT = ROOT / "build" / "rtl"
+NETLIST = ROOT / "build" / "gate_level" / "sequencer.v"
+CELL_MODELS = tuple(KIT / "libs.ref" / "sg13g2_stdcell" / "verilog" / name
+                    for name in ("sg13g2_udp.v", "sg13g2_stdcell.v"))
 
 FIGURE = re.compile(r"^\s*(failures|checks|unknown_outputs)\s*=\s*(\d+)\s*$")
 
@@ -38,10 +43,11 @@ def build(rtl=RTL, out=OUT):
     return _compile([rtl], Path(out) / "sequencer.vvp")
 
 
-def run_bench(rtl=RTL, bench=BENCH, out=OUT, plusargs=(), name="seq_bench"):
-    """Run the testbench and return its figures and log. Raises LogicError when it cannot run."""
+def run_bench(design=(RTL,), bench=BENCH, out=OUT, plusargs=(), name="seq_bench"):
+    """Run the testbench on the design's sources and return its figures and log.
+    Raises LogicError when it cannot run."""
     out = Path(out)
-    image = _compile([bench, rtl], out / f"{name}.vvp", top="seq_bench")
+    image = _compile([bench, *design], out / f"{name}.vvp", top="seq_bench")
     done = subprocess.run(["vvp", "-n", str(image), *plusargs], capture_output=True, text=True, cwd=out)
     log = done.stdout + done.stderr
     (out / f"{name}.log").write_text(log)
@@ -60,35 +66,46 @@ def main(argv=None):
     parser.add_argument("action", choices=["build", "bench", "reset"])
     parser.add_argument("--rtl", type=Path, default=RTL)
     parser.add_argument("--bench", type=Path, default=BENCH)
+    parser.add_argument("--netlist", type=Path, default=NETLIST)
     parser.add_argument("--out", type=Path, default=OUT)
     options = parser.parse_args(argv)
 
-    try:
-        if options.action == "build":
+    if options.action == "build":
+        try:
             print(f"built {build(options.rtl, options.out)}")
-            return 0
+        except LogicError as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 1
+        return 0
 
-        if options.action == "bench":
-            wanted, plusargs, name = ("failures", "checks"), (), "seq_bench"
-        else:
-            wanted, plusargs, name = ("unknown_outputs",), ("+reset_only",), "seq_reset"
-        figures, log = run_bench(options.rtl, options.bench, options.out, plusargs, name)
-    except LogicError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
+    if options.action == "bench":
+        wanted, plusargs, name = ("failures", "checks"), (), "seq_bench"
+    else:
+        wanted, plusargs, name = ("unknown_outputs",), ("+reset_only",), "seq_reset"
 
-    for line in log.splitlines():
-        if line.startswith("FAIL"):
-            print(line, file=sys.stderr)
-    missing = [name for name in wanted if name not in figures]
-    if missing:
-        print(f"error: the testbench printed no {', '.join(missing)}", file=sys.stderr)
-        return 1
-    if options.action == "bench" and figures["checks"] == 0:
-        print("error: the testbench made no checks", file=sys.stderr)
-        return 1
-    for name in wanted:
-        print(f"{name} = {figures[name]}")
+    # RTL, THEN GATE LEVEL
+    designs = [("", (options.rtl,)), ("_gl", (options.netlist, *CELL_MODELS))]
+    found = {}
+    for suffix, design in designs:
+        try:
+            figures, log = run_bench(design, options.bench, options.out, plusargs, name + suffix)
+        except LogicError as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 1
+        for line in log.splitlines():
+            if line.startswith("FAIL"):
+                print(f"{suffix.strip('_') or 'rtl'}: {line}", file=sys.stderr)
+        missing = [figure for figure in wanted if figure not in figures]
+        if missing:
+            print(f"error: the testbench printed no {', '.join(missing)} for {design[0]}", file=sys.stderr)
+            return 1
+        if options.action == "bench" and figures["checks"] == 0:
+            print(f"error: the testbench made no checks on {design[0]}", file=sys.stderr)
+            return 1
+        found.update({figure + suffix: figures[figure] for figure in wanted})
+
+    for figure, value in found.items():
+        print(f"{figure} = {value}")
     return 0
 
 
