@@ -11,6 +11,7 @@ Vls vdd33 vdd_ls 0
 Vbias vdd33 vdd_bias 0
 Vota vdd33 vdd_ota 0
 Vsw vdd33 vdd_sw 0
+Vseq vddl vddl_seq 0
 
 * DIVIDER TAPS AT THE TOP OF THE RANGE
 Vsrc0 src0 0 1.7
@@ -32,7 +33,7 @@ Rclk clk_src clk 100
 Rrst rst_src rst_n 100
 
 * MACRO, SEQUENCER AND BLOCKS WIRED AS IN THE TOP LEVEL
-Xseq clk rst_n en ch0 ch1 ready bias_en ota_en sel0 sel1 sel2 sel3 out_en vddl 0 sequencer_gl
+Xseq clk rst_n en ch0 ch1 ready bias_en ota_en sel0 sel1 sel2 sel3 out_en vddl_seq 0 sequencer_gl
 Xblocks in0 in1 in2 in3 out bias_en ota_en sel0 sel1 sel2 sel3 out_en vdd_ls vdd_bias vdd_ota vdd_sw vddl 0
 + foster_mux_blocks
 Xcs out 0 cap_cmim w=36.5u l=36.5u
@@ -43,6 +44,9 @@ Xcs out 0 cap_cmim w=36.5u l=36.5u
 * Asleep, several nodes have no DC path but junction leakage, and the operating point fails
 * on them at some input levels. rshunt gives each node 1e13 ohm, under 0.1 nA in all.
 
+* The gate stack of vddl_det still draws displacement current from VDDL at 3 us, some tens of
+* nA at tt, so the sequencer's own current is measured on Vseq as well as the whole of VDDL.
+
 .control
 save all
 tran 1n 3u 0.5u
@@ -50,6 +54,8 @@ write stress.raw
 meas tran idd33_a avg i(vdd33) from=2u to=3u
 meas tran iddl_a avg i(vddl) from=1.5u to=2u
 meas tran iddl_stopped_a avg i(vddl) from=2.5u to=3u
+meas tran iseq_a avg i(vseq) from=1.5u to=2u
+meas tran iseq_stopped_a avg i(vseq) from=2.5u to=3u
 meas tran ils_a avg i(vls) from=2u to=3u
 meas tran ibias_a avg i(vbias) from=2u to=3u
 meas tran iota_a avg i(vota) from=2u to=3u
@@ -61,6 +67,8 @@ let ls_na = ils_a * 1e9
 let bias_na = ibias_a * 1e9
 let ota_na = iota_a * 1e9
 let sw_na = isw_a * 1e9
+let seq_na = iseq_a * 1e9
+let seq_stopped_na = iseq_stopped_a * 1e9
 echo "idd33_na = $&idd33_na"
 echo "iddl_na = $&iddl_na"
 echo "iddl_stopped_na = $&iddl_stopped_na"
@@ -68,5 +76,7 @@ echo "ls_na = $&ls_na"
 echo "bias_na = $&bias_na"
 echo "ota_na = $&ota_na"
 echo "sw_na = $&sw_na"
+echo "seq_na = $&seq_na"
+echo "seq_stopped_na = $&seq_stopped_na"
 .endc
 .end
