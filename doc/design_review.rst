@@ -60,8 +60,8 @@ The plan of foster-mux was reviewed by reading and hand calculation before the c
    * - R10
      - ``pd`` misses the sequencer's own supply current, because d_cosim draws none.
      - medium
-     - ``iddl_na`` is stated as covering the kit buffers and level-shifter inputs only, until the gate-level sequencer is simulated.
-     - ``pd`` prints ``iddl_na``; the gate-level run is on the pending list with the flow
+     - ``pd`` runs the synthesised netlist on the kit's standard-cell SPICE and reports VDDL with the clock running and stopped, beside the Liberty leakage sum at slow_1p08V_125C.
+     - ``pd`` prints ``iddl_na`` and ``iddl_stopped_na`` (sequencer note); ``seq_bench`` and ``seq_reset`` also run that netlist (rows ``logic_bench_gl``, ``logic_reset_gl``)
    * - S1
      - The loop bench held the + input at AC ground, where in the channel it hangs on about 12.5 kohm. Half the feedback signal couples through the quad's gate-source capacitance into that node and costs about 14 degrees at f_u.
      - high

@@ -60,6 +60,8 @@ The figures below come from one clean-clone `signoff run signoff/foster_mux.toml
 | wake_overshoot | at most 120 mV | 35.58 mV (ff_cold) | 29.06 mV |
 | switch_dip | at most 120 mV | 92.89 mV (ff_cold) | 61.49 mV |
 
+The sequencer's flow and gate-level rows came later and are not in that run. `signoff sim signoff/foster_mux.toml seq_flow` on commit 67f4c9f routed the sequencer through the kit's OpenROAD flow with no violation, with a worst slack of 0.340 ns at the slow corner and 0.113 ns at the fast corner (hold in both, 5% derate). The self-checking testbench and the reset test pass on the synthesised netlist as on the RTL (logic_bench_gl and logic_reset_gl at 0). From that commit on, `pd` simulates the sequencer as its synthesised netlist on the kit's standard-cell SPICE, not placed and routed and without d_cosim, so `iddl_na` holds the sequencer's own current. At tt the sequencer draws 18.7 uA from VDDL with the clock running and 26.2 nA with it stopped, and 26.5 uA and 4.56 uA at ff_hot, while idd33_na stays at 46.5 nA (tt) and 67.5 nA (ff_hot) (`signoff sim signoff/foster_mux.toml pd` at tt and ff_hot on commit 82ffc43, schematic). The logic supply is reported and not bounded. The figures are in the sequencer note (`doc/sequencer.md`).
+
 Rows of the project's own are included: they come from the design budgets and the design review (`doc/design_review.rst`). stress_excess_scan is missed and stands on the pending list with its three attempts, and so do the supply-order rows at the two cold corners, where powerseq finds no operating point. The stretch row channel_switch_fast is missed at ss_cold only.
 
 The spec group of that run took 1148 s on 8 cores, with scan at five corners and the 40 offset samples sharing them (R7). Records that CI does not make are in the notes: the crossings (`make crossings`, `doc/crossings.md`) and the tolerance check (`make reltol`, settle_ns 163.51 ns at reltol 1e-4 against 163.71 ns at 1e-5 at ss_cold, `doc/channel.md`). The offset run with 40 seeds at ss_cold and ff_hot (`make offsets`) has not been recorded.
@@ -82,7 +84,7 @@ The sample is held by the output switch. When EN falls, OUT_EN is lowered one cy
 
 ## Tools
 
-The project needs these tools on the machine: ngspice 45 with d_cosim and Icarus's ivlng, Icarus Verilog, Python 3.11 with the packages in `requirements.txt`, the IHP SG13G2 PDK under `PDK_ROOT`, and `signoff`, the sign-off command. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`.
+The project needs these tools on the machine: ngspice 45 with d_cosim and Icarus's ivlng, Icarus Verilog, Yosys with read_slang, OpenROAD, OpenROAD-flow-scripts under `FLOW_HOME`, KLayout, Python 3.11 with the packages in `requirements.txt`, the IHP SG13G2 PDK under `PDK_ROOT`, and `signoff`, the sign-off command. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`.
 
 ## Use
 
@@ -93,6 +95,11 @@ The whole channel at the typical corner, printing its figures:
 The drawn OTA core, `build/gds/ota_core.gds` (part of `make all`):
 
     make layout
+
+The sequencer's gate-level netlist for `pd` and the Icarus benches, `build/gate_level/` (part of `make all`), and the sequencer through the OpenROAD flow in `build/seq_flow`, as the `seq_flow` bench runs it:
+
+    make gate_level
+    make flow
 
 What CI runs (pytest, then `signoff run` on each configuration in `signoff/`, then the pending list):
 
@@ -105,8 +112,9 @@ What CI runs (pytest, then `signoff run` on each configuration in `signoff/`, th
 | `layout/` | the gdstk script that draws the OTA core from the kit's PCells, and the script that renders its picture |
 | `cells/` | one hand-written SPICE subcircuit a block, the sequencer's d_cosim wrapper, and the top level `foster_mux.spice` |
 | `rtl/` | the sequencer and its testbench |
+| `flow/` | the sequencer's OpenROAD flow configuration, its SDC and the `seq_flow` script |
 | `benches/` | ngspice decks |
-| `foster_mux/` | Python: gm/ID tables, settling and stress measurements, logic runner |
+| `foster_mux/` | Python: gm/ID tables, settling and stress measurements, logic runner, gate-level netlist |
 | `signoff/` | the configuration, the locked limits copy and the pending list |
 | `crossings/` | configurations for the records outside CI: the crossing corners (`make crossings`) and the tolerance check (`make reltol`) |
 | `tests/` | pytest for the Python |

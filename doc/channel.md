@@ -11,7 +11,7 @@ Wire loads (cparasitic) are placed on mux_out, ota_out, OUT, the three bias nets
 | scan | `foster_mux` with the sequencer, 2 pF cap_cmim, 10 kohm sources at 1.0, 0.5, 1.7 and 1.3 V | supplies ramp from 0 V in 100 ns and the record starts at 200 ns, EN at 525 ns with CH = 1, CH = 0 written at cycle 3 of wake-up, then 0 to 1, 1 to 2, 2 to 1 and 1 to 3 a microsecond apart, EN low at 7.525 us |
 | active, offset | `foster_mux_analog` with its controls held by kit buffers (`benches/channel.inc`, `benches/wake.inc`) | supplies ramp from 0 V, the channel wakes in the sequencer's order |
 | noise | the same channel at DC (`benches/awake.inc`) | one point at 100 kHz |
-| pd | sequencer and `foster_mux_blocks`, EN low, clock running | VDD33 split per block |
+| pd | gate-level sequencer (`sequencer_gl`) and `foster_mux_blocks`, EN low | VDD33 split per block, VDDL with the clock running and stopped |
 
 `foster_mux/scan.py` finds every event in the waveform itself: the EN edges, the CH writes and the clock edge that registers each write. Wake-up is timed from the EN pin to the last exit from a 1 mV band around the value reached before the next write. Each switch is timed from the registering edge. The error at READY is taken against the source voltage of the channel that CH selects at that instant, and against the settled output of that segment. The held sample is OUT 0.5 us after EN falls, against OUT at the falling edge of EN.
 

@@ -1,6 +1,6 @@
 # Sequencer
 
-The sequencer wakes the channel from EN, enables the OTA, connects the selected input and raises READY once the output has settled. It is plain synthesisable SystemVerilog (`rtl/sequencer.sv`, 28 flops, which Yosys recodes to 29) clocked at 20 MHz from VDDL. Every output is registered except READY, which is also gated by the raw CH input. In ngspice the same RTL runs through d_cosim under Icarus (`cells/sequencer.spice`).
+The sequencer wakes the channel from EN, enables the OTA, connects the selected input and raises READY once the output has settled. It is plain synthesisable SystemVerilog (`rtl/sequencer.sv`, 28 flops, which Yosys recodes to 29) clocked at 20 MHz from VDDL. Every output is registered except READY, which is also gated by the raw CH input. In ngspice the same RTL runs through d_cosim under Icarus (`cells/sequencer.spice`), except in `pd`, which runs the synthesised netlist on the kit's standard-cell SPICE so that the sequencer draws its own supply current.
 
 ## Ports
 
@@ -56,7 +56,7 @@ Reset clears every register and output. It is not counted as a sleep, so a wake 
 
 ## Testbench
 
-`rtl/seq_bench.sv` is self-checking. `python3 -m foster_mux.logic bench` compiles it with the RTL into `build/rtl/`, runs it with `vvp` and prints `failures` and `checks`. `python3 -m foster_mux.logic reset` runs the reset cases alone and prints `unknown_outputs`. Either command exits non-zero when compiling or running fails, or when no figure is printed.
+`rtl/seq_bench.sv` is self-checking. `python3 -m foster_mux.logic bench` compiles it with the RTL into `build/rtl/`, runs it with `vvp` and prints `failures` and `checks`. It then does the same with the gate-level netlist (`build/gate_level/sequencer.v`) and the kit's Verilog cell models in place of the RTL, and prints `failures_gl` and `checks_gl`. `python3 -m foster_mux.logic reset` runs the reset cases alone on both and prints `unknown_outputs` and `unknown_outputs_gl`. Either command exits non-zero when compiling or running fails, when the netlist is missing, or when a figure is not printed.
 
 The stimulus writes inputs 2 ns after a clock edge, as a controller flop would, and the outputs are read 5 ns after each edge. Every case is compared cycle by cycle against outputs computed from the stimulus alone. The cases are:
 
@@ -77,6 +77,82 @@ A monitor runs beside every case and checks these properties:
 - no output is ever unknown after reset is first asserted
 
 Ten slips were planted in copies of the first RTL, which still had a dead cycle on each channel change (early READY, short reload, ungated READY, no break-before-make, short minimum sleep, early connect, early OTA, an unreset register, everything falling with out_en, a frozen counter). Each gave failures above zero, and the unreset register also gave unknown outputs. Four of them are kept as tests in `tests/test_logic.py`, with two slips of the present sequence: sel taken from the registered code (one cycle late on a change) and sel raised at connect instead of with ota_en.
+
+## Gate-level netlist
+
+`python3 -m foster_mux.gate_level build` (`make gate_level`, part of `make all`) synthesises `rtl/sequencer.sv` with Yosys (read_slang) to the kit's sg13g2_stdcell cells at typ_1p20V_25C. It writes the Verilog netlist `build/gate_level/sequencer.v`, its JSON form, and `build/gate_level/sequencer_gl.spice`, which holds the subcircuit `sequencer_gl` with the pins of `sequencer`. The script types the subcircuit out from the JSON netlist and the pin order of each cell in the kit's standard-cell SPICE. Nothing of it is committed, so it follows the RTL.
+
+The netlist is synthesised, not placed and routed. To come near the flow's netlist the script adds what the flow would:
+
+- an sg13g2_buf_1 on every port
+- a clock tree of sg13g2_buf_4, one root and a leaf for every four flops (the flow's tree for the same RTL has one root and eight leaves)
+- 3 fF of cparasitic on every net and 5 fF on each output, against a mean of 2.8 fF of wire a net in the routed block
+
+The flow's hold buffers and resized cells are not in it.
+
+Yosys maps the RTL to 137 cells, 29 of them sg13g2_dfrbpq_1, and the script adds 22 buffers. Both Icarus benches pass on it: `seq_bench` gives failures_gl = 0 over 24737 checks and `seq_reset` gives unknown_outputs_gl = 0 (`signoff sim signoff/foster_mux.toml seq_bench` and `seq_reset` on commit 67f4c9f).
+
+`pd` runs `sequencer_gl` in place of the d_cosim wrapper. The clock runs until 2 us and then stops low, so the logic supply is measured both ways, from 1.5 to 2 us with the clock running and from 2.5 to 3 us with it stopped. `iddl_na` and `iddl_stopped_na` are the whole of VDDL, with the level-shifter inputs and vddl_det. `seq_na` and `seq_stopped_na` are the sequencer alone, on an ammeter of its own. `python3 -m foster_mux.gate_level leakage` sums the Liberty cell leakage (cell_leakage_power, the average over states) of every cell of `sequencer_gl` and divides it by the library's voltage.
+
+Results of `signoff sim signoff/foster_mux.toml pd` at tt and at ff_hot on commit 82ffc43, schematic with the synthesised sequencer:
+
+| Figure | tt | ff_hot |
+|---|---|---|
+| seq_na (sequencer, clock running) | 18692 nA | 26490 nA |
+| seq_stopped_na (sequencer, clock stopped) | 26.2 nA | 4562 nA |
+| iddl_na (all of VDDL, clock running) | 18646 nA | 26677 nA |
+| iddl_stopped_na (all of VDDL, clock stopped) | 6.3 nA | 4769 nA |
+| idd33_na (row powerdown_current, at most 200 nA) | 46.5 nA | 67.5 nA |
+| overstress_excess_mv (row stress_excess_pd, at most 50 mV) | 0.0072 mV | 0.0067 mV |
+
+The Liberty leakage sum of the 159 cells of `sequencer_gl` is 131.9 nA at slow_1p08V_125C (142.4 nW), 26.2 nA at typ_1p20V_25C and 51.8 nA at fast_1p32V_m40C, from `python3 -m foster_mux.gate_level leakage` on the netlist of commit 67f4c9f.
+
+With the clock running the current is the switching of the clock tree and the flops' clock pins, about 0.78 pF at 20 MHz and 1.2 V. The whole of VDDL reads below the sequencer alone at tt with the clock stopped, because vddl_det still returns displacement current to VDDL (see Failures met). `pd` took 9 to 14 minutes a corner with the gate-level sequencer.
+
+The sequencer's stopped figure at tt agrees with the typical Liberty sum within 1%. At ff_hot it is far above the slow Liberty sum, because the slow library is the ss process at 1.08 V and ff_hot is the ff process at 1.32 V. The logic supply is reported and not bounded.
+
+## OpenROAD flow
+
+`flow/run.sh` is the `seq_flow` bench (`make flow` runs it too). It runs the stock OpenROAD-flow-scripts at `$FLOW_HOME` on `flow/config.mk` for the platform ihp-sg13g2, in `build/seq_flow`, and reads its figures from the run:
+
+- `route_violations` is the detailed router's DRC count plus the nets with antenna violations, from its metrics
+- `slack_slow_ns` and `slack_fast_ns` are the worse of setup and hold slack (recovery and removal included) at slow_1p08V_125C and fast_1p32V_m40C, each timed by `flow/slack.tcl` in its own OpenROAD session on the routed database with the extracted SPEF and `flow/sequencer.sdc`
+
+The script exits non-zero when a step of the flow fails or a figure cannot be read. It sets no time-out of its own, and the bench's `minutes` bounds it.
+
+The constraints in `flow/sequencer.sdc` are the following:
+
+| Item | Value |
+|---|---|
+| clock | clk, 50 ns (20 MHz), uncertainty 0.2 ns setup and 0.05 ns hold |
+| derate | 0.95 early and 1.05 late on cells and nets |
+| inputs | driven by sg13g2_buf_4, delay 0.5 ns min and 10 ns max |
+| outputs | 10 fF load, delay 0 ns min and 10 ns max |
+
+The port delays are those of a controller on the same clock whose registers see our mean clock arrival. They are referenced to it through signoff's `at_mean_arrival`, which gives `-clock clk` until the tree is built and a reference pin after it. CTS therefore skips its own timing repair, and `flow/post_cts.tcl` reads the SDC again on the built tree before it repairs timing and legalises.
+
+The flow settings that differ from the platform's are these:
+
+| Setting | Value | Reason |
+|---|---|---|
+| SYNTH_HDL_FRONTEND | slang | SystemVerilog |
+| CORNERS | slow fast | the stock flow repairs one corner otherwise |
+| CORE_UTILIZATION, PLACE_DENSITY | 30%, 0.6 | |
+| CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE | 8, 100 um | the Liberty fanout limit of 8 binds the tree |
+| HOLD_SLACK_MARGIN | 0.1 ns | |
+| MAKE_TRACKS | 0.48 um in x and 0.42 um in y on Metal1 to Metal5 | the platform's tracks miss the cell grid |
+| FASTROUTE_TCL | layer adjustment 0.3 | |
+| FILL_CELLS | sg13g2_fill_1 and sg13g2_fill_2 | no decap cells |
+
+Results of `signoff sim signoff/foster_mux.toml seq_flow` on commit 67f4c9f, routed layout with the flow's extraction:
+
+| Figure | Value | Row |
+|---|---|---|
+| route_violations | 0 (DRC 0, antenna nets 0) | flow_route, at most 0 |
+| slack_slow_ns | 0.340 (setup 28.871, hold 0.340) | flow_slack_slow, at least 0 |
+| slack_fast_ns | 0.113 (setup 29.418, hold 0.113) | flow_slack_fast, at least 0 |
+
+The block has 171 cells (29 flops and 9 clock buffers), a core area of 7804 um2 and a die of 125.3 by 125.3 um. The flow took about a minute on one core. Hold binds at both corners, on the output paths, and sets both figures. The flow's GDS is not checked by DRC or LVS, and the flow's `make lvs` fails as installed.
 
 ## ngspice wrapper
 
@@ -121,3 +197,5 @@ The switch figures are counted from the clock edge that registered the new code.
 ## Failures met
 
 - **Time reversal in the Icarus shim.** With a d_cosim output delay of 10 ps, every output change printed "Error: time reversal" from the Icarus shim, because Icarus had run a few picoseconds past the time at which ngspice then placed its step. With 100 ps and with 1 ns the run was clean. The delay is set to 100 ps.
+
+- **VDDL below the sequencer's own leakage.** In `pd` at tt the whole of VDDL read 6.3 nA with the clock stopped, where the sequencer alone had drawn 26 nA in a scratch deck. The 24 PMOS gates of vddl_det's sense stack on VDDL were still settling and returned displacement current to VDDL (vddl_det alone at tt, scratch deck: 22.7 nA from 2.5 to 3 us, 6.4 nA from 3.5 to 4.5 us). `pd` now measures the sequencer on an ammeter of its own, and the VDDL figures are stated with that caveat.
