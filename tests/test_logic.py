@@ -57,7 +57,7 @@ def test_planted_bug_is_counted(tmp_path, capsys, netlist, name, old, new):
 
 
 def test_planted_bug_is_counted_at_gate_level(tmp_path, capsys):
-    rtl = planted(tmp_path, "early_ready", "SETTLE_WAKE   = 6'd34", "SETTLE_WAKE   = 6'd33")
+    rtl = planted(tmp_path, "early_ready", "SETTLE_WAKE   = 6'd14", "SETTLE_WAKE   = 6'd13")
     verilog, _ = gate_level.synthesise(rtl, tmp_path / "gate_level")
     assert logic.main(["bench", "--netlist", str(verilog), "--out", str(tmp_path / "out")]) == 0
     found = figures(capsys)
