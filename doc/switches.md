@@ -149,7 +149,7 @@ Earlier versions of the bench solved the forced state as a DC point, which faile
 | ff_cold | 72.9 | 72.6 | 0.179 | 0 |
 | ff_hot | 62 | 49.9 | 4.47 | 0 |
 
-ls_na now includes the detector, which draws most of it. The seven shifters of the first cut drew 4.9 nA at ff_hot. With the detector's feedback PMOS, the asleep operating point at tt failed in the transient fallback too, so `pd` now ramps both supplies from 0 V in 100 ns and keeps its waveform from 0.5 us. The tt row was run that way, the others before the change. Kept from t = 0, the ramp at tt showed 7.65 V on the bias start-up devices MU8 and MU9 (excess 5.9 V), which is outside this note's blocks and is left to the bias note.
+ls_na now includes the detector, which draws most of it. The seven shifters of the first cut drew 4.9 nA at ff_hot. With the detector's feedback PMOS, the asleep operating point at tt failed in the transient fallback too, so `pd` now ramps both supplies from 0 V in 100 ns and keeps its waveform from 0.5 us. The tt row was run that way, the others before the change. Kept from t = 0, the ramp at tt showed 7.65 V on the bias start-up devices MU8 and MU9 (excess 5.9 V), which is outside this note's blocks and is left to the bias note. The bias note gives the cause and the capacitors that removed it (row supply_ramp_chain).
 
 ### scan
 
