@@ -20,6 +20,9 @@ XMNB vgn vgn VSS VSS sg13_hv_nmos w=6u l=2u ; gm/ID 10 at L 2u: 0.664 uA/um, tt 
 * ff_hot on a 100 ns supply ramp (ramp bench). Cs1 to Cs9 tie every chain node to VDD33, so each
 * follows the supply. 37 fF each held the ramp to 18 mV but slowed the start-up after a long sleep
 * from 201 to 286 ns at ss_cold, because the chain then carries their charge into sk.
+* Their PLUS terminal is on VDD33. The other way round, the model's 55 mohm plate resistor hung
+* a node off each chain node, and the operating points of gain, headroom and startup failed at
+* ss_cold.
 XMU0 su1 VSS VDD VDD sg13_hv_pmos w=0.3u l=10u
 XMU1 su2 VSS su1 VDD sg13_hv_pmos w=0.3u l=10u
 XMU2 su3 VSS su2 VDD sg13_hv_pmos w=0.3u l=10u
@@ -32,15 +35,15 @@ XMU8 su9 VSS su8 VDD sg13_hv_pmos w=0.3u l=10u
 XMU9 su10 VSS su9 VDD sg13_hv_pmos w=0.3u l=10u
 XMUS sk ENB su10 VDD sg13_hv_pmos w=0.3u l=0.6u ; opens the chain while asleep
 XCsu su10 VSS cap_cmim w=10u l=10u ; arms sk by charge sharing at wake
-XCs1 su1 VDD cap_cmim w=2u l=2u ; about 6 fF: ramp within 26 mV, start-up 213 ns at ss_cold
-XCs2 su2 VDD cap_cmim w=2u l=2u
-XCs3 su3 VDD cap_cmim w=2u l=2u
-XCs4 su4 VDD cap_cmim w=2u l=2u
-XCs5 su5 VDD cap_cmim w=2u l=2u
-XCs6 su6 VDD cap_cmim w=2u l=2u
-XCs7 su7 VDD cap_cmim w=2u l=2u
-XCs8 su8 VDD cap_cmim w=2u l=2u
-XCs9 su9 VDD cap_cmim w=2u l=2u
+XCs1 VDD su1 cap_cmim w=2u l=2u ; about 6 fF: ramp within 26 mV, start-up 213 ns at ss_cold
+XCs2 VDD su2 cap_cmim w=2u l=2u
+XCs3 VDD su3 cap_cmim w=2u l=2u
+XCs4 VDD su4 cap_cmim w=2u l=2u
+XCs5 VDD su5 cap_cmim w=2u l=2u
+XCs6 VDD su6 cap_cmim w=2u l=2u
+XCs7 VDD su7 cap_cmim w=2u l=2u
+XCs8 VDD su8 cap_cmim w=2u l=2u
+XCs9 VDD su9 cap_cmim w=2u l=2u
 XMNS sk vgn VSS VSS sg13_hv_nmos w=3u l=2u ; half of MNB, trips near a quarter of the running current
 XMST VBP sk vgn VSS sg13_hv_nmos w=0.3u l=1u
 XMSD sk ENB VSS VSS sg13_hv_nmos w=0.3u l=0.6u

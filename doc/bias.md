@@ -60,7 +60,7 @@ With EN low, MDp1 and MDp2 pull VBP and VCP to VDD, MDn1 and MDn2 pull VCN and v
 - **A series switch left a floating node.** A switch on EN in series with MST kept the armed start-up out of power-down, but the node between the two floated and was kicked 0.17 V below VSS at each sleep. Arming from sk at VSS removed the switch.
 - **Slow arming after a short sleep or a power-up.** Csu was first recharged only through the 10 um chain. After a one-cycle sleep the chain had to lift sk by itself (619.9 ns at ss_cold), and a wake 0.8 us after the supply ramp left the reference dead for about 350 ns and VCN below 0.6 V for 1 us at ss_cold (scratch transient of the channel). MUP now recharges Csu while asleep. The one-cycle figure at ss_cold fell to 153 ns, and after the same ramp VBP came within 0.1 V of its final value in 50 ns.
 - **The VCN replica scaled with the overdrive (L1).** The old replica, a copy of M6 over a triode device (Mr4) with its gate on VCN, put x4 55 mV above vdsat4a at ss_cold and 170 mV above it at ff_hot, which left M6 in triode at 0.5 V output at 125 C. A plain PMOS diode of 10/1 um held x4 within 4 mV over the five corners but at only 0.11 V. Raising the level by density spread it again (29 mV for 5/1 um), so the level comes from RN and the density from the 30/1 um that keeps the spread to 64 mV (0.200 to 0.264 V).
-- **Channel charge pumped the chain below VSS.** A chain node has only the junctions of two 0.3 um wide devices. When VDD33 ramps, or MUP lifts su10 from near VSS at a sleep edge (after power-up or a short wake), the 0.3/10 um channels beside a node fill and the quasi-static model draws their charge from it at once. Scratch runs of `pd` recorded from t = 0 at tt (schematic, 100 ns ramp of both supplies) read -2.3 to -5.9 V on the chain (maximum step 1 ns and 0.1 ns alike), and with a 1 us ramp su9 still read -5.2 V when MUP switched on. MUP at 0.3/4 um left -3.5 V. The `ramp` bench now holds the case: the bias with the OTA as its load, VDD33 ramped from 0 V in 100 ns, one copy asleep through the ramp and then woken for 300 ns and for 2 us, the other awake through the ramp and put to sleep at 0.5 us, printing the worst excursion of any chain node or sk outside VSS and VDD33. Without a fix it read 4698 mV at tt and 3885 to 5424 mV over the five corners (`signoff sim signoff/foster_mux.toml ramp` with the earlier bias netlist, schematic). Three changes were tried, each in that bench or a scratch copy of its asleep half: the kit's non-quasi-static model for the chain devices (rfmode=1) left -0.26 V on su9 at ff_hot with the asleep ramp, but the startup bench then found no operating point at ss_cold, and a model switch is no circuit fix; 37 fF (5/5 um cap_cmim) from every chain node to VDD33 held the ramp to 18.4 mV but slowed the start-up after a long sleep from 200.7 to 285.5 ns at ss_cold, because the chain carries their charge into sk at wake; 6 fF (2/2 um) holds it to 26.1 mV at ff_hot (13.0 to 26.1 mV over the five corners) with the start-up at 212.6 ns at ss_cold (`signoff sim signoff/foster_mux.toml ramp` and `startup`, schematic). Cs1 to Cs9 are the 2/2 um capacitors, and the project row supply_ramp_chain holds the figure at 50 mV at every corner. pd and scan still judge stress from the asleep state on, so the 100 ns ramp of the whole circuit is judged only for the chain.
+- **Channel charge pumped the chain below VSS.** A chain node has only the junctions of two 0.3 um wide devices. When VDD33 ramps, or MUP lifts su10 from near VSS at a sleep edge (after power-up or a short wake), the 0.3/10 um channels beside a node fill and the quasi-static model draws their charge from it at once. Scratch runs of `pd` recorded from t = 0 at tt (schematic, 100 ns ramp of both supplies) read -2.3 to -5.9 V on the chain (maximum step 1 ns and 0.1 ns alike), and with a 1 us ramp su9 still read -5.2 V when MUP switched on. MUP at 0.3/4 um left -3.5 V. The `ramp` bench now holds the case: the bias with the OTA as its load, VDD33 ramped from 0 V in 100 ns, one copy asleep through the ramp and then woken for 300 ns and for 2 us, the other awake through the ramp and put to sleep at 0.5 us, printing the worst excursion of any chain node or sk outside VSS and VDD33. Without a fix it read 4698 mV at tt and 3885 to 5424 mV over the five corners (`signoff sim signoff/foster_mux.toml ramp` with the earlier bias netlist, schematic). Three changes were tried, each in that bench or a scratch copy of its asleep half: the kit's non-quasi-static model for the chain devices (rfmode=1) left -0.26 V on su9 at ff_hot with the asleep ramp, but the startup bench then found no operating point at ss_cold, and a model switch is no circuit fix; 37 fF (5/5 um cap_cmim) from every chain node to VDD33 held the ramp to 18.4 mV but slowed the start-up after a long sleep from 200.7 to 285.5 ns at ss_cold, because the chain carries their charge into sk at wake; 6 fF (2/2 um) holds it to 26.1 mV at ff_hot (13.0 to 26.1 mV over the five corners) with the start-up at 212.6 ns at ss_cold (`signoff sim signoff/foster_mux.toml ramp` and `startup`, schematic). Cs1 to Cs9 are the 2/2 um capacitors, and the project row supply_ramp_chain holds the figure at 50 mV at every corner. Drawn first with their PLUS terminal on the chain node, they broke the operating points of gain and headroom at ss_cold and sent loop, startup and the model's decks to ngspice's transient fallback (clean-clone CI run of commit fbc863a): the kit's cap_cmim puts a 55 mohm plate resistor in series with PLUS, which hung an extra node off each high-impedance chain node. The same deck converged at once with ideal 6 fF capacitors or with the terminals swapped, so PLUS now sits on VDD33, and none of those benches falls back at any corner (`signoff sim` of gain, headroom, loop and startup, schematic with the extracted core). pd and scan still judge stress from the asleep state on, so the 100 ns ramp of the whole circuit is judged only for the chain.
 
 ## Open items
 
