@@ -53,6 +53,9 @@ NAMES = {
     "supply_order_current": "VDD33 current with VDDL absent",
     "wake_overshoot": "OUT overshoot at wake-up",
     "switch_dip": "OUT outside the tap interval at a switch",
+    "model_slew_up": "Buffer slew rate, rising, from the model bench",
+    "supply_ramp_chain": "Start-up chain outside the rails, 100 ns supply ramp",
+    "noise_operating_point": "Noise bench operating point by transient fallback",
 }
 
 

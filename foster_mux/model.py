@@ -407,7 +407,7 @@ BLOCKS = {
     "gain": (ROOT / "benches" / "gain.sp", ["dc_gain_db", "out_v_100"]),
     "loop": (ROOT / "benches" / "loop.sp", ["unity_mhz", "phase_margin_deg"]),
     "startup": (ROOT / "benches" / "startup.sp", ["settle_long_ns"]),
-    "noise": (ROOT / "benches" / "noise.sp", ["input_nv"]),
+    "noise": (MODEL_DECKS / "noise.sp", ["input_nv"]),
     "load": (MODEL_DECKS / "load.sp", ["ota_cap_pf", "sample_cap_pf"]),
     "slew": (MODEL_DECKS / "slew.sp", []),
     "shift": (MODEL_DECKS / "shift.sp", []),

@@ -39,7 +39,7 @@ to settle with the loaded loop. If the buffer is not settled by t_connect, the c
 
 A channel switch is timed from the registering clock edge: t_ls plus the settling of the step between the two final values.
 
-Noise sampled on the ADC capacitor is kT/C_s plus the input-referred density e_n taken as white over the second-order noise bandwidth w_n / (8 zeta) in Hz. The .noise density at 100 kHz includes the 10 kohm source and the rppd, so this sum is an estimate from .noise and not a transient figure.
+Noise sampled on the ADC capacitor is kT/C_s plus the input-referred density e_n taken as white over the second-order noise bandwidth w_n / (8 zeta) in Hz. The .noise density at 100 kHz includes the 10 kohm source and the rppd, so this sum is an estimate from .noise and not a transient figure. The model takes the density from its own deck of the signal path alone (source, mux4 with its gates tied to the rails of a selected channel, bias, OTA, output switch and 2 pF). The channel's noise bench also holds the level shifters and switch drivers and needs nodesets of the awake state for its operating point; with the reference current changed by a planted fault, that operating point failed at ss_cold at every R1 length tried from 62.3 to 111.5 um except 65.3 um, even through the transient fallback (scratch runs of its deck). The signal-path deck needs no nodeset and reads the same density as the noise bench at all five corners (26.97 nV/rtHz at tt, 24.22 at ss_cold, `signoff sim signoff/foster_mux.toml model`, extracted core).
 
 ## Parameters
 
@@ -54,7 +54,7 @@ The bench writes the parameters to `model_parameters.json` in its run folder, an
 | ota_cap_pf, sample_cap_pf | capacitance at ota_out with the switch open, and what closing it adds, at 1 MHz with the buffer asleep | `benches/model/load.sp` | AC current of a 1.0 V source |
 | bias_start_ns | BIAS_EN to the reference current within 1%, after a long sleep | `benches/startup.sp` | settle_long_ns |
 | shift_delay_ns | kit buffer input to the level shifter's rising output, loaded by outsw | `benches/model/shift.sp` | waveform |
-| noise_nv | input-referred density at 100 kHz | `benches/noise.sp` | input_nv |
+| noise_nv | input-referred density at 100 kHz | `benches/model/noise.sp` | input_nv |
 | ota_cycle, connect_cycle | sequencer counts | `rtl/sequencer.sv` | OTA_CYCLE, CONNECT_CYCLE |
 | clock_ns, sync_stages | 50 ns, two flops | | fixed in the model |
 
