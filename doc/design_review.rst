@@ -106,7 +106,7 @@ The plan of foster-mux was reviewed by reading and hand calculation before the c
      - ``scan``, ``startup``, ``noise`` and ``switches`` converged only through ngspice's transient fallback, and ``noise`` failed at ff_cold.
      - medium
      - ``noise`` starts from nodesets of the awake state, one node a line, with 1e11 ohm on every node, ``startup`` from the awake operating point, ``switches`` from nodesets of its static states. ``scan`` and ``pd`` start from supplies ramped from 0 V.
-     - ``noise`` at five corners (stretch row ``input_noise``, own row ``noise_operating_point`` on ``op_fallback`` read from the run's log by ``foster_mux/oppoint.py``); ``startup`` and ``switches`` logs searched for the fallback note in the final run
+     - ``noise`` at five corners (stretch row ``input_noise``, own row ``noise_operating_point`` on ``op_fallback`` read from the run's log by ``foster_mux/oppoint.py``); ``startup`` and ``switches`` logs, and every other run log of the spec group, searched for the fallback note in the clean-clone CI run of commit 860adaf: none holds it
    * - L7
      - With VDD33 up and VDDL below about 0.8 V both latch inputs of every level shifter are low, so any enable can be high, all four channels included (taps shorted, about 125 uA drawn).
      - high

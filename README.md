@@ -23,7 +23,9 @@ CLK EN RST_N CH[1:0] --> sequencer --> READY
 
 ## Results
 
-The figures below come from one clean-clone `signoff run signoff/foster_mux.toml` of commit 58af081, as `make test` runs it. Every bench there simulates the OTA core as its extracted layout (capacitance only) and every other block as its schematic, with the sequencer in d_cosim. The drawn core's own configuration, `signoff run signoff/ota_core.toml` of the same commit, ends in SIGNOFF PASS: zero DRC errors, an LVS match, core_dc_gain met on the extracted core at all five corners, the planted layout fault caught, and `ota_core.area_um2` = 10271 um2 (94.9 by 108.3 um). That commit had no model. The model and its bench (row model_wakeup) are described in `doc/model.md`, whose figures come from single-bench runs at each corner.
+The figures below come from one clean-clone run of `bash .ci/run` on commit 860adaf (empty HOME), whose `make test` ran pytest and then `signoff run` on `signoff/foster_mux.toml` and `signoff/ota_core.toml`. The table is copied from that run's `build/signoff/foster_mux/spec/values.csv`. Every bench there simulates the OTA core as its extracted layout (capacitance only) and every other block as its schematic. The sequencer runs as RTL through d_cosim in the whole-channel benches (scan, sequence), and as its synthesised gate-level netlist on the kit's standard-cell SPICE in `pd`, not placed and routed. The model bench simulates its blocks in the same views and compares the model with a transistor wake-up of the channel at each corner.
+
+The drawn core's own configuration, `signoff run signoff/ota_core.toml` in the same run, ended SIGNOFF PASS: zero DRC errors, an LVS match, core_dc_gain met on the extracted core at all five corners, the planted layout fault caught, and `ota_core.area_um2` = 10271 um2 (94.9 by 108.3 um).
 
 | Row | Limit | Worst (corner) | tt |
 |---|---|---|---|
@@ -31,40 +33,51 @@ The figures below come from one clean-clone `signoff run signoff/foster_mux.toml
 | channel_switch | at most 300 ns | 163.5 ns (ss_cold) | 119.5 ns |
 | dc_gain (extracted core) | at least 66 dB | 79.98 dB (ss_hot) | 81.54 dB |
 | phase_margin (extracted core) | at least 60 deg | 64.5 deg (ff_cold) | 69.27 deg |
-| offset_sigma | at most 2.5 mV | 1.99 mV (tt, sigma of 40 samples) | |
-| powerdown_current | at most 200 nA | 67.54 nA (ff_hot) | |
+| offset_sigma | at most 2.5 mV | 1.914 mV (tt, sigma of 40 samples) | |
+| powerdown_current | at most 200 nA | 67.55 nA (ff_hot) | |
 | active_current | at most 160 uA | 119.1 uA (tt) | 119.1 uA |
-| function_typical | at most 5 mV | 0.1601 mV (tt) | 0.1601 mV |
-| function | at most 5 mV | 0.2685 mV (ff_hot) | 0.1601 mV |
-| ready_settled | at most 1 mV | 0.01143 mV (ss_cold) | 0.005836 mV |
-| bias_startup | at most 1000 ns | 200.7 ns (ss_cold) | 149.2 ns |
-| logic_bench | at most 0 | 0 (tt) | 0 |
-| logic_reset | at most 0 | 0 (tt) | 0 |
+| function_typical | at most 5 mV | 0.1659 mV (tt) | 0.1659 mV |
+| function | at most 5 mV | 0.2722 mV (ff_hot) | 0.1659 mV |
+| ready_settled | at most 1 mV | 0.02175 mV (ss_cold) | 0.01161 mV |
+| bias_startup | at most 1000 ns | 212.6 ns (ss_cold) | 148.9 ns |
+| model_wakeup (model against extracted core) | at most 15% | 3.975% (ss_hot) | 0.8842% |
+| logic_bench | at most 0 | 0 (RTL, no corner) | |
+| logic_reset | at most 0 | 0 (RTL, no corner) | |
+| flow_route | at most 0 | 0 (routed, no corner) | |
+| flow_slack_slow | at least 0 ns | 0.3382 ns (slow Liberty corner) | |
+| flow_slack_fast | at least 0 ns | 0.1125 ns (fast Liberty corner) | |
 | channel_switch_fast (stretch) | at most 150 ns | 163.5 ns (ss_cold) | 119.5 ns |
 | input_noise (stretch) | at most 40 nV/rtHz | 33.12 nV/rtHz (ss_hot) | 26.97 nV/rtHz |
-| sample_hold | at most 1 mV | 0.4532 mV (ff_cold) | 0.1844 mV |
-| sequence_ready | at least 34 | 34 (ff_cold) | 34 |
+| sample_hold | at most 1 mV | 0.4532 mV (ff_cold) | 0.1843 mV |
+| sequence_ready | at least 14 | 14 (all five) | 14 |
 | headroom_margin | at least 50 mV | 68.2 mV (ss_cold) | 94.42 mV |
 | dc_gain_swing | at least 66 dB | 70.53 dB (ff_hot) | 76.45 dB |
 | mux_on_resistance | at most 1000 ohm | 681.8 ohm (ss_cold) | |
 | outsw_on_resistance | at most 300 ohm | 282.1 ohm (ss_hot) | 109.5 ohm |
 | level_shift_delay | at most 10 ns | 5.003 ns (ss_hot) | 3.051 ns |
 | level_shift_leakage | at most 14 nA | 1.904 nA (ff_hot) | |
-| latchup_tie_distance | at most 20 um | 17.84 um (tt) | 17.84 um |
-| wide_metal_spacing | at most 0 | 0 (tt) | 0 |
+| latchup_tie_distance | at most 20 um | 17.84 um (drawn core, no corner) | |
+| wide_metal_spacing | at most 0 | 0 (drawn core, no corner) | |
 | break_before_make | at least 0.5 ns | 1.537 ns (ff_cold) | 2.246 ns |
-| stress_excess_scan | at most 50 mV | 365.8 mV (ss_cold) | 348.1 mV |
+| stress_excess_scan | at most 50 mV | 365.8 mV (ss_cold), missed | 348.1 mV |
 | stress_excess_pd | at most 50 mV | 0.01315 mV (ss_hot) | 0.007159 mV |
-| supply_order_channels | at most 1 | 1 (tt, ss_hot, ff_hot), no operating point at ss_cold and ff_cold | 1 |
-| supply_order_current | at most 200 nA | 61.27 nA (ff_hot), no operating point at ss_cold and ff_cold | 24.14 nA |
-| wake_overshoot | at most 120 mV | 35.58 mV (ff_cold) | 29.06 mV |
-| switch_dip | at most 120 mV | 92.89 mV (ff_cold) | 61.49 mV |
+| supply_ramp_chain | at most 50 mV | 26.14 mV (ff_hot) | 18.54 mV |
+| supply_order_channels | at most 1 | 1 (all five) | 1 |
+| supply_order_current | at most 200 nA | 61.52 nA (ff_hot) | 24.25 nA |
+| wake_overshoot | at most 120 mV | 35.61 mV (ff_cold) | 29.11 mV |
+| switch_dip | at most 120 mV | 92.9 mV (ff_cold) | 61.49 mV |
+| noise_operating_point | at most 0 | 0 (all five) | 0 |
+| model_slew_up (model bench, extracted core) | at least 8.5 V/us | 10.69 V/us (ss_cold) | 16.65 V/us |
+| logic_bench_gl | at most 0 | 0 (synthesised netlist, no corner) | |
+| logic_reset_gl | at most 0 | 0 (synthesised netlist, no corner) | |
 
-The sequencer's flow and gate-level rows came later and are not in that run. `signoff sim signoff/foster_mux.toml seq_flow` on commit 67f4c9f routed the sequencer through the kit's OpenROAD flow with no violation, with a worst slack of 0.340 ns at the slow corner and 0.113 ns at the fast corner (hold in both, 5% derate). The self-checking testbench and the reset test pass on the synthesised netlist as on the RTL (logic_bench_gl and logic_reset_gl at 0). From that commit on, `pd` simulates the sequencer as its synthesised netlist on the kit's standard-cell SPICE, not placed and routed and without d_cosim, so `iddl_na` holds the sequencer's own current. At tt the sequencer draws 18.7 uA from VDDL with the clock running and 26.2 nA with it stopped, and 26.5 uA and 4.56 uA at ff_hot, while idd33_na stays at 46.5 nA (tt) and 67.5 nA (ff_hot) (`signoff sim signoff/foster_mux.toml pd` at tt and ff_hot on commit 82ffc43, schematic). The logic supply is reported and not bounded. The figures are in the sequencer note (`doc/sequencer.md`).
+Rows of the project's own come from the design budgets and the design review (`doc/design_review.rst`). `signoff run signoff/foster_mux.toml` ended SIGNOFF OPEN, with its spec and faults groups open: stress_excess_scan is missed at every corner and stands on the pending list with its three recorded attempts, and the stretch row channel_switch_fast is missed at ss_cold only. No bench of that run reached its operating point through ngspice's transient fallback (its run logs hold no such note). The datasheet (`doc/datasheet.md`) and its plots were regenerated from the same run by `make datasheet`, and its tables agree with this one.
 
-Rows of the project's own are included: they come from the design budgets and the design review (`doc/design_review.rst`). stress_excess_scan is missed and stands on the pending list with its three attempts, and so do the supply-order rows at the two cold corners, where powerseq finds no operating point. The stretch row channel_switch_fast is missed at ss_cold only.
+In the same run `pd` measured the sequencer's own VDDL current: 18.69 uA with the clock running and 26.7 nA with it stopped at tt, and 26.6 uA and 4.70 uA at ff_hot, while idd33_na read 46.5 nA (tt) and 67.5 nA (ff_hot). The logic supply is reported and not bounded. The flow rows come from the `seq_flow` bench, which runs the kit's stock OpenROAD flow on the sequencer with CORNERS = slow fast and a 5% derate; both slacks are hold.
 
-The spec group of that run took 1148 s on 8 cores, with scan at five corners and the 40 offset samples sharing them (R7). Records that CI does not make are in the notes: the crossings (`make crossings`, `doc/crossings.md`) and the tolerance check (`make reltol`, settle_ns 163.51 ns at reltol 1e-4 against 163.71 ns at 1e-5 at ss_cold, `doc/channel.md`). The offset run with 40 seeds at ss_cold and ff_hot (`make offsets`) has not been recorded.
+Planted faults in that run: the start-up slip (`tests/faults/startup_threshold_gate.patch`) turned bias_startup from met to missed, the sequencer slip (`tests/faults/reload_when_idle.patch`) failed logic_bench, and the layout slip (`tests/faults/quad_well_on_vdd.patch`) failed LVS, so three of the four are caught. The reference-resistor slip aimed at model_slew_up (`tests/faults/reference_resistor_length.patch`) is not caught: with it applied the model bench stopped at ss_cold with its transistor wake-up still outside the 1 mV band at the end of its window, so the row had no value there and the fault check could not judge it. It stands on the pending list as a listed miss, with a shorter resistor slip that was tried (see the model note).
+
+That `bash .ci/run` took 22 minutes on 8 cores (17:44 to 18:06 UTC), of which the spec group of `signoff/foster_mux.toml` took 1083 s and its faults 204 s. Records that CI does not make are in the notes: the crossings (`make crossings`, `doc/crossings.md`), the tolerance check (`make reltol`, settle_ns 163.51 ns at reltol 1e-4 against 163.71 ns at 1e-5 at ss_cold, `doc/channel.md`), the offset with 40 seeds at ss_cold and ff_hot (`make offsets` on commit 571c436, before the start-up chain capacitors, sigma 1.96 and 2.00 mV, `doc/channel.md`), and the settling of all twelve channel pairs from the model (`make pairs`, `doc/model_pairs.csv`, `doc/model.md`).
 
 ## Ports
 
