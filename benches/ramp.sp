@@ -25,7 +25,8 @@ Xota inp ota_out ota_out vbp vcn vcp en enb vdd 0 ota_core
 
 * COPY B: AWAKE THROUGH THE RAMP
 * BIAS_EN follows the supply, so MUS joins su10 to sk while the chain powers up, and MUP lifts
-* su10 from near VSS at the sleep edge at 0.5 us. A 100 ns wake at 1.5 us follows.
+* su10 from where the awake chain left it at the sleep edge at 0.5 us. A 100 ns wake at 1.5 us
+* follows.
 Vbias_enB bias_en_srcB 0 pwl(0 0 100n {vdd} 0.5u {vdd} 0.501u 0 1.5u 0 1.501u {vdd} 1.6u {vdd} 1.601u 0)
 Rbias_enB bias_en_srcB bias_enB 1k
 XNiB enbB bias_enB 0 0 sg13_hv_nmos w=2u l=0.6u
@@ -44,11 +45,9 @@ save all @n.xbias.xmp1.nsg13_hv_pmos[ids]
 tran 1n 5u 0 1n uic
 
 * excursion of every chain node and sk of both copies outside VSS and VDD33 at that instant
-* the larger of a and b, point by point, is (a + b + |a - b|) / 2
-let outside = -v(xbias.sk)
-let above = v(xbias.sk) - v(vdd)
-let outside = (outside + above + abs(outside - above)) / 2
-foreach node xbias.su1 xbias.su2 xbias.su3 xbias.su4 xbias.su5 xbias.su6 xbias.su7 xbias.su8 xbias.su9 xbias.su10 xbiasb.sk xbiasb.su1 xbiasb.su2 xbiasb.su3 xbiasb.su4 xbiasb.su5 xbiasb.su6 xbiasb.su7 xbiasb.su8 xbiasb.su9 xbiasb.su10
+* the larger of a and b, point by point, is (a + b + |a - b|) / 2; -VDD33 is below any excursion
+let outside = -v(vdd)
+foreach node xbias.sk xbias.su1 xbias.su2 xbias.su3 xbias.su4 xbias.su5 xbias.su6 xbias.su7 xbias.su8 xbias.su9 xbias.su10 xbiasb.sk xbiasb.su1 xbiasb.su2 xbiasb.su3 xbiasb.su4 xbiasb.su5 xbiasb.su6 xbiasb.su7 xbiasb.su8 xbiasb.su9 xbiasb.su10
   let below = -v($node)
   let above = v($node) - v(vdd)
   let outside = (outside + below + abs(outside - below)) / 2

@@ -124,6 +124,8 @@ So the gap lies in the buffer's large-signal response. In a scratch run of the s
 
 The project row model_slew_up holds `model.slew_up_vus` at 8.5 V/us or more, so a slip that halves the slew current fails it at ss_cold. The worst corner is ss_cold at 10.69 V/us (26% above the bar), and the others lie at 16 to 27 V/us. In scratch runs of the slew deck with schematic cells, halving M3a and M4a (K = 1.5) gave 6.93 V/us at ss_cold and 10.79 to 18.55 V/us elsewhere, and halving the width of M0 gave 6.35 V/us at ss_cold. A slip in ota_core reaches this bench only through the drawn core, so such a fault must rebuild the layout.
 
+The planted fault on this row, R1 lengthened from 50.3 to 111.5 um (`tests/faults/reference_resistor_length.patch`), is not caught. In the clean-clone CI runs of commits 860adaf and f41ec1e the faulted model bench stopped at ss_cold with the transistor wake-up still outside the 1 mV band at the end of its window, so the row had no value at that corner and the fault check could not judge it. In the run of a905d9b it stopped earlier, on the channel's noise deck, which is why the model now has its own noise deck. A scratch trial with R1 at 60.3 um (one fresh `signoff sim` of the model bench at all corners, extracted core) read slew 12.84 V/us at tt, but the transistor wake-up read 0 us at tt and ff_hot and the other three corners had not finished after 15 minutes. The wake deck's measurement under a slower reference is the open defect, and the fault stays a listed miss on the pending list.
+
 ## Design failures
 
 - **Charge share from two slew rates.** The first form of the connect step took C_s / (C_o + C_s) as 1 - SR_loaded / SR_open from the same slew deck run with the switch open and closed. At tt (scratch run) that gave 0.23, and 0.28 from the steepest slopes, against 0.33 from the capacitances. With the switch open the slopes imply 8 to 13% less slew current than with it closed, so their ratio is no measure of the load. The capacitances are now measured by AC in `benches/model/load.sp`.
