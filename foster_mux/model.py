@@ -414,7 +414,7 @@ BLOCKS = {
 }
 WAKE_DECK = MODEL_DECKS / "wake.sp"
 FIXED = ("corner", "temp_c", "clock_ns", "sync_stages", "ota_cycle", "connect_cycle")   # not printed
-SLEW_STEPS = (200e-9, 600e-9, 1000e-9)     # rising step, falling step, end of the record
+SLEW_STEPS = (200e-9, 1200e-9, 2200e-9)     # rising step, falling step, end of the record
 FAILED = re.compile(r"^\s*error\b|simulation\(s\) aborted|timestep too small", re.IGNORECASE)
 
 
@@ -483,8 +483,12 @@ def block_parameters(env: Environment, logs: dict) -> tuple[Parameters, dict]:
     slew_down = slew_rate(slew["time"], slew["ota_out"], falling, end)
     if slew_up <= 0 or slew_down >= 0:
         raise BenchError("the slew steps moved the wrong way")
-    steps = {"step_rise_ns": settle(slew["time"], slew["out"], rising, falling, TOLERANCE).settle_time * 1e9,
-             "step_fall_ns": settle(slew["time"], slew["out"], falling, end, TOLERANCE).settle_time * 1e9}
+    steps = {}
+    for name, start, stop in (("step_rise_ns", rising, falling), ("step_fall_ns", falling, end)):
+        try:
+            steps[name] = settle(slew["time"], slew["out"], start, stop, TOLERANCE).settle_time * 1e9
+        except WaveformError as error:
+            raise WaveformError(f"slew deck, step at {start * 1e9:.0f} ns: {error}") from None
 
     shift = read_wrdata(env.folder / "shift" / "shift.dat", ["ls_in", "en33", "vdd", "vddl"])
     vdd = float(np.max(shift["vdd"]))
@@ -532,7 +536,10 @@ def transistor_wakeup(folder: Path) -> float:
     if abs(period - CLOCK_NS * 1e-9) > 0.5e-9 or abs(phase - EN_PHASE_NS * 1e-9) > 1e-9:
         raise BenchError(f"wake deck clock {period * 1e9:.2f} ns, EN {phase * 1e9:.2f} ns after its edge, "
                          f"model takes {CLOCK_NS} and {EN_PHASE_NS} ns")
-    return settle(time, waves["out"], en[0], WAKE_END_S, TOLERANCE).settle_time
+    try:
+        return settle(time, waves["out"], en[0], WAKE_END_S, TOLERANCE).settle_time
+    except WaveformError as error:
+        raise WaveformError(f"wake deck: {error}") from None
 
 
 def bench(params_only: bool = False) -> int:

@@ -2,7 +2,9 @@
 
 * SUPPLY AND SOURCE
 Vdd vdd 0 {vdd}
-Vsrc src 0 pwl(0 0.5 200n 0.5 201n 1.7 600n 1.7 601n 0.5)
+* Each step has 1 us to settle: at a fifth of the slew current (about 4 V/us at ss_cold) the
+* rise still rings at 400 ns, and a shorter window leaves the slew figure unread.
+Vsrc src 0 pwl(0 0.5 200n 0.5 201n 1.7 1200n 1.7 1201n 0.5)
 Rsrc src inp 10k
 
 * BUFFER WITH ITS LOAD
@@ -16,7 +18,7 @@ XCw_out out 0 cparasitic c=20f
 .option method=gear reltol=1e-4
 .control
 save v(ota_out) v(out) v(src)
-tran 0.1n 1u 0 0.5n
+tran 0.1n 2.2u 0 0.5n
 wrdata slew.dat v(ota_out) v(out) v(src)
 .endc
 .end

@@ -146,7 +146,6 @@ The pending list `signoff/pending` is the record. At this writing it holds these
 
 - `stress_excess_scan` is missed at every corner. Some devices of the switch drivers (seldrv) see more than VDD33 between two terminals for a moment at the gate edges, from stack nodes kicked past the rails, and a scan that kept every node found more than forty other nodes beyond 50 mV of a rail at the logic edges. Three repairs are recorded in the switches note.
 - `channel_switch_fast` is a stretch row and is missed at ss_cold only.
-- The planted fault on the reference resistor is a listed miss: with it applied the model bench does not finish at every corner, so the fault check cannot judge its row (see the model note).
 
 The start-up chain of the bias is held within 50 mV of the rails through a 100 ns supply ramp (row supply_ramp_chain); the rest of the circuit is judged for device stress from the asleep state on, not during the ramp.
 

@@ -124,9 +124,12 @@ So the gap lies in the buffer's large-signal response. In a scratch run of the s
 
 The project row model_slew_up holds `model.slew_up_vus` at 8.5 V/us or more, so a slip that halves the slew current fails it at ss_cold. The worst corner is ss_cold at 10.69 V/us (26% above the bar), and the others lie at 16 to 27 V/us. In scratch runs of the slew deck with schematic cells, halving M3a and M4a (K = 1.5) gave 6.93 V/us at ss_cold and 10.79 to 18.55 V/us elsewhere, and halving the width of M0 gave 6.35 V/us at ss_cold. A slip in ota_core reaches this bench only through the drawn core, so such a fault must rebuild the layout.
 
-The planted fault on this row, R1 lengthened from 50.3 to 111.5 um (`tests/faults/reference_resistor_length.patch`), is not caught. In the clean-clone CI runs of commits 860adaf and f41ec1e the faulted model bench stopped at ss_cold with the transistor wake-up still outside the 1 mV band at the end of its window, so the row had no value at that corner and the fault check could not judge it. In the run of a905d9b it stopped earlier, on the channel's noise deck, which is why the model now has its own noise deck. A scratch trial with R1 at 60.3 um (one fresh `signoff sim` of the model bench at all corners, extracted core) read slew 12.84 V/us at tt, but the transistor wake-up read 0 us at tt and ff_hot and the other three corners had not finished after 15 minutes. The wake deck's measurement under a slower reference is the open defect, and the fault stays a listed miss on the pending list.
+The planted fault on this row, R1 lengthened from 50.3 to 111.5 um (`tests/faults/reference_resistor_length.patch`, the length of RN copied onto R1), cuts the reference current to about a fifth. With it applied, one `signoff sim` of the model bench at all five corners (scratch, in a patched clone of the commit that lengthened the slew deck's steps) read slew_up_vus from 3.66 (ss_cold) to 8.40 V/us (ff_hot), so the row misses at every corner. The same run read model_wakeup from 5.9 to 93.8% (ss_cold): under the fault bias_start_ns is 867 ns at ss_cold, and the model waits for the reference to come within 1% before the buffer starts, where the transistors settled OUT 0.70 us after EN. That row is not the one the fault is aimed at, and with the design as built bias_start_ns (212.6 ns at ss_cold) lies inside the six cycles (300 ns) from BIAS_EN to OTA_EN.
+
+Until then the fault was a listed miss. In the clean-clone CI runs of commits 860adaf and f41ec1e the faulted bench stopped at ss_cold on "waveform is still outside the band at the end of the window". The record of those runs put this on the wake deck; rerun with the same patch, the message came from the slew deck, whose rising step had 400 ns to settle and was still ringing at 1.72 V at its end (see Design failures). The 60.3 um trial quoted then, with a transistor wake-up of 0 us at two corners, came from a scratch run whose folder could have been written by another run; rerun alone with the longer slew steps it read slew 8.35 (ss_cold) to 20.36 V/us and a transistor wake-up of 0.574 to 0.629 us at all five corners.
 
 ## Design failures
 
 - **Charge share from two slew rates.** The first form of the connect step took C_s / (C_o + C_s) as 1 - SR_loaded / SR_open from the same slew deck run with the switch open and closed. At tt (scratch run) that gave 0.23, and 0.28 from the steepest slopes, against 0.33 from the capacitances. With the switch open the slopes imply 8 to 13% less slew current than with it closed, so their ratio is no measure of the load. The capacitances are now measured by AC in `benches/model/load.sp`.
 - **ngspice exits 0 after an error in the control section.** `load.sp` first indexed a scalar, and ngspice printed errors and empty figures with exit status 0. The bench now fails a deck on any line that begins with "Error", on an aborted simulation and on a time step that became too small, besides a missing figure.
+- **Slew steps too short for a slower buffer.** The slew deck stepped the source up at 200 ns and down at 600 ns and ended at 1 us, and the bench measured each step's settling within its 400 ns. With the reference-resistor fault the buffer slews at about 3.7 V/us at ss_cold, the rise was still 20 mV above its final value at 600 ns, and the bench stopped without any figure, so the fault check could not judge model_slew_up. Each step now has 1 us (rise at 200 ns, fall at 1.2 us, end at 2.2 us), and an error from the settling measurement names the deck and step it came from. With the design as built the figures did not move (step_rise_ns 104.42 ns at tt and 159.68 ns at ss_cold, as before).

@@ -42,7 +42,7 @@ The two counts follow the slowest settling of the channel on transistors, with a
 | wake | 14 | 517 ns from cycle 0 to within 1 mV, 1.7 V tap with OUT from 0 V, ss_cold | 700 ns | 35% |
 | switch | 5 | 163.5 ns, 0.5 to 1.7 V step, ss_cold (`scan`) | 250 ns | 53% |
 
-The wake figure comes from a shortened copy of `scan` that wakes straight onto IN2 at 1.7 V, run once at ss_cold on the schematic with the extracted core (the 1.0 V wake of `scan` settles about 480 ns after cycle 0 there). Thirteen cycles would leave 26% on that case, and the wake from a sampling capacitor left high by the previous conversion was not simulated on transistors, so one more cycle is kept. Before this change the counts were 34 and 6, and READY came about 1.85 us after EN while OUT had settled in 0.6 us. The capacitors later added to the bias start-up chain (see the bias note) moved the long-sleep start-up at ss_cold from 200.7 to 212.6 ns; the 1.7 V wake case was not rerun after them, and `scan` in the clean-clone CI run of commit 860adaf still read wakeup 0.6065 us at ss_cold and READY at 14 cycles at every corner, with ready_settled 0.022 mV.
+The wake figure comes from a shortened copy of `scan` that wakes straight onto IN2 at 1.7 V, run once at ss_cold on the schematic with the extracted core (the 1.0 V wake of `scan` settles about 480 ns after cycle 0 there). Thirteen cycles would leave 26% on that case, and the wake from a sampling capacitor left high by the previous conversion was not simulated on transistors, so one more cycle is kept. Before this change the counts were 34 and 6, and READY came about 1.85 us after EN while OUT had settled in 0.6 us. The capacitors later added to the bias start-up chain (see the bias note) moved the long-sleep start-up at ss_cold from 200.7 to 212.6 ns; the 1.7 V wake case was then rerun with the model bench's wake deck (whole channel with the sequencer, OUT from 0 V, extracted core) set to a 1.7 V tap, in one scratch `signoff sim` at ss_cold: OUT came within 1 mV 640.6 ns after EN, which is 515.6 ns after cycle 0 (EN rises 25 ns after a clock edge there, and cycle 0 is 125 ns later), so fourteen cycles keep 36% margin. `scan` in the clean-clone CI run of commit 860adaf still read wakeup 0.6065 us at ss_cold and READY at 14 cycles at every corner, with ready_settled 0.022 mV.
 
 
 The sequencer never leaves the buffer without an input. sel rises with ota_en, two cycles before the output switch closes, so the OTA settles on its input before it meets the sampling capacitor. On a channel change sel moves on one edge, and the break between the two channels is made inside the 3.3 V switch drivers, which close a channel's gates only once every other channel's gates are open. An earlier version spent a whole cycle with every sel low, and the charge of the opening gate pulled the floating mux_out down by up to 0.35 V (see the switches note).
