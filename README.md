@@ -77,7 +77,7 @@ In the same run `pd` measured the sequencer's own VDDL current: 18.69 uA with th
 
 Planted faults in that run: the start-up slip (`tests/faults/startup_threshold_gate.patch`) turned bias_startup from met to missed, the sequencer slip (`tests/faults/reload_when_idle.patch`) failed logic_bench, and the layout slip (`tests/faults/quad_well_on_vdd.patch`) failed LVS, so three of the four are caught. The reference-resistor slip aimed at model_slew_up (`tests/faults/reference_resistor_length.patch`) is not caught: with it applied the model bench stopped at ss_cold with its transistor wake-up still outside the 1 mV band at the end of its window, so the row had no value there and the fault check could not judge it. It stands on the pending list as a listed miss, with a shorter resistor slip that was tried (see the model note).
 
-That `bash .ci/run` took 22 minutes on 8 cores (17:44 to 18:06 UTC), of which the spec group of `signoff/foster_mux.toml` took 1083 s and its faults 204 s. Records that CI does not make are in the notes: the crossings (`make crossings`, `doc/crossings.md`), the tolerance check (`make reltol`, settle_ns 163.51 ns at reltol 1e-4 against 163.71 ns at 1e-5 at ss_cold, `doc/channel.md`), the offset with 40 seeds at ss_cold and ff_hot (`make offsets` on commit 571c436, before the start-up chain capacitors, sigma 1.96 and 2.00 mV, `doc/channel.md`), and the settling of all twelve channel pairs from the model (`make pairs`, `doc/model_pairs.csv`, `doc/model.md`).
+That `bash .ci/run` took 22 minutes on 8 cores (17:44 to 18:06 UTC), of which the spec group of `signoff/foster_mux.toml` took 1083 s and its faults 204 s. Records that CI does not make are in the notes: the crossings (`make crossings`, `doc/crossings.md`), the tolerance check (`make reltol`, settle_ns 163.51 ns at reltol 1e-4 against 163.71 ns at 1e-5 at ss_cold, `doc/channel.md`), the offset with 40 seeds at ss_cold and ff_hot (`make offsets` on commit 3f359bf, sigma 1.89 and 1.93 mV, `doc/channel.md`), and the settling of all twelve channel pairs from the model (`make pairs`, `doc/model_pairs.csv`, `doc/model.md`).
 
 ## Ports
 

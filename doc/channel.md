@@ -33,12 +33,12 @@ The settling figures agree within 0.2%, inside the 2% that the tolerance check a
 
 ## Offset at the corners
 
-`make offsets` ran `offset` with 40 fixed-seed mismatch samples at ss_cold and at ff_hot, outside CI, on commit 571c436 (schematic, with the extracted ota_core). The row `offset_sigma` itself is judged at 27 C, where the specification sets it.
+`make offsets` ran `offset` with 40 fixed-seed mismatch samples at ss_cold and at ff_hot, outside CI (schematic, with the extracted ota_core). The row `offset_sigma` itself is judged at 27 C, where the specification sets it. The first record was made on commit 571c436; after the capacitors of the bias start-up chain it was made again on commit 3f359bf, in a clean clone.
 
-| Corner | sigma of offset_mv | lowest, highest sample |
-|---|---|---|
-| ss_cold | 1.96 | -3.42, 3.37 |
-| ff_hot | 2.00 | -3.26, 3.39 |
+| Corner | sigma of offset_mv, 3f359bf | lowest, highest sample, 3f359bf | sigma of offset_mv, 571c436 | lowest, highest sample, 571c436 |
+|---|---|---|---|---|
+| ss_cold | 1.89 | -2.91, 3.45 | 1.96 | -3.42, 3.37 |
+| ff_hot | 1.93 | -2.98, 3.85 | 2.00 | -3.26, 3.39 |
 
 Both stay under the 2.5 mV limit, so the mirror and quad budget holds at both ends of temperature.
 
