@@ -23,7 +23,7 @@ CLK EN RST_N CH[1:0] --> sequencer --> READY
 
 ## Results
 
-The figures below come from one clean-clone run of `bash .ci/run` on commit 860adaf (empty HOME), whose `make test` ran pytest and then `signoff run` on `signoff/foster_mux.toml` and `signoff/ota_core.toml`. The table is copied from that run's `build/signoff/foster_mux/spec/values.csv`. Every bench there simulates the OTA core as its extracted layout (capacitance only) and every other block as its schematic. The sequencer runs as RTL through d_cosim in the whole-channel benches (scan, sequence), and as its synthesised gate-level netlist on the kit's standard-cell SPICE in `pd`, not placed and routed. The model bench simulates its blocks in the same views and compares the model with a transistor wake-up of the channel at each corner.
+The figures below come from one clean-clone run of `bash .ci/run` on commit 0ce93a0 (empty HOME), whose `make test` ran pytest and then `signoff run` on `signoff/foster_mux.toml` and `signoff/ota_core.toml`. The table is copied from that run's `build/signoff/foster_mux/spec/values.csv`. Every bench there simulates the OTA core as its extracted layout (capacitance only) and every other block as its schematic. The sequencer runs as RTL through d_cosim in the whole-channel benches (scan, sequence), and as its synthesised gate-level netlist on the kit's standard-cell SPICE in `pd`, not placed and routed. The model bench simulates its blocks in the same views and compares the model with a transistor wake-up of the channel at each corner.
 
 The drawn core's own configuration, `signoff run signoff/ota_core.toml` in the same run, ended SIGNOFF PASS: zero DRC errors, an LVS match, core_dc_gain met on the extracted core at all five corners, the planted layout fault caught, and `ota_core.area_um2` = 10271 um2 (94.9 by 108.3 um).
 
@@ -71,13 +71,13 @@ The drawn core's own configuration, `signoff run signoff/ota_core.toml` in the s
 | logic_bench_gl | at most 0 | 0 (synthesised netlist, no corner) | |
 | logic_reset_gl | at most 0 | 0 (synthesised netlist, no corner) | |
 
-Rows of the project's own come from the design budgets and the design review (`doc/design_review.rst`). `signoff run signoff/foster_mux.toml` ended SIGNOFF OPEN, with its spec and faults groups open: stress_excess_scan is missed at every corner and stands on the pending list with its three recorded attempts, and the stretch row channel_switch_fast is missed at ss_cold only. No bench of that run reached its operating point through ngspice's transient fallback (its run logs hold no such note). The datasheet (`doc/datasheet.md`) and its plots were regenerated from the same run by `make datasheet`, and its tables agree with this one.
+Rows of the project's own come from the design budgets and the design review (`doc/design_review.rst`). `signoff run signoff/foster_mux.toml` ended SIGNOFF OPEN, with its spec group open and its faults group passed: stress_excess_scan is missed at every corner and stands on the pending list with its three recorded attempts, and the stretch row channel_switch_fast is missed at ss_cold only. No bench of that run reached its operating point through ngspice's transient fallback (its run logs hold no such note). The datasheet (`doc/datasheet.md`) and its plots were regenerated from the same run by `make datasheet`, and its tables agree with this one.
 
 In the same run `pd` measured the sequencer's own VDDL current: 18.69 uA with the clock running and 26.7 nA with it stopped at tt, and 26.6 uA and 4.70 uA at ff_hot, while idd33_na read 46.5 nA (tt) and 67.5 nA (ff_hot). The logic supply is reported and not bounded. The flow rows come from the `seq_flow` bench, which runs the kit's stock OpenROAD flow on the sequencer with CORNERS = slow fast and a 5% derate; both slacks are hold.
 
-Planted faults in that run: the start-up slip (`tests/faults/startup_threshold_gate.patch`) turned bias_startup from met to missed, the sequencer slip (`tests/faults/reload_when_idle.patch`) failed logic_bench, and the layout slip (`tests/faults/quad_well_on_vdd.patch`) failed LVS, so three of the four are caught. The reference-resistor slip aimed at model_slew_up (`tests/faults/reference_resistor_length.patch`) is not caught: with it applied the model bench stopped at ss_cold with its transistor wake-up still outside the 1 mV band at the end of its window, so the row had no value there and the fault check could not judge it. It stands on the pending list as a listed miss, with a shorter resistor slip that was tried (see the model note).
+Planted faults in that run: the start-up slip (`tests/faults/startup_threshold_gate.patch`) turned bias_startup from met to missed (1948.6 to 1949 ns over the five corners), the sequencer slip (`tests/faults/reload_when_idle.patch`) failed logic_bench (30 failures), the reference-resistor slip (`tests/faults/reference_resistor_length.patch`) turned model_slew_up from met to missed at every corner (3.66 V/us at ss_cold to 8.40 V/us at ff_hot), and the layout slip (`tests/faults/quad_well_on_vdd.patch`) failed LVS, so all four are caught. The reference-resistor slip was a listed miss until the model bench's slew deck gave each step 1 us to settle: with 400 ns the faulted rise was still ringing at the end of its window and the bench stopped without a figure (see the model note).
 
-That `bash .ci/run` took 22 minutes on 8 cores (17:44 to 18:06 UTC), of which the spec group of `signoff/foster_mux.toml` took 1083 s and its faults 204 s. Records that CI does not make are in the notes: the crossings (`make crossings`, `doc/crossings.md`), the tolerance check (`make reltol`, settle_ns 163.51 ns at reltol 1e-4 against 163.71 ns at 1e-5 at ss_cold, `doc/channel.md`), the offset with 40 seeds at ss_cold and ff_hot (`make offsets` on commit 3f359bf, sigma 1.89 and 1.93 mV, `doc/channel.md`), and the settling of all twelve channel pairs from the model (`make pairs`, `doc/model_pairs.csv`, `doc/model.md`).
+That `bash .ci/run` took 26 minutes on 8 cores (20:53 to 21:19 UTC), of which the spec group of `signoff/foster_mux.toml` took 1223 s and its faults 278 s. Records that CI does not make are in the notes: the crossings (`make crossings`, `doc/crossings.md`), the tolerance check (`make reltol`, settle_ns 163.51 ns at reltol 1e-4 against 163.71 ns at 1e-5 at ss_cold, `doc/channel.md`), the offset with 40 seeds at ss_cold and ff_hot (`make offsets` on commit 3f359bf, sigma 1.89 and 1.93 mV, `doc/channel.md`), and the settling of all twelve channel pairs from the model (`make pairs`, `doc/model_pairs.csv`, `doc/model.md`).
 
 ## Ports
 

@@ -124,7 +124,7 @@ So the gap lies in the buffer's large-signal response. In a scratch run of the s
 
 The project row model_slew_up holds `model.slew_up_vus` at 8.5 V/us or more, so a slip that halves the slew current fails it at ss_cold. The worst corner is ss_cold at 10.69 V/us (26% above the bar), and the others lie at 16 to 27 V/us. In scratch runs of the slew deck with schematic cells, halving M3a and M4a (K = 1.5) gave 6.93 V/us at ss_cold and 10.79 to 18.55 V/us elsewhere, and halving the width of M0 gave 6.35 V/us at ss_cold. A slip in ota_core reaches this bench only through the drawn core, so such a fault must rebuild the layout.
 
-The planted fault on this row, R1 lengthened from 50.3 to 111.5 um (`tests/faults/reference_resistor_length.patch`, the length of RN copied onto R1), cuts the reference current to about a fifth. With it applied, one `signoff sim` of the model bench at all five corners (scratch, in a patched clone of the commit that lengthened the slew deck's steps) read slew_up_vus from 3.66 (ss_cold) to 8.40 V/us (ff_hot), so the row misses at every corner. The same run read model_wakeup from 5.9 to 93.8% (ss_cold): under the fault bias_start_ns is 867 ns at ss_cold, and the model waits for the reference to come within 1% before the buffer starts, where the transistors settled OUT 0.70 us after EN. That row is not the one the fault is aimed at, and with the design as built bias_start_ns (212.6 ns at ss_cold) lies inside the six cycles (300 ns) from BIAS_EN to OTA_EN.
+The planted fault on this row, R1 lengthened from 50.3 to 111.5 um (`tests/faults/reference_resistor_length.patch`, the length of RN copied onto R1), cuts the reference current to about a fifth. With it applied, one `signoff sim` of the model bench at all five corners (scratch, in a patched clone of the commit that lengthened the slew deck's steps) read slew_up_vus from 3.66 (ss_cold) to 8.40 V/us (ff_hot), so the row misses at every corner; the faults group of the clean-clone CI run of commit 0ce93a0 caught it with the same figures. The scratch run read model_wakeup from 5.9 to 93.8% (ss_cold): under the fault bias_start_ns is 867 ns at ss_cold, and the model waits for the reference to come within 1% before the buffer starts, where the transistors settled OUT 0.70 us after EN. That row is not the one the fault is aimed at, and with the design as built bias_start_ns (212.6 ns at ss_cold) lies inside the six cycles (300 ns) from BIAS_EN to OTA_EN.
 
 Until then the fault was a listed miss. In the clean-clone CI runs of commits 860adaf and f41ec1e the faulted bench stopped at ss_cold on "waveform is still outside the band at the end of the window". The record of those runs put this on the wake deck; rerun with the same patch, the message came from the slew deck, whose rising step had 400 ns to settle and was still ringing at 1.72 V at its end (see Design failures). The 60.3 um trial quoted then, with a transistor wake-up of 0 us at two corners, came from a scratch run whose folder could have been written by another run; rerun alone with the longer slew steps it read slew 8.35 (ss_cold) to 20.36 V/us and a transistor wake-up of 0.574 to 0.629 us at all five corners.
 
