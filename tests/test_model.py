@@ -1,5 +1,6 @@
 import json
 import math
+import re
 
 import numpy as np
 import pytest
@@ -7,7 +8,7 @@ import pytest
 from foster_mux.model import (BenchError, Loop, ParameterError, Parameters, channel_switch, charge_share,
                               figures, final_value, linear_error, load_parameters, loaded_loop, noise,
                               parameters_from, save_parameters, sequencer_counts, settle_time, slew_phase,
-                              slew_rate, wakeup)
+                              slew_rate, wakeup, MODEL_DECKS, SLEW_STEPS)
 from foster_mux.settling import WaveformError
 
 TYPICAL = dict(corner="tt", temp_c=27.0, dc_gain_db=81.5, offset_mv=0.2, unity_mhz=17.7, phase_margin_deg=69.0,
@@ -226,6 +227,23 @@ def test_slew_rate_on_a_truncated_record_fails():
         slew_rate(time, value, 100e-9, 400e-9)
     with pytest.raises(WaveformError):
         slew_rate(np.array([]), np.array([]), 0.0, 1.0)
+
+
+def test_slew_deck_steps_match_the_bench_windows():
+    """The source edges and stop time of the slew deck are the windows the bench measures in."""
+    text = (MODEL_DECKS / "slew.sp").read_text()
+    pwl = re.search(r"^Vsrc src 0 pwl\(([^)]*)\)", text, re.M)
+    stop = re.search(r"^tran \S+ (\S+)u ", text, re.M)
+    assert pwl and stop
+    points = [float(field.rstrip("n")) * 1e-9 if field.endswith("n") else float(field) for field in pwl[1].split()]
+    times, values = points[0::2], points[1::2]
+    rising, falling, end = SLEW_STEPS
+    assert times[1] == pytest.approx(rising) and values[2] > values[1]
+    assert times[3] == pytest.approx(falling) and values[4] < values[3]
+    assert float(stop[1]) * 1e-6 == pytest.approx(end)
+    # A buffer at half the row's 8.5 V/us must still settle inside each window: twice its 1.2 V slew time.
+    for start, finish in ((rising, falling), (falling, end)):
+        assert finish - start >= 2 * 1.2 / 4.25e6
 
 
 def test_figures_read_once_each():
