@@ -2,7 +2,7 @@
 
 * SUPPLY AND SOURCE
 Vdd vdd 0 {vdd}
-* Each step has 1 us to settle: at a fifth of the slew current (about 4 V/us at ss_cold) the
+* Each step has 1 us to settle: at a fifth of the slew current (3.7 V/us at ss_cold in the model bench) the
 * rise still rings at 400 ns, and a shorter window leaves the slew figure unread.
 Vsrc src 0 pwl(0 0.5 200n 0.5 201n 1.7 1200n 1.7 1201n 0.5)
 Rsrc src inp 10k
