@@ -1,5 +1,5 @@
 * channel on IN0, controls held by kit buffers, without the sequencer
-* Supplies and control levels come from wake.inc (transient) or awake.inc (DC analyses).
+* Supplies and control levels come from wake.inc.
 
 * DIVIDER TAPS, 10 KOHM SOURCES
 Vsrc0 src0 0 dc 1.0 ac 1
@@ -18,7 +18,7 @@ Xb_sel0 sel0 sel0_in vddl 0 sg13g2_buf_1
 Xb_sel1 sel1 0 vddl 0 sg13g2_buf_1
 Xb_sel2 sel2 0 vddl 0 sg13g2_buf_1
 Xb_sel3 sel3 0 vddl 0 sg13g2_buf_1
-Xb_out out_en sel0_in vddl 0 sg13g2_buf_1
+Xb_out out_en out_in vddl 0 sg13g2_buf_1
 
 * CHANNEL AND ADC CAPACITOR
 Xchannel in0 in1 in2 in3 out bias_en ota_en sel0 sel1 sel2 sel3 out_en vdd33 vddl 0 foster_mux_analog

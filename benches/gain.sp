@@ -11,19 +11,38 @@ Xota inp inn ota_out vbp vcn vcp vdd 0 vdd 0 ota_core
 Xsw ota_out out vdd 0 vdd 0 outsw
 Xcs out 0 cap_cmim w=36.5u l=36.5u
 
+* WELL JUNCTION OF THE QUAD
+* The quad's NWell is tied to tail, and the capacitance-only extraction leaves out its junction
+* to the substrate. The kit's diode models give that junction only for the well of an isolation
+* box (ddnwpsub: 70.13 aF/um2 and 471.3 aF/um of edge at zero bias, its largest value), which is
+* taken here. The drawn well, 492.5 um2 with 88.9 um of edge, gives 76.4 fF. The line reaches
+* the core's own tail node by its flattened name.
+Xwell xota.tail 0 cparasitic c=76.4f
+
 * DC FEEDBACK
 * The RC corner sits near 1e-10 Hz, so the loop is open at every frequency of the sweep.
 Rfb ota_out inn 1G
 Cfb inn 0 1
 
+* REFERENCE CURRENT
+* A copy of the bias unit MP1 on a copy of VBP, so the figure also holds for an extracted bias.
+Bvdd c_vdd 0 V=v(vdd)
+Bvbp c_vbp 0 V=v(vbp)
+XPref d_ref c_vbp c_vdd c_vdd sg13_hv_pmos w=5.18u l=1u
+Vref d_ref c_vbp 0
+
 .control
 let swing = 1000
+let iref_ua = 0
 foreach level 050 170 100
   let vin = $level / 100
   alter vsrc dc = $&vin
   op
   let out_v = v(ota_out)
+  let tail_v = v(xota.tail)
   echo "out_v_$level = $&out_v"
+  echo "tail_v_$level = $&tail_v"
+  let iref_ua = abs(i(vref)) * 1e6
 
   ac dec 10 0.1 10
   let gain = vm(ota_out) / vm(inp)
@@ -39,7 +58,6 @@ end
 let dc_gain_db = gain_db
 echo "dc_gain_db = $&dc_gain_db"
 echo "dc_gain_swing_db = $&swing"
-let iref_ua = abs(@n.xbias.xmp1.nsg13_hv_pmos[ids]) * 1e6
 echo "iref_ua = $&iref_ua"
 .endc
 .end

@@ -8,6 +8,8 @@ Rsrc src inp 10k
 * BUFFER WITH ITS LOAD
 Xbias vdd 0 vbp vcn vcp vdd 0 bias
 Xota inp ota_out ota_out vbp vcn vcp vdd 0 vdd 0 ota_core
+* quad well junction on tail, left out by the extraction (gain bench)
+Xwell xota.tail 0 cparasitic c=76.4f
 Xsw ota_out out vdd 0 vdd 0 outsw
 Xcs out 0 cap_cmim w=36.5u l=36.5u
 
@@ -48,6 +50,12 @@ XPm8 c_out vcp c_s8 c_vdd sg13_hv_pmos w=8.7u l=1u
 XPm9 c_s7 c_n5 c_vdd c_vdd sg13_hv_pmos w=8.7u l=1u
 XPm10 c_s8 c_n5 c_vdd c_vdd sg13_hv_pmos w=8.7u l=1u
 
+* REFERENCE CURRENT
+* A copy of the bias unit MP1 on a copy of VBP, so the figure also holds for an extracted bias.
+Bvbp c_vbp 0 V=v(vbp)
+XPref d_ref c_vbp c_vdd c_vdd sg13_hv_pmos w=5.18u l=1u
+Vref d_ref c_vbp 0
+
 .control
 let overall = 10
 foreach level 050 100 170
@@ -87,7 +95,7 @@ foreach level 050 100 170
 end
 
 let headroom_mv = overall * 1000
-let iref_ua = abs(@n.xbias.xmp1.nsg13_hv_pmos[ids]) * 1e6
+let iref_ua = abs(i(vref)) * 1e6
 echo "headroom_mv = $&headroom_mv"
 echo "iref_ua = $&iref_ua"
 .endc

@@ -1,4 +1,7 @@
 * loop: unity-gain loop gain of the buffer, broken at the feedback node
+.include cells/mux4.spice
+.include cells/bias.spice
+.include cells/ota_core.spice
 
 * SUPPLY
 Vdd vdd 0 {vdd}
@@ -22,6 +25,14 @@ Xsw ota_out out vdd 0 vdd 0 outsw
 Xcs out 0 cap_cmim w=36.5u l=36.5u
 XCw2 ota_out 0 cparasitic c=30f
 
+* WELL JUNCTION OF THE QUAD
+* The quad's NWell is tied to tail, and the capacitance-only extraction leaves out its junction
+* to the substrate. The kit's diode models give that junction only for the well of an isolation
+* box (ddnwpsub: 70.13 aF/um2 and 471.3 aF/um of edge at zero bias, its largest value), which is
+* taken here. The drawn well, 492.5 um2 with 88.9 um of edge, gives 76.4 fF. The line reaches
+* the core's own tail node by its flattened name.
+Xwell xota.tail 0 cparasitic c=76.4f
+
 * LOOP BREAK
 * The inductor closes the loop at DC only, and the capacitor injects the test signal at fb.
 Lbreak ota_out fb 1G
@@ -31,7 +42,9 @@ Vinject inject 0 dc 0 ac 1
 .control
 op
 let out_v = v(ota_out)
+let tail_v = v(xota.tail)
 echo "out_v = $&out_v"
+echo "tail_v = $&tail_v"
 
 ac dec 40 1k 1G
 let loop = -v(ota_out) / v(fb)

@@ -1,15 +1,34 @@
 * noise: input-referred noise at 100 kHz, source, rppd, TG and OTA in unity gain
-.include cells/foster_mux.spice
-.include benches/channel.inc
-.include benches/awake.inc
 
-* The DC solution starts from the awake state, skips the direct iteration and gives every node
-* 1e11 ohm (10 pA at 1 V, noise far below the source's). It then converges at every corner by
-* gmin stepping alone. With 1e12 ohm, ss_cold needed the transient fallback, because the off
-* stack nodes of the switch drivers sit near -0.27 V there on leakage alone.
-.include benches/awake.ns
-.option noopiter rshunt=1e11
+* The gates of mux4 and outsw are tied to the rails that a selected channel gives them. The
+* level shifters, switch drivers and VDDL detector only hold those gates, and their stack and
+* chain nodes, which sit on leakage alone, kept the whole channel's operating point from
+* converging at ss_cold. The taps of the other inputs are at their scan levels.
 
+* SUPPLY AND SOURCES
+Vdd vdd 0 {vdd}
+Vsrc0 src0 0 dc 1.0 ac 1
+Vsrc1 src1 0 0.5
+Vsrc2 src2 0 1.7
+Vsrc3 src3 0 1.3
+Rsrc0 src0 in0 10k
+Rsrc1 src1 in1 10k
+Rsrc2 src2 in2 10k
+Rsrc3 src3 in3 10k
+
+* SIGNAL PATH: IN0 SELECTED, BUFFER IN UNITY GAIN, SWITCH CLOSED ONTO THE SAMPLING CAPACITOR
+Xmux in0 in1 in2 in3 vdd 0 0 vdd 0 vdd 0 vdd mux_out vdd 0 mux4
+Xbias vdd 0 vbp vcn vcp vdd 0 bias
+Xota mux_out ota_out ota_out vbp vcn vcp vdd 0 vdd 0 ota_core
+* quad well junction on tail, left out by the extraction (gain bench)
+Xwell xota.tail 0 cparasitic c=76.4f
+Xsw ota_out out vdd 0 vdd 0 outsw
+Xcs out 0 cap_cmim w=36.5u l=36.5u
+XCw_mux mux_out 0 cparasitic c=30f
+XCw_ota ota_out 0 cparasitic c=30f
+XCw_out out 0 cparasitic c=20f
+
+.option method=gear reltol=1e-4
 .control
 * one point at 100 kHz, because meas does not read noise plots
 noise v(out) Vsrc0 lin 1 100k 100k

@@ -23,8 +23,8 @@ Rsrc1 src1 in1 10k
 Rsrc2 src2 in2 10k
 Rsrc3 src3 in3 10k
 
-* CONTROLLER: RESET RELEASED, EN LOW, CLOCK STOPPED LOW AT 2 US
-Vclk clk_src 0 pulse(0 {vddl} 0 1n 1n 24n 50n 40)
+* CONTROLLER: RESET RELEASED, EN LOW, CLOCK STOPPED LOW AT 0.75 US
+Vclk clk_src 0 pulse(0 {vddl} 0 1n 1n 24n 50n 15)
 Vrst rst_src 0 pwl(0 0 225n 0 226n {vddl})
 Ven en 0 0
 Vch0 ch0 0 0
@@ -39,27 +39,27 @@ Xblocks in0 in1 in2 in3 out bias_en ota_en sel0 sel1 sel2 sel3 out_en vdd_ls vdd
 Xcs out 0 cap_cmim w=36.5u l=36.5u
 .ic v(out)=0
 
-.option method=gear reltol=1e-4 rshunt=1e13
+.option method=gear reltol=1e-4 abstol=1e-12 vntol=1e-7 rshunt=1e13
 
 * Asleep, several nodes have no DC path but junction leakage, and the operating point fails
 * on them at some input levels. rshunt gives each node 1e13 ohm, under 0.1 nA in all.
 
-* The gate stack of vddl_det still draws displacement current from VDDL at 3 us, some tens of
-* nA at tt, so the sequencer's own current is measured on Vseq as well as the whole of VDDL.
+* The sequencer's own current is measured on Vseq as well as the whole of VDDL, which also feeds
+* the level shifters' input gates and the detector's pull-down gate.
 
 .control
 save all
-tran 1n 3u 0.5u
+tran 1n 2u 0.5u
 write stress.raw
-meas tran idd33_a avg i(vdd33) from=2u to=3u
-meas tran iddl_a avg i(vddl) from=1.5u to=2u
-meas tran iddl_stopped_a avg i(vddl) from=2.5u to=3u
-meas tran iseq_a avg i(vseq) from=1.5u to=2u
-meas tran iseq_stopped_a avg i(vseq) from=2.5u to=3u
-meas tran ils_a avg i(vls) from=2u to=3u
-meas tran ibias_a avg i(vbias) from=2u to=3u
-meas tran iota_a avg i(vota) from=2u to=3u
-meas tran isw_a avg i(vsw) from=2u to=3u
+meas tran idd33_a avg i(vdd33) from=1.5u to=2u
+meas tran iddl_a avg i(vddl) from=0.5u to=0.75u
+meas tran iddl_stopped_a avg i(vddl) from=1.5u to=2u
+meas tran iseq_a avg i(vseq) from=0.5u to=0.75u
+meas tran iseq_stopped_a avg i(vseq) from=1.5u to=2u
+meas tran ils_a avg i(vls) from=1.5u to=2u
+meas tran ibias_a avg i(vbias) from=1.5u to=2u
+meas tran iota_a avg i(vota) from=1.5u to=2u
+meas tran isw_a avg i(vsw) from=1.5u to=2u
 let idd33_na = -idd33_a * 1e9
 let iddl_na = -iddl_a * 1e9
 let iddl_stopped_na = -iddl_stopped_a * 1e9

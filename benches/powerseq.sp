@@ -72,16 +72,10 @@ Xcs_b out_b 0 cap_cmim w=36.5u l=36.5u
 .option method=gear reltol=1e-4 rshunt=1e13
 
 .control
-save vdd33 vddl i(vdd33_a) i(vdd33_b)
-save xmacro_a.xblocks.g0 xmacro_a.xblocks.gb0
-save xmacro_a.xblocks.g1 xmacro_a.xblocks.gb1
-save xmacro_a.xblocks.g2 xmacro_a.xblocks.gb2
-save xmacro_a.xblocks.g3 xmacro_a.xblocks.gb3
-save xmacro_b.xblocks.g0 xmacro_b.xblocks.gb0
-save xmacro_b.xblocks.g1 xmacro_b.xblocks.gb1
-save xmacro_b.xblocks.g2 xmacro_b.xblocks.gb2
-save xmacro_b.xblocks.g3 xmacro_b.xblocks.gb3
-tran 2n 9u 0 1n uic
+* Every node is kept for the stress and rail figures, from 1.5 us on, when the forced start is over.
+save all
+tran 2n 9u 1.5u 1n uic
+write stress.raw
 
 * CHANNELS ON
 * A channel counts as on while its NMOS gate is above 1 V or its PMOS gate is more than 1 V

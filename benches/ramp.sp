@@ -18,10 +18,21 @@ XNo en enb 0 0 sg13_hv_nmos w=2u l=0.6u
 XPo en enb vdd vdd sg13_hv_pmos w=4u l=0.6u
 XCw1 en 0 cparasitic c=15f
 XCw2 enb 0 cparasitic c=15f
-Vsrc src 0 1.0
+* The tap comes up with the supply, so no input sits above a dead VDD33.
+Vsrc src 0 pwl(0 0 100n 1.0)
 Rsrc src inp 10k
 Xbias en enb vbp vcn vcp vdd 0 bias
 Xota inp ota_out ota_out vbp vcn vcp en enb vdd 0 ota_core
+* quad well junction on tail, left out by the extraction (gain bench)
+Xwell xota.tail 0 cparasitic c=76.4f
+
+* REFERENCE CURRENT OF COPY A
+* A copy of the bias unit MP1 on copies of VBP and VDD33, so the figure also holds for an extracted
+* bias.
+Bvdd c_vdd 0 V=v(vdd)
+Bvbp c_vbp 0 V=v(vbp)
+XPref d_ref c_vbp c_vdd c_vdd sg13_hv_pmos w=5.18u l=1u
+Vref d_ref c_vbp 0
 
 * COPY B: AWAKE THROUGH THE RAMP
 * BIAS_EN follows the supply, so MUS joins su10 to sk while the chain powers up, and MUP lifts
@@ -38,11 +49,13 @@ XCw2B enbB 0 cparasitic c=15f
 RsrcB src inpB 10k
 XbiasB enB enbB vbpB vcnB vcpB vdd 0 bias
 XotaB inpB ota_outB ota_outB vbpB vcnB vcpB enB enbB vdd 0 ota_core
+XwellB xotab.tail 0 cparasitic c=76.4f
 
 .option method=gear reltol=1e-4
 .control
-save all @n.xbias.xmp1.nsg13_hv_pmos[ids]
+save all
 tran 1n 5u 0 1n uic
+write stress.raw
 
 * excursion of every chain node and sk of both copies outside VSS and VDD33 at that instant
 * the larger of a and b, point by point, is (a + b + |a - b|) / 2; -VDD33 is below any excursion
@@ -58,7 +71,7 @@ let chain_outside_mv = worst * 1e3
 echo "chain_outside_mv = $&chain_outside_mv"
 
 * the reference after the long wake
-meas tran iref_long avg @n.xbias.xmp1.nsg13_hv_pmos[ids] from=3.8u to=3.95u
+meas tran iref_long avg i(vref) from=3.8u to=3.95u
 let iref_ua = abs(iref_long) * 1e6
 echo "iref_ua = $&iref_ua"
 .endc

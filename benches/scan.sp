@@ -20,11 +20,14 @@ Rsrc2 src2 in2 10k
 Rsrc3 src3 in3 10k
 
 * CONTROLLER: CLOCK, RESET, WAKE AND CHANNEL CODE
-* Inputs move mid-cycle, 25 ns after a rising clock edge, through 100 ohm.
+* Inputs move mid-cycle, 25 ns after a rising clock edge, through 100 ohm. The wake starts on
+* channel 1 and CH = 0 is registered at cycle 7 (the edge at 1000 ns, BIAS_EN rising at 650 ns),
+* after the buffer starts on channel 1 and before connect, so the settle counter's reload during
+* wake-up runs on transistors and the wake-up is measured on the 1.0 V channel.
 Vclk clk_src 0 pulse(0 {vddl} 0 1n 1n 24n 50n)
 Vrst rst_src 0 pwl(0 0 225n 0 226n {vddl})
 Ven en_src 0 pwl(0 0 525n 0 526n {vddl} 7525n {vddl} 7526n 0)
-Vch0 ch0_src 0 pwl(0 {vddl} 775n {vddl} 776n 0 3525n 0 3526n {vddl} 4525n {vddl} 4526n 0 5525n 0 5526n {vddl})
+Vch0 ch0_src 0 pwl(0 {vddl} 975n {vddl} 976n 0 3525n 0 3526n {vddl} 4525n {vddl} 4526n 0 5525n 0 5526n {vddl})
 Vch1 ch1_src 0 pwl(0 0 4525n 0 4526n {vddl} 5525n {vddl} 5526n 0 6525n 0 6526n {vddl})
 Rclk clk_src clk 100
 Rrst rst_src rst_n 100

@@ -1,4 +1,5 @@
 * startup: reference current from power-down, after a long sleep and after a one-cycle sleep
+.include cells/ota_core.spice
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
@@ -20,14 +21,34 @@ Vsrc src 0 1.0
 Rsrc src inp 10k
 Xbias en enb vbp vcn vcp vdd 0 bias
 Xota inp ota_out ota_out vbp vcn vcp en enb vdd 0 ota_core
+* quad well junction on tail, left out by the extraction (gain bench)
+Xwell xota.tail 0 cparasitic c=76.4f
+
+* BENCH PROBES
+* An extracted bias numbers its devices afresh but keeps its net names, so the reference unit MP1,
+* the start-up's MST and the last chain device MU9 are copied here on copies of their terminal
+* voltages. Each copy draws nothing from the bias and carries the current of the device it copies,
+* read through its own 0 V source.
+Bvdd c_vdd 0 V=v(vdd)
+Bvbp c_vbp 0 V=v(vbp)
+Bvgn c_vgn 0 V=v(xbias.vgn)
+Bsk c_sk 0 V=v(xbias.sk)
+Bsu9 c_su9 0 V=v(xbias.su9)
+Bsu10 c_su10 0 V=v(xbias.su10)
+XPmp1 d_mp1 c_vbp c_vdd c_vdd sg13_hv_pmos w=5.18u l=1u
+Vmp1 d_mp1 c_vbp 0
+XPmst d_mst c_sk c_vgn 0 sg13_hv_nmos w=0.3u l=1u
+Vmst c_vbp d_mst 0
+XPmu9 d_mu9 0 c_su9 c_vdd sg13_hv_pmos w=0.3u l=10u
+Vmu9 d_mu9 c_su10 0
 
 .option method=gear reltol=1e-4
 .control
-save v(en) v(vdd) @n.xbias.xmp1.nsg13_hv_pmos[ids] @n.xbias.xmst.nsg13_hv_nmos[ids] @n.xbias.xmu9.nsg13_hv_pmos[ids]
+save v(en) v(vdd) i(vmp1) i(vmst) i(vmu9)
 tran 1n 6.2u 0 2n
-let iref = abs(@n.xbias.xmp1.nsg13_hv_pmos[ids])
-let kick = abs(@n.xbias.xmst.nsg13_hv_nmos[ids])
-let chain = abs(@n.xbias.xmu9.nsg13_hv_pmos[ids])
+let iref = abs(i(vmp1))
+let kick = abs(i(vmst))
+let chain = abs(i(vmu9))
 
 * final values
 meas tran awake_start avg iref from=0.1u to=0.19u
@@ -51,6 +72,11 @@ meas tran short_settled when short_error=0.01 cross=last from=4.25u to=6.15u
 let long_ns = (long_settled - long_edge) * 1e9
 let short_ns = (short_settled - short_edge) * 1e9
 
+* first rise to 90% after the long sleep, where the OTA already runs at nearly its full current
+let level90 = 0.9 * long_final
+meas tran long_risen when iref=$&level90 rise=1 from=2.2u to=4.15u
+let rise_long_ns = (long_risen - long_edge) * 1e9
+
 * dead reference
 * A reference that never restarts has no settling time, so it is charged the whole window.
 if long_final < awake_start / 2
@@ -66,6 +92,7 @@ let iref_ua = short_final * 1e6
 let startup_share_pct = kick_running / short_final * 100
 let kick_peak_ua = kick_peak * 1e6
 echo "settle_long_ns = $&long_ns"
+echo "rise_long_ns = $&rise_long_ns"
 echo "settle_short_ns = $&short_ns"
 echo "settle_ns = $&settle_ns"
 echo "iref_ua = $&iref_ua"

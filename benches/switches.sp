@@ -8,162 +8,172 @@
 * sweep has its own constant supplies.
 Vdd vdd 0 pwl(0 0 20n {vdd})
 Vddl vddl 0 pwl(0 0 30n 0 50n {vddl})
-Vls vls 0 pwl(0 0 20n {vdd})
+Vshifter shifter_supply 0 pwl(0 0 20n {vdd})
 Von on 0 pwl(0 0 20n {vdd})
 Voff off 0 0
-Vdd_dc vdd_dc 0 {vdd}
-Von_dc on_dc 0 {vdd}
+Vdd_static vdd_static 0 {vdd}
+Von_static on_static 0 {vdd}
 
 * VDDL DETECTOR
 * One detector clears every level shifter of the bench, as in the top level.
-Xdet vddl hold vdd 0 vddl_det
-XCw_hold hold 0 cparasitic c=15f
+Xdetector vddl hold vdd 0 vddl_det
+XCwire_hold hold 0 cparasitic c=15f
 
 * ON-RESISTANCE
 * IN0 sits 20 mV above the swept OUT and the rppd drop is left out by probing the tap.
 Vbus bus 0 1.0
-Vmux_test mux_in bus 20m
-Xmux_ron mux_in bus bus bus on_dc off off on_dc off on_dc off on_dc bus vdd_dc 0 mux4
-Vsw_test sw_a bus 10m
-Xsw_ron sw_a bus on_dc off vdd_dc 0 outsw
+Vmux_probe mux_probe bus 20m
+Xmux_resistance mux_probe bus bus bus on_static off off on_static off on_static off on_static bus vdd_static 0 mux4
+Vswitch_probe switch_probe bus 10m
+Xswitch_resistance switch_probe bus on_static off vdd_static 0 outsw
 
 * MUX LEAKAGE
 * Channel 0 is on at one end of the range and the three off channels sit at the other.
-Vlo lo 0 0.5
-Vhi hi 0 1.7
-Vam_lo lo am_lo 0
-Rsrc_lo am_lo lk_lo_0 10k
-Rsrc_lo1 hi lk_lo_1 10k
-Rsrc_lo2 hi lk_lo_2 10k
-Rsrc_lo3 hi lk_lo_3 10k
-Xmux_lo lk_lo_0 lk_lo_1 lk_lo_2 lk_lo_3 on off off on off on off on mux_lo vdd 0 mux4
-XCin_lo mux_lo 0 cap_cmim w=18.3u l=18.3u
-Vam_hi hi am_hi 0
-Rsrc_hi am_hi lk_hi_0 10k
-Rsrc_hi1 lo lk_hi_1 10k
-Rsrc_hi2 lo lk_hi_2 10k
-Rsrc_hi3 lo lk_hi_3 10k
-Xmux_hi lk_hi_0 lk_hi_1 lk_hi_2 lk_hi_3 on off off on off on off on mux_hi vdd 0 mux4
-XCin_hi mux_hi 0 cap_cmim w=18.3u l=18.3u
+Vlow low 0 0.5
+Vhigh high 0 1.7
+Vammeter_low low ammeter_low 0
+Rsource_low0 ammeter_low leak_low0 10k
+Rsource_low1 high leak_low1 10k
+Rsource_low2 high leak_low2 10k
+Rsource_low3 high leak_low3 10k
+Xmux_low leak_low0 leak_low1 leak_low2 leak_low3 on off off on off on off on mux_low vdd 0 mux4
+XCinput_low mux_low 0 cap_cmim w=18.3u l=18.3u
+Vammeter_high high ammeter_high 0
+Rsource_high0 ammeter_high leak_high0 10k
+Rsource_high1 low leak_high1 10k
+Rsource_high2 low leak_high2 10k
+Rsource_high3 low leak_high3 10k
+Xmux_high leak_high0 leak_high1 leak_high2 leak_high3 on off off on off on off on mux_high vdd 0 mux4
+XCinput_high mux_high 0 cap_cmim w=18.3u l=18.3u
 
 * LEVEL SHIFTERS AND OUTPUT SWITCH
 * Three copies drive an outsw each, held at 0.5, 1.0 and 1.7 V. The 1.0 V copy is the one
-* timed and its own supply Vls gives the static current. The OTA output is stood in for by
-* its closed-loop 1/Gm (1.6 kohm) and a copy of its Cc, so the switch opens while ota_out is
+* timed and its own supply Vshifter gives the static current. The OTA output is stood in for
+* by its closed-loop 1/Gm (1.6 kohm) and a copy of its Cc, so the switch opens while ota_out is
 * still driven. Keep that capacitor equal to Cc in ota_core, since it sets how the charge splits.
 Vstep step 0 pwl(0 0 100n 0 101n {vddl} 300n {vddl} 301n 0)
 Rstep step drive 1k
 
-Xbuf_mid ls_in drive vddl 0 sg13g2_buf_1
-XCw_in ls_in 0 cparasitic c=10f
-Xls_mid ls_in en_mid enb_mid hold vddl vls 0 lvlshift
-XCw_en_mid en_mid 0 cparasitic c=20f
-XCw_enb_mid enb_mid 0 cparasitic c=20f
-Vota_mid ota_src_mid 0 1.0
-XRo_mid ota_src_mid ota_mid 0 rppd w=1u l=6u b=0
-XCc_mid ota_mid 0 cap_cmim w=40.8u l=40.8u
-Xsw_mid ota_mid out_mid en_mid enb_mid vdd 0 outsw
-XCadc_mid out_mid 0 cap_cmim w=36.5u l=36.5u
+Xbuffer_middle shifter_in drive vddl 0 sg13g2_buf_1
+XCwire_in shifter_in 0 cparasitic c=10f
+Xshifter_middle shifter_in enable_middle enable_middle_b hold vddl shifter_supply 0 lvlshift
+XCwire_enable_middle enable_middle 0 cparasitic c=20f
+XCwire_enable_middle_b enable_middle_b 0 cparasitic c=20f
+Vota_middle ota_source_middle 0 1.0
+XRoutput_middle ota_source_middle ota_middle 0 rppd w=1u l=6u b=0
+XCcompensation_middle ota_middle 0 cap_cmim w=40.8u l=40.8u
+Xswitch_middle ota_middle out_middle enable_middle enable_middle_b vdd 0 outsw
+XCadc_middle out_middle 0 cap_cmim w=36.5u l=36.5u
 
-Xbuf_lo ls_in_lo drive vddl 0 sg13g2_buf_1
-Xls_lo ls_in_lo en_lo enb_lo hold vddl vdd 0 lvlshift
-XCw_en_lo en_lo 0 cparasitic c=20f
-XCw_enb_lo enb_lo 0 cparasitic c=20f
-Vota_lo ota_src_lo 0 0.5
-XRo_lo ota_src_lo ota_lo 0 rppd w=1u l=6u b=0
-XCc_lo ota_lo 0 cap_cmim w=40.8u l=40.8u
-Xsw_lo ota_lo out_lo en_lo enb_lo vdd 0 outsw
-XCadc_lo out_lo 0 cap_cmim w=36.5u l=36.5u
+Xbuffer_low shifter_in_low drive vddl 0 sg13g2_buf_1
+Xshifter_low shifter_in_low enable_low enable_low_b hold vddl vdd 0 lvlshift
+XCwire_enable_low enable_low 0 cparasitic c=20f
+XCwire_enable_low_b enable_low_b 0 cparasitic c=20f
+Vota_low ota_source_low 0 0.5
+XRoutput_low ota_source_low ota_low 0 rppd w=1u l=6u b=0
+XCcompensation_low ota_low 0 cap_cmim w=40.8u l=40.8u
+Xswitch_low ota_low out_low enable_low enable_low_b vdd 0 outsw
+XCadc_low out_low 0 cap_cmim w=36.5u l=36.5u
 
-Xbuf_hi ls_in_hi drive vddl 0 sg13g2_buf_1
-Xls_hi ls_in_hi en_hi enb_hi hold vddl vdd 0 lvlshift
-XCw_en_hi en_hi 0 cparasitic c=20f
-XCw_enb_hi enb_hi 0 cparasitic c=20f
-Vota_hi ota_src_hi 0 1.7
-XRo_hi ota_src_hi ota_hi 0 rppd w=1u l=6u b=0
-XCc_hi ota_hi 0 cap_cmim w=40.8u l=40.8u
-Xsw_hi ota_hi out_hi en_hi enb_hi vdd 0 outsw
-XCadc_hi out_hi 0 cap_cmim w=36.5u l=36.5u
+Xbuffer_high shifter_in_high drive vddl 0 sg13g2_buf_1
+Xshifter_high shifter_in_high enable_high enable_high_b hold vddl vdd 0 lvlshift
+XCwire_enable_high enable_high 0 cparasitic c=20f
+XCwire_enable_high_b enable_high_b 0 cparasitic c=20f
+Vota_high ota_source_high 0 1.7
+XRoutput_high ota_source_high ota_high 0 rppd w=1u l=6u b=0
+XCcompensation_high ota_high 0 cap_cmim w=40.8u l=40.8u
+Xswitch_high ota_high out_high enable_high enable_high_b vdd 0 outsw
+XCadc_high out_high 0 cap_cmim w=36.5u l=36.5u
 
 * CHANNEL SWAP
-* SEL1 falls and SEL2 rises on one edge through kit buffers and level shifters, and back
-* 100 ns later. Taps 1 and 2 sit at 0.5 and 1.7 V behind 10 kohm. The OTA input is stood in
-* for by 100 fF, which with the wire and the four switches puts about 200 fF on mux_out.
-Vsel1 sel1_src 0 pwl(0 {vddl} 600n {vddl} 601n 0 700n 0 701n {vddl})
-Vsel2 sel2_src 0 pwl(0 0 600n 0 601n {vddl} 700n {vddl} 701n 0)
-Rsel1 sel1_src sel1_drive 1k
-Rsel2 sel2_src sel2_drive 1k
-Xbuf_s0 sel0_in off vddl 0 sg13g2_buf_1
-Xbuf_s1 sel1_in sel1_drive vddl 0 sg13g2_buf_1
-Xbuf_s2 sel2_in sel2_drive vddl 0 sg13g2_buf_1
-Xbuf_s3 sel3_in off vddl 0 sg13g2_buf_1
-Xls_s0 sel0_in s0 s0b hold vddl vdd 0 lvlshift
-Xls_s1 sel1_in s1 s1b hold vddl vdd 0 lvlshift
-Xls_s2 sel2_in s2 s2b hold vddl vdd 0 lvlshift
-Xls_s3 sel3_in s3 s3b hold vddl vdd 0 lvlshift
-Xdrv s0 s1 s2 s3 g0 gb0 g1 gb1 g2 gb2 g3 gb3 vdd 0 seldrv
-Vtap0 tap0_src 0 1.0
-Vtap1 tap1_src 0 0.5
-Vtap2 tap2_src 0 1.7
-Vtap3 tap3_src 0 1.3
-Rtap0 tap0_src swap_in0 10k
-Rtap1 tap1_src swap_in1 10k
-Rtap2 tap2_src swap_in2 10k
-Rtap3 tap3_src swap_in3 10k
+* Channel 1 (0.5 V) is on from the start and opens at 400 ns, as at a sleep, which leaves
+* mux_out at the bottom of the range. Channel 2 (1.7 V) wakes at 500 ns. At 600 ns SEL2 falls
+* and SEL1 rises on one edge, and at 700 ns they swap back, each through a kit buffer, a level
+* shifter and seldrv. Taps 1 and 2 sit at 0.5 and 1.7 V behind 10 kohm, each through an
+* ammeter. The OTA input is stood in for by 100 fF, which with the wire and the four switches
+* puts about 200 fF on mux_out.
+Vselect1 select1_source 0 pwl(0 {vddl} 400n {vddl} 401n 0 600n 0 601n {vddl} 700n {vddl} 701n 0)
+Vselect2 select2_source 0 pwl(0 0 500n 0 501n {vddl} 600n {vddl} 601n 0 700n 0 701n {vddl})
+Rselect1 select1_source select1_drive 1k
+Rselect2 select2_source select2_drive 1k
+Xbuffer_select0 select0_in off vddl 0 sg13g2_buf_1
+Xbuffer_select1 select1_in select1_drive vddl 0 sg13g2_buf_1
+Xbuffer_select2 select2_in select2_drive vddl 0 sg13g2_buf_1
+Xbuffer_select3 select3_in off vddl 0 sg13g2_buf_1
+Xshifter_select0 select0_in select0 select0_b hold vddl vdd 0 lvlshift
+Xshifter_select1 select1_in select1 select1_b hold vddl vdd 0 lvlshift
+Xshifter_select2 select2_in select2 select2_b hold vddl vdd 0 lvlshift
+Xshifter_select3 select3_in select3 select3_b hold vddl vdd 0 lvlshift
+Xdriver select0 select1 select2 select3 g0 gb0 g1 gb1 g2 gb2 g3 gb3 vdd 0 seldrv
+Vtap0 tap0_source 0 1.0
+Vtap1 tap1_source 0 0.5
+Vtap2 tap2_source 0 1.7
+Vtap3 tap3_source 0 1.3
+Vammeter_tap1 tap1_source tap1_meter 0
+Vammeter_tap2 tap2_source tap2_meter 0
+Rtap0 tap0_source swap_in0 10k
+Rtap1 tap1_meter swap_in1 10k
+Rtap2 tap2_meter swap_in2 10k
+Rtap3 tap3_source swap_in3 10k
 Xmux_swap swap_in0 swap_in1 swap_in2 swap_in3 g0 gb0 g1 gb1 g2 gb2 g3 gb3 swap_out vdd 0 mux4
-XCw_swap swap_out 0 cparasitic c=30f
-XCin_swap swap_out 0 cap_cmim w=8.2u l=8.2u
+XCwire_swap swap_out 0 cparasitic c=30f
+XCinput_swap swap_out 0 cap_cmim w=8.2u l=8.2u
 
 .control
-save bus mux_in xmux_ron.tap0 i(vmux_test) i(vsw_test)
+save bus mux_probe xmux_resistance.tap0 i(vmux_probe) i(vswitch_probe)
 
-* RON SWEEP
+* ON-RESISTANCE SWEEP
 dc vbus 0.5 1.7 0.01
-let r_mux = (v(xmux_ron.tap0) - v(bus)) / abs(i(vmux_test))
-let r_sw = 0.01 / abs(i(vsw_test))
-meas dc mux_ron_ohm max r_mux
-meas dc outsw_ron_ohm max r_sw
+let mux_resistance = (v(xmux_resistance.tap0) - v(bus)) / abs(i(vmux_probe))
+let switch_resistance = 0.01 / abs(i(vswitch_probe))
+meas dc mux_ron_ohm max mux_resistance
+meas dc outsw_ron_ohm max switch_resistance
 
 * TRANSIENT
-save vdd vddl ls_in en_mid enb_mid out_lo out_mid out_hi i(vls) i(vam_lo) i(vam_hi)
-save g0 gb0 g1 gb1 g2 gb2 g3 gb3 swap_out xmux_swap.tap1 xmux_swap.tap2 ota_lo ota_mid ota_hi en_lo en_hi
-tran 20p 800n
+save vdd vddl shifter_in enable_middle enable_middle_b out_low out_middle out_high i(vshifter)
+save i(vammeter_low) i(vammeter_high) i(vammeter_tap1) i(vammeter_tap2)
+save g0 gb0 g1 gb1 g2 gb2 g3 gb3 swap_out xmux_swap.tap1 xmux_swap.tap2
+save ota_low ota_middle ota_high enable_low enable_high
+tran 50p 800n
 meas tran vdd_v find v(vdd) at=90n
 meas tran vddl_v find v(vddl) at=90n
-let half_h = vdd_v / 2
-let half_l = vddl_v / 2
+let half_supply = vdd_v / 2
+let half_logic = vddl_v / 2
 
-meas tran y_rise_s trig v(ls_in) val=$&half_l td=90n rise=1 targ v(en_mid) val=$&half_h td=90n rise=1
-meas tran yb_fall_s trig v(ls_in) val=$&half_l td=90n rise=1 targ v(enb_mid) val=$&half_h td=90n fall=1
-meas tran y_fall_s trig v(ls_in) val=$&half_l td=290n fall=1 targ v(en_mid) val=$&half_h td=290n fall=1
-meas tran yb_rise_s trig v(ls_in) val=$&half_l td=290n fall=1 targ v(enb_mid) val=$&half_h td=290n rise=1
+* LEVEL-SHIFTER DELAY
+meas tran y_rise trig v(shifter_in) val=$&half_logic td=90n rise=1 targ v(enable_middle) val=$&half_supply td=90n rise=1
+meas tran yb_fall trig v(shifter_in) val=$&half_logic td=90n rise=1 targ v(enable_middle_b) val=$&half_supply td=90n fall=1
+meas tran y_fall trig v(shifter_in) val=$&half_logic td=290n fall=1 targ v(enable_middle) val=$&half_supply td=290n fall=1
+meas tran yb_rise trig v(shifter_in) val=$&half_logic td=290n fall=1 targ v(enable_middle_b) val=$&half_supply td=290n rise=1
 let delays = vector(4)
-let delays[0] = y_rise_s
-let delays[1] = yb_fall_s
-let delays[2] = y_fall_s
-let delays[3] = yb_rise_s
+let delays[0] = y_rise
+let delays[1] = yb_fall
+let delays[2] = y_fall
+let delays[3] = yb_rise
 let ls_delay_ns = vecmax(delays) * 1e9
 echo "ls_delay_ns = $&ls_delay_ns"
 
-meas tran ls_high_a avg i(vls) from=250n to=299n
-meas tran ls_low_a avg i(vls) from=450n to=499n
-let ls_leak_na = max(abs(ls_high_a), abs(ls_low_a)) * 1e9
+* STATIC CURRENTS
+meas tran shifter_high_current avg i(vshifter) from=250n to=299n
+meas tran shifter_low_current avg i(vshifter) from=450n to=499n
+let ls_leak_na = max(abs(shifter_high_current), abs(shifter_low_current)) * 1e9
 echo "ls_leak_na = $&ls_leak_na"
 
-meas tran mux_low_a avg i(vam_lo) from=450n to=499n
-meas tran mux_high_a avg i(vam_hi) from=450n to=499n
-let mux_leak_na = max(abs(mux_low_a), abs(mux_high_a)) * 1e9
+meas tran mux_low_current avg i(vammeter_low) from=450n to=499n
+meas tran mux_high_current avg i(vammeter_high) from=450n to=499n
+let mux_leak_na = max(abs(mux_low_current), abs(mux_high_current)) * 1e9
 echo "mux_leak_na = $&mux_leak_na"
 
-meas tran held_low_before find v(out_lo) at=299n
-meas tran held_low_after find v(out_lo) at=350n
-meas tran held_mid_before find v(out_mid) at=299n
-meas tran held_mid_after find v(out_mid) at=350n
-meas tran held_high_before find v(out_hi) at=299n
-meas tran held_high_after find v(out_hi) at=350n
+* HELD SAMPLE
+meas tran held_low_before find v(out_low) at=299n
+meas tran held_low_after find v(out_low) at=350n
+meas tran held_middle_before find v(out_middle) at=299n
+meas tran held_middle_after find v(out_middle) at=350n
+meas tran held_high_before find v(out_high) at=299n
+meas tran held_high_after find v(out_high) at=350n
 let kicks = vector(3)
 let kicks[0] = abs(held_low_after - held_low_before)
-let kicks[1] = abs(held_mid_after - held_mid_before)
+let kicks[1] = abs(held_middle_after - held_middle_before)
 let kicks[2] = abs(held_high_after - held_high_before)
 let outsw_kick_mv = vecmax(kicks) * 1e3
 echo "outsw_kick_mv = $&outsw_kick_mv"
@@ -172,38 +182,68 @@ echo "outsw_kick_mv = $&outsw_kick_mv"
 * A gate is off once it is outside the signal range for every tap voltage, NMOS gate below
 * 0.5 V and PMOS gate above 1.7 V. The break is from the later gate of the old channel off
 * to the earlier gate of the new channel on.
-meas tran off1_n when v(g1)=0.5 td=550n fall=1
-meas tran off1_p when v(gb1)=1.7 td=550n rise=1
-meas tran on2_n when v(g2)=0.5 td=550n rise=1
-meas tran on2_p when v(gb2)=1.7 td=550n fall=1
-meas tran off2_n when v(g2)=0.5 td=650n fall=1
-meas tran off2_p when v(gb2)=1.7 td=650n rise=1
-meas tran on1_n when v(g1)=0.5 td=650n rise=1
-meas tran on1_p when v(gb1)=1.7 td=650n fall=1
+meas tran old2_nmos_off when v(g2)=0.5 td=550n fall=1
+meas tran old2_pmos_off when v(gb2)=1.7 td=550n rise=1
+meas tran new1_nmos_on when v(g1)=0.5 td=550n rise=1
+meas tran new1_pmos_on when v(gb1)=1.7 td=550n fall=1
+meas tran old1_nmos_off when v(g1)=0.5 td=650n fall=1
+meas tran old1_pmos_off when v(gb1)=1.7 td=650n rise=1
+meas tran new2_nmos_on when v(g2)=0.5 td=650n rise=1
+meas tran new2_pmos_on when v(gb2)=1.7 td=650n fall=1
 let breaks = vector(2)
-let breaks[0] = min(on2_n, on2_p) - max(off1_n, off1_p)
-let breaks[1] = min(on1_n, on1_p) - max(off2_n, off2_p)
+let breaks[0] = min(new1_nmos_on, new1_pmos_on) - max(old2_nmos_off, old2_pmos_off)
+let breaks[1] = min(new2_nmos_on, new2_pmos_on) - max(old1_nmos_off, old1_pmos_off)
 let break_ns = vecmin(breaks) * 1e9
 echo "break_ns = $&break_ns"
 
 * CHARGE LEFT ON MUX_OUT
 * mux_out just before the new channel's PMOS gate starts to fall, against the old tap.
 let gate_start = 0.9 * vdd_v
-meas tran left_up find v(swap_out) when v(gb2)=$&gate_start td=550n fall=1
-meas tran left_down find v(swap_out) when v(gb1)=$&gate_start td=650n fall=1
-let lefts = vector(2)
-let lefts[0] = abs(left_up - 0.5)
-let lefts[1] = abs(left_down - 1.7)
-let mux_charge_mv = vecmax(lefts) * 1e3
+meas tran left_down find v(swap_out) when v(gb1)=$&gate_start td=550n fall=1
+meas tran left_up find v(swap_out) when v(gb2)=$&gate_start td=650n fall=1
+let left = vector(2)
+let left[0] = abs(left_down - 1.7)
+let left[1] = abs(left_up - 0.5)
+let mux_charge_mv = vecmax(left) * 1e3
 echo "mux_charge_mv = $&mux_charge_mv"
+
+* KICK-BACK INTO THE TAPS
+* Charge through each 10 kohm source from 5 ns before an event to 95 ns after it, less the
+* steady current of the 40 ns before. Events: the wake onto channel 2 at 500 ns, the swap
+* from 1.7 to 0.5 V at 600 ns and from 0.5 to 1.7 V at 700 ns. Positive charge leaves the source.
+meas tran wake_steady1 avg i(vammeter_tap1) from=455n to=495n
+meas tran wake_total1 integ i(vammeter_tap1) from=495n to=595n
+let wake_charge1 = abs((wake_total1 - wake_steady1 * 100e-9) * 1e15)
+meas tran wake_steady2 avg i(vammeter_tap2) from=455n to=495n
+meas tran wake_total2 integ i(vammeter_tap2) from=495n to=595n
+let wake_charge2 = abs((wake_total2 - wake_steady2 * 100e-9) * 1e15)
+meas tran down_steady1 avg i(vammeter_tap1) from=555n to=595n
+meas tran down_total1 integ i(vammeter_tap1) from=595n to=695n
+let down_charge1 = abs((down_total1 - down_steady1 * 100e-9) * 1e15)
+meas tran down_steady2 avg i(vammeter_tap2) from=555n to=595n
+meas tran down_total2 integ i(vammeter_tap2) from=595n to=695n
+let down_charge2 = abs((down_total2 - down_steady2 * 100e-9) * 1e15)
+meas tran up_steady1 avg i(vammeter_tap1) from=655n to=695n
+meas tran up_total1 integ i(vammeter_tap1) from=695n to=795n
+let up_charge1 = abs((up_total1 - up_steady1 * 100e-9) * 1e15)
+meas tran up_steady2 avg i(vammeter_tap2) from=655n to=695n
+meas tran up_total2 integ i(vammeter_tap2) from=695n to=795n
+let up_charge2 = abs((up_total2 - up_steady2 * 100e-9) * 1e15)
+let kickback_wake_fc = max(wake_charge1, wake_charge2)
+let kickback_switch_fc = max(max(down_charge1, down_charge2), max(up_charge1, up_charge2))
+let kickback_fc = max(kickback_wake_fc, kickback_switch_fc)
+meas tran wake_from_v find v(swap_out) at=495n
+echo "kickback_fc = $&kickback_fc"
+echo "kickback_switch_fc = $&kickback_switch_fc"
+echo "kickback_wake_fc = $&kickback_wake_fc"
 
 * UNUSED CHANNELS AND GATE EXCURSIONS
 meas tran idle_peak max v(g0) from=550n to=800n
-meas tran g1_low min v(g1) from=550n to=800n
-meas tran gb1_high max v(gb1) from=550n to=800n
+meas tran gate1_low min v(g1) from=550n to=800n
+meas tran gate1_b_high max v(gb1) from=550n to=800n
 let idle_gate_mv = idle_peak * 1e3
-let gate_under_mv = -g1_low * 1e3
-let gate_over_mv = (gb1_high - vdd_v) * 1e3
+let gate_under_mv = -gate1_low * 1e3
+let gate_over_mv = (gate1_b_high - vdd_v) * 1e3
 echo "idle_gate_mv = $&idle_gate_mv"
 echo "gate_under_mv = $&gate_under_mv"
 echo "gate_over_mv = $&gate_over_mv"
@@ -211,16 +251,16 @@ echo "gate_over_mv = $&gate_over_mv"
 * DRAIN-SOURCE VOLTAGE WHILE ON
 * The short switches (L 0.45 and 0.4 um) are judged by the largest Vds they see with their
 * NMOS gate above 1 V: mux4 as a channel connects, outsw as it connects a held 2 pF.
-let on1 = v(g1) gt 1
-let on2 = v(g2) gt 1
-let vds_mux = vecmax(abs(v(xmux_swap.tap1) - v(swap_out)) * on1 * (time ge 550n))
-let vds_mux2 = vecmax(abs(v(xmux_swap.tap2) - v(swap_out)) * on2)
-let mux_vds_on_mv = max(vds_mux, vds_mux2) * 1e3
+let channel1_on = (v(g1) gt 1) * (time ge 550n)
+let channel2_on = (v(g2) gt 1) * (time ge 450n)
+let mux_vds1 = vecmax(abs(v(xmux_swap.tap1) - v(swap_out)) * channel1_on)
+let mux_vds2 = vecmax(abs(v(xmux_swap.tap2) - v(swap_out)) * channel2_on)
+let mux_vds_on_mv = max(mux_vds1, mux_vds2) * 1e3
 echo "mux_vds_on_mv = $&mux_vds_on_mv"
-let sw_lo = vecmax(abs(v(ota_lo) - v(out_lo)) * (v(en_lo) gt 1))
-let sw_mid = vecmax(abs(v(ota_mid) - v(out_mid)) * (v(en_mid) gt 1))
-let sw_hi = vecmax(abs(v(ota_hi) - v(out_hi)) * (v(en_hi) gt 1))
-let outsw_vds_on_mv = max(max(sw_lo, sw_mid), sw_hi) * 1e3
+let switch_vds_low = vecmax(abs(v(ota_low) - v(out_low)) * (v(enable_low) gt 1))
+let switch_vds_middle = vecmax(abs(v(ota_middle) - v(out_middle)) * (v(enable_middle) gt 1))
+let switch_vds_high = vecmax(abs(v(ota_high) - v(out_high)) * (v(enable_high) gt 1))
+let outsw_vds_on_mv = max(max(switch_vds_low, switch_vds_middle), switch_vds_high) * 1e3
 echo "outsw_vds_on_mv = $&outsw_vds_on_mv"
 .endc
 

@@ -19,6 +19,11 @@ XC2 X2 VDD C2 VSS sg13_hv_nmos w=0.3u l=0.6u ng=1
 XP1 X1 X2 VDD VDD sg13_hv_pmos w=0.3u l=0.6u ng=1 ; least gate area, so X1 falling couples little into X2
 XP2 X2 X1 VDD VDD sg13_hv_pmos w=0.3u l=0.6u ng=1
 XH X2 HOLD VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1  ; clears the latch while VDDL is absent
+* With VDDL absent the input gates have no driver, and the latch edge that HOLD forces coupled
+* AB 0.28 V below VSS through XN2. HOLD ties the three input nodes to VSS then.
+XHN AN HOLD VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1
+XHA AA HOLD VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1
+XHB AB HOLD VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1
 XCx1 X1 VSS cparasitic c=3f
 XCx2 X2 VSS cparasitic c=3f
 

@@ -45,7 +45,6 @@ XRz OUT cz VSS rppd w=1u l=7.69u b=0
 XCz cz VSS cap_cmim w=31.6u l=31.6u
 
 * POWER-DOWN
-* With EN low the tail switch opens first, so these pulls never carry a bias current.
 * Every node that the switches would leave floating is held at a rail while asleep. Left to
 * leakage, s8 sat near 0 V, and the fall of n5 at wake coupled it to -0.63 V through M10, and
 * the fall of VCN at sleep coupled x3 below ground through M5.
@@ -53,6 +52,10 @@ XMSg3 g3 ENB VSS VSS sg13_hv_nmos w=0.5u l=0.6u
 XMSg4 g4 ENB VSS VSS sg13_hv_nmos w=0.5u l=0.6u
 XMSx3 x3 ENB VSS VSS sg13_hv_nmos w=0.5u l=0.6u
 XMSx4 x4 ENB VSS VSS sg13_hv_nmos w=0.5u l=0.6u
+* d3b and d4b sit between a mirror and its cascode, both off while asleep, and the sleep edges
+* pumped them 0.28 to 0.38 V below VSS in the ramp bench.
+XMSd3b d3b ENB VSS VSS sg13_hv_nmos w=0.5u l=0.6u
+XMSd4b d4b ENB VSS VSS sg13_hv_nmos w=0.5u l=0.6u
 XMSn5 n5 EN VDD VDD sg13_hv_pmos w=0.5u l=0.6u
 XMSt0 t0 EN VDD VDD sg13_hv_pmos w=0.5u l=0.6u
 XMSs7 s7 EN VDD VDD sg13_hv_pmos w=0.5u l=0.6u

@@ -11,7 +11,4 @@ XP A ENB B VDD sg13_hv_pmos w=21.6u l=0.4u ng=3 ; VTH 0.73 V at L 0.4u, ss_cold 
 XND B ENB B VSS sg13_hv_nmos w=15.1u l=0.45u ng=2  ; about half of XN, trimmed in transient
 XPD B EN B VDD sg13_hv_pmos w=12.3u l=0.4u ng=2    ; about 0.6 of XP, trimmed in transient
 
-XCa A VSS cparasitic c=20f
-XCb B VSS cparasitic c=20f
-
 .ends

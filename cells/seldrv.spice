@@ -46,6 +46,18 @@ XNG0a GB0 S0 n0a VSS sg13_hv_nmos w=2u l=0.6u ng=1   ; four in series, about 0.5
 XNG0b n0a free1 n0b VSS sg13_hv_nmos w=2u l=0.6u ng=1
 XNG0c n0b free2 n0c VSS sg13_hv_nmos w=2u l=0.6u ng=1
 XNG0d n0c free3 VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1
+* A stack node is cut off from both rails while its channel is not requested and another
+* channel is busy, and it then sat 0.3 V below VSS for as long as the state lasted. The long
+* pull-downs give each one a DC path to VSS in every state. They carry current only while a
+* request waits for the old channel to free itself, a few ns, and about 1 uA then. A falling
+* sense input couples each node below VSS through the gate above it, 0.56 V at tt with the
+* node's junctions alone, so each node also carries 20 fF to VSS.
+XKG0a n0a VDD VSS VSS sg13_hv_nmos w=0.3u l=10u ng=1
+XCK0a VSS n0a cap_cmim w=3.6u l=3.6u
+XKG0b n0b VDD VSS VSS sg13_hv_nmos w=0.3u l=10u ng=1
+XCK0b VSS n0b cap_cmim w=3.6u l=3.6u
+XKG0c n0c VDD VSS VSS sg13_hv_nmos w=0.3u l=10u ng=1
+XCK0c VSS n0c cap_cmim w=3.6u l=3.6u
 XPG0a GB0 S0 VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1
 XPG0b GB0 free1 VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
 XPG0c GB0 free2 VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
@@ -63,6 +75,12 @@ XNG1a GB1 S1 n1a VSS sg13_hv_nmos w=2u l=0.6u ng=1
 XNG1b n1a free0 n1b VSS sg13_hv_nmos w=2u l=0.6u ng=1
 XNG1c n1b free2 n1c VSS sg13_hv_nmos w=2u l=0.6u ng=1
 XNG1d n1c free3 VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1
+XKG1a n1a VDD VSS VSS sg13_hv_nmos w=0.3u l=10u ng=1
+XCK1a VSS n1a cap_cmim w=3.6u l=3.6u
+XKG1b n1b VDD VSS VSS sg13_hv_nmos w=0.3u l=10u ng=1
+XCK1b VSS n1b cap_cmim w=3.6u l=3.6u
+XKG1c n1c VDD VSS VSS sg13_hv_nmos w=0.3u l=10u ng=1
+XCK1c VSS n1c cap_cmim w=3.6u l=3.6u
 XPG1a GB1 S1 VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1
 XPG1b GB1 free0 VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
 XPG1c GB1 free2 VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
@@ -77,6 +95,12 @@ XNG2a GB2 S2 n2a VSS sg13_hv_nmos w=2u l=0.6u ng=1
 XNG2b n2a free0 n2b VSS sg13_hv_nmos w=2u l=0.6u ng=1
 XNG2c n2b free1 n2c VSS sg13_hv_nmos w=2u l=0.6u ng=1
 XNG2d n2c free3 VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1
+XKG2a n2a VDD VSS VSS sg13_hv_nmos w=0.3u l=10u ng=1
+XCK2a VSS n2a cap_cmim w=3.6u l=3.6u
+XKG2b n2b VDD VSS VSS sg13_hv_nmos w=0.3u l=10u ng=1
+XCK2b VSS n2b cap_cmim w=3.6u l=3.6u
+XKG2c n2c VDD VSS VSS sg13_hv_nmos w=0.3u l=10u ng=1
+XCK2c VSS n2c cap_cmim w=3.6u l=3.6u
 XPG2a GB2 S2 VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1
 XPG2b GB2 free0 VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
 XPG2c GB2 free1 VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
@@ -91,6 +115,12 @@ XNG3a GB3 S3 n3a VSS sg13_hv_nmos w=2u l=0.6u ng=1
 XNG3b n3a free0 n3b VSS sg13_hv_nmos w=2u l=0.6u ng=1
 XNG3c n3b free1 n3c VSS sg13_hv_nmos w=2u l=0.6u ng=1
 XNG3d n3c free2 VSS VSS sg13_hv_nmos w=2u l=0.6u ng=1
+XKG3a n3a VDD VSS VSS sg13_hv_nmos w=0.3u l=10u ng=1
+XCK3a VSS n3a cap_cmim w=3.6u l=3.6u
+XKG3b n3b VDD VSS VSS sg13_hv_nmos w=0.3u l=10u ng=1
+XCK3b VSS n3b cap_cmim w=3.6u l=3.6u
+XKG3c n3c VDD VSS VSS sg13_hv_nmos w=0.3u l=10u ng=1
+XCK3c VSS n3c cap_cmim w=3.6u l=3.6u
 XPG3a GB3 S3 VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1
 XPG3b GB3 free0 VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1
 XPG3c GB3 free1 VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1

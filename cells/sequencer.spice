@@ -1,10 +1,6 @@
-* Icarus runs the image that "python3 -m foster_mux.logic build" writes. signoff
-* replaces $ROOT in a deck and in every file that the deck includes, but not in a
-* cell listed in the configuration, so this file must be reached by .include.
-* Place one sequencer in a deck. The Icarus shim and libvvp keep process-wide
-* state, and two instances have not been tried.
-* Keep the output delay at 100 ps or more. At 10 ps Icarus ran ahead of ngspice
-* after every output change and the shim reported time reversal.
+* Reach this file by .include, because signoff fills in $ROOT only in decks and their includes.
+* Keep the output delay at 100 ps or more: at 10 ps Icarus ran ahead of ngspice and the shim
+* reported time reversal.
 .model sequencer_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"] delay=100p
 
 .subckt sequencer CLK RST_N EN CH0 CH1 READY BIAS_EN OTA_EN SEL0 SEL1 SEL2 SEL3 OUT_EN VDDL VSS

@@ -112,3 +112,133 @@ The plan of foster-mux was reviewed by reading and hand calculation before the c
      - high
      - A VDDL-good detector in the VDD33 domain holds every level shifter's output low while VDDL is absent, and the interlock grants at most one channel.
      - ``powerseq`` (own rows ``supply_order_channels`` and ``supply_order_current``) at five corners, started from the forced latch states without a DC solution; also at the crossings ss_cold_3v6 and ff_cold_wcs
+
+Review of the drawn core, the model and the flow
+------------------------------------------------
+
+With every binding row met at five corners and the OTA core drawn, a second review read the netlists, the layout script and its picture, the model, the measurement code and the datasheet, and ran ``headroom`` at sf and fs at 125 C and a ``scan`` at tt that kept every node. Figures below name the run that made them; "CI" is the clean-clone run that the README quotes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - V1
+     - ``model_wakeup`` was met mostly by the fixed counts. Measured from connect, the two-pole model's settling was short by 10 to 37% (39.5 against 62.4 ns at ss_hot).
+     - high
+     - The model now steps the real output node (Cc, Cz behind Rz, the switch and the sampling capacitor) with Gm and the second pole fitted to the measured crossing and margin, and holds the folding nodes' charge after a slew, which gives the overshoot of slew recovery. Two forms without the folding nodes were tried first (model note).
+     - ``model`` prints ``settle_error_pct`` (own row ``model_settle_error``, 15% at five corners: 11.3% worst, ff_hot, in the CI run of b95dea4); ``tests/test_model.py``
+   * - V2
+     - ``ready_settled`` was judged at the READY instant only, so an output that left the 1 mV window later passed.
+     - high
+     - The READY error is the worst distance from the settled value from READY to the end of its segment.
+     - ``tests/cases/make_scan_cases.py`` writes a record within 1 mV at READY that leaves by 3 mV later; ``tests/test_scan.py`` reads 3 mV from it (0 mV from the old measurement)
+   * - V3
+     - The datasheet typed each figure's view, so rows measured on the extracted core read "schematic" and ``model_slew_up`` read "model".
+     - medium
+     - The datasheet reads each figure's view from the run's own files: the cells that its bench simulated from their extraction and those taken from their netlists, as the run's ``cells.spice`` heads them, and each drawn block's area from its run's ``report.json``. Only the model's comparisons with the transistors are labelled model; ``model_slew_up`` is a block simulation. The README says beside its table that signoff's own status reads "met on the schematic" where any block of a bench is a schematic.
+     - ``tests/test_datasheet.py`` against the record of the clean-clone CI run in ``tests/fixtures/``, and against a copy with one cell marked otherwise
+   * - V4
+     - The mirror rows put M3a at both ends of both rows and M4a at no end.
+     - medium
+     - The second row exchanges M3 and M4, so each 3:1 mirror owns the ends of one row and all four devices share one centroid over the two rows.
+     - ``tests/test_layout.py`` reads every finger's device from the GDS and prints centroids and row ends; two planted floorplans fail it
+   * - V5
+     - The project's own rules were tested only at the rule, so a doubled distance or a wrong layer could pass.
+     - low
+     - Each rule has a case just inside, just outside and near twice the rule, on every layer it covers.
+     - ``tests/test_rules.py``
+   * - V6
+     - Cc and Cz sat beside the devices: 10271 um2.
+     - low
+     - The cap_cmim plates now sit over the NMOS rows, clear of the input quad.
+     - ``signoff run signoff/ota_core.toml`` (``ota_core.area_um2`` 8288 um2 with the later d3b and d4b pulls), ``gain`` and ``loop`` extracted at five corners
+   * - V7
+     - Supply ramps pumped stack nodes past the rails, and the detector's PMOS stack reached -6.5 V with VDDL absent.
+     - high
+     - Every stack node has a DC path to a rail in every state: the detector chain now has its gates on VSS, 6 fF from each node to VDD33 and one pull-down NMOS; HOLD ties the shifters' input nodes to VSS; seldrv's grant stack nodes have keepers; ota_core's d3b and d4b and the bias's yr have asleep pulls. The detector's coupling was checked with rfmode=1 as well (switches note).
+     - ``powerseq`` and ``ramp`` print ``overstress_excess_mv``, ``overstress_static_mv`` and ``node_beyond_rail_mv`` (own rows ``stress_excess_powerseq``, ``stress_excess_ramp``, ``node_beyond_rail_powerseq``, ``node_beyond_rail_ramp``, 50 mV)
+   * - V8
+     - Two static excesses hid under ``stress_excess_scan``: XNG0a drain to source 337 mV for 151 ns and XNG1b gate to source 304 mV.
+     - high
+     - Every grant stack node of seldrv has a long keeper to VSS and 10 fF to VSS. ``stress_excess_scan`` keeps its three recorded attempts as ``out_of_reach`` in the project's configuration.
+     - ``scan``, ``pd`` and ``powerseq`` print ``overstress_static_mv``, the worst excess held 10 ns or more (own rows ``stress_static_scan``, ``stress_static_pd``, ``stress_static_powerseq``); ``tests/test_stress.py``
+   * - V9
+     - VCN's headroom fell to 33.6 mV at sf, 125 C, 3.0 V and 44.7 mV at fs, 125 C, 3.6 V.
+     - medium
+     - VCN comes from M6r, an NMOS diode at M6's density, over an rhigh and rppd drop, so the folding nodes sit at 0.21 to 0.27 V at every corner.
+     - ``headroom`` at the five locked corners (row ``headroom_margin``) and at sf_hot and fs_hot in ``make crossings`` (78.3 and 73.5 mV, crossings note)
+   * - V10
+     - Notes disagreed with the netlists (sense pull-up, start-up time, power-sequence times, rshunt, gain margin), and ``benches/channel.inc`` drove OUT_EN with SEL0.
+     - medium
+     - Each figure was set from its netlist or its run; OUT_EN has its own source (``Vwake_out``, two cycles after SEL0). The lesser points were mended too: the OTA core's tail comment, the bias's sizing history, the sequencer wrapper's header, whole-word names in ``switches``, the trunk order in the layout note, the README's order and the datasheet's margins.
+     - read once more in this change; ``active`` and ``offset`` run with the new OUT_EN source
+   * - V11
+     - The top level carried no wire loads on g0 to gb3, sel0_33 to sel3_33 and the IN0 to IN3 routes.
+     - medium
+     - Estimated loads (0.2 fF/um of Metal2) on each, until the top level is drawn.
+     - ``scan`` and ``offset`` at five corners (CI)
+   * - V12
+     - The transmission gates were wider than the 1 kohm budget needs.
+     - low
+     - Sized from the budget at ss_cold (820 ohm), which is 0.7 times the old width: the two to three times held only at tt, since body effect at 1.7 V binds at ss_cold. The largest tap filter capacitor for which READY's 1 mV holds is 5.9 pF (mux4 note).
+     - ``switches`` prints ``kickback_fc`` at five corners; ``channel_switch``, ``channel_switch_fast``; ``mux_char``
+   * - V13
+     - The sequencer bench had no one-cycle EN, a reset during wake did not wait out the minimum sleep, and EN rose at one clock phase only.
+     - medium
+     - Reset now loads the minimum-sleep counter. The bench adds a one-cycle EN, a reset at every cycle of the wake and EN at eight phases of the clock.
+     - ``seq_bench`` (failures 0 on RTL and gate level; 80 failures on the RTL before the reset change), ``seq_reset``
+   * - V14
+     - The settle counter's reload during wake-up never ran on transistors.
+     - medium
+     - ``scan`` registers CH = 0 at cycle 7 of the wake, after the buffer starts on channel 1 and before connect.
+     - ``scan`` at five corners (row ``ready_settled``)
+   * - V15
+     - ``active`` took the current without checking that OUT follows its input.
+     - medium
+     - ``active`` prints OUT's error over the same microsecond.
+     - own row ``active_function`` (1 mV, five corners)
+   * - V16
+     - The quad's NWell has about 76 fF to the substrate, which a capacitance-only extraction leaves out.
+     - low
+     - Each deck of the extracted core adds the junction on tail by its flattened name, 76.4 fF from the kit's well-junction figures and the drawn well (outsw note); the top level carries it too.
+     - ``gain`` and ``loop`` at five corners; ``tests/cases/inner_node.sp``
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+A reading of the plan for the drawn macro and the fully differential variant found four faults before any of it was built. The plan was changed as below. The differential variant (F1 to F3) is now built on the schematic of its new blocks; the drawn top level (F4) is not built yet and stands in the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - F1
+     - With class-A PMOS sources the differential channel switch could not settle in 300 ns at ss_cold (about 385 ns).
+     - high
+     - Each PMOS source is driven from the opposite folding branch, the ADC's capacitors stay connected in track, Cs is 0.5 pF, and the hold is budgeted as charge over current.
+     - ``fd_scan`` at five corners (``channel_switch``, 300 ns) and ``fd_loop`` in track and in hold (``phase_margin``, ``cm_phase_margin``), in the clean-clone CI run of commit 71ddce1. The cross-driven PMOS sources are in the signal path note, and the equaliser that removes the slew in track in the sequencer note.
+   * - F2
+     - A VCM range of 1.0 to 1.2 V breaks the output swing at 1.0 V and the tail budget at 1.2 V.
+     - high
+     - VCM 1.08 to 1.12 V; headroom and function benches at both ends.
+     - ``fd_headroom`` at VCM 1.08 and 1.12 V with inputs at 0.5 and 1.7 V (``fd_headroom_margin``), ``fd_scan`` at VCM 1.08 V (``function``) and ``fd_droop`` at VCM 1.12 V with OUTP at 1.72 V (``function_vcm_high``), each at five corners in the clean-clone CI run of commit 71ddce1
+   * - F3
+     - The flip-around hold divides the OTA offset by the feedback factor, 2.43 mV against 2.5 mV.
+     - high
+     - Autozero in track and a continuous-time CMFB live in both phases.
+     - ``fd_offset``, 40 samples at tt (``offset_sigma``), and ``fd_loop`` in both phases, in the clean-clone CI run of commit 71ddce1
+   * - F4
+     - The drawn top level could not pass LVS with the d_cosim sequencer and wire loads in its schematic.
+     - high
+     - A script types the LVS schematic from the flow's netlist and the analog blocks; the d_cosim top becomes ``foster_mux_cosim``.
+     - not built yet (pending ``macro_layout``); ``signoff run signoff/foster_mux_top.toml`` once it is

@@ -1,10 +1,16 @@
 FLOW_DIR = $(patsubst %/,%,$(dir $(abspath $(DESIGN_CONFIG))))
 
-export DESIGN_NAME = sequencer
-export DESIGN_NICKNAME = sequencer
+# DESIGN
+# sequencer or fd_sequencer, set by run.sh. Both tops share the core in sequencer.sv.
+FLOW_DESIGN ?= sequencer
+export DESIGN_NAME = $(FLOW_DESIGN)
+export DESIGN_NICKNAME = $(FLOW_DESIGN)
 export PLATFORM = ihp-sg13g2
 
 export VERILOG_FILES = $(abspath $(FLOW_DIR)/../rtl/sequencer.sv)
+ifeq ($(FLOW_DESIGN),fd_sequencer)
+export VERILOG_FILES += $(abspath $(FLOW_DIR)/../rtl/fd_sequencer.sv)
+endif
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(FLOW_DIR)/sequencer.sdc
 

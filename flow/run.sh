@@ -5,15 +5,25 @@ root=$PWD
 : "${FLOW_HOME:?FLOW_HOME must name the OpenROAD-flow-scripts flow folder}"
 : "${PDK_ROOT:?PDK_ROOT must name the folder that holds ihp-sg13g2}"
 
-run=$root/build/seq_flow
+# Each design runs in a folder of its own, so seq_flow and fd_seq_flow can run one after another.
+design=${1:-sequencer}
+case $design in
+  sequencer) run=$root/build/seq_flow ;;
+  fd_sequencer) run=$root/build/fd_seq_flow ;;
+  *) echo "error: no flow for design $design" >&2; exit 1 ;;
+esac
 rm -rf "$run"
 mkdir -p "$run"
-results=$run/results/ihp-sg13g2/sequencer/base
-logs=$run/logs/ihp-sg13g2/sequencer/base
+results=$run/results/ihp-sg13g2/$design/base
+logs=$run/logs/ihp-sg13g2/$design/base
 liberty=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
 
 # STOCK FLOW
-if ! (cd "$run" && make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" \
+# A make that runs this script (the two sign-off lanes of make test) passes its -j and its
+# jobserver down, and the stock flow failed in parallel (no rule to make 2_1_floorplan.sdc), so
+# the flow's make starts without them.
+unset MAKEFLAGS MFLAGS MAKELEVEL
+if ! (cd "$run" && make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" FLOW_DESIGN="$design" \
         WORK_HOME="$run" NUM_CORES=1 \
         OPENROAD_EXE="$(command -v openroad)" YOSYS_EXE="$(command -v yosys)" \
         > "$run/flow.log" 2>&1); then

@@ -23,6 +23,7 @@ PCELLS = {
     "sg13_lv_nmos": "nmos",
     "sg13_lv_pmos": "pmos",
     "rppd": "rppd",
+    "rhigh": "rhigh",
     "cap_cmim": "cmim",
 }
 IGNORED = {"cparasitic"}    # wire-load models, not devices
@@ -58,14 +59,18 @@ def size(text: str) -> float:
     return value if match.group(2) else value * 1e6
 
 
-def read_subckt(path: Path, name: str) -> list[Device]:
-    """Device lines of one subcircuit. Instances of other subcircuits are refused."""
+def read_subckt(path: Path, name: str, depth: int = 0) -> list[Device]:
+    """Device lines of one subcircuit, with those of the subcircuits it instantiates from the same file."""
     if not path.is_file():
         raise AreaError(f"{path}: no netlist")
+    if depth > 5:
+        raise AreaError(f"{path}: subcircuits nest too deep under {name}")
+    lines = path.read_text().splitlines()
+    defined = {line.split()[1] for line in lines if line.strip().lower().startswith(".subckt")}
     devices = []
     inside = False
     found = False
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
+    for number, line in enumerate(lines, start=1):
         line = line.split(";")[0].strip()
         words = line.split()
         if not words:
@@ -82,6 +87,9 @@ def read_subckt(path: Path, name: str) -> list[Device]:
         params = dict(word.split("=", 1) for word in words if "=" in word)
         model = [word for word in words if "=" not in word][-1]
         if model in IGNORED:
+            continue
+        if model in defined and model != name:
+            devices += read_subckt(path, model, depth + 1)
             continue
         if model not in PCELLS and not model.startswith("sg13g2_"):
             raise AreaError(f"{path}:{number}: no footprint for {words[0]} ({model})")
@@ -102,7 +110,14 @@ class Kit:
         sys.path.append(str(KLAYOUT / "python" / "pycell4klayout-api" / "source" / "python"))
         try:
             import klayout.db
-            import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+            # The kit's PCell library writes and deletes fixed file names in the temporary folder
+            # while it loads, so two loads at once broke each other. Each load gets its own folder.
+            with tempfile.TemporaryDirectory(prefix="pycell-") as folder:
+                tempfile.tempdir = folder
+                try:
+                    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+                finally:
+                    tempfile.tempdir = None
         except ImportError as error:
             raise AreaError(f"the kit's PCell library does not load from {KLAYOUT}: {error}") from None
         self.layout = klayout.db.Layout()

@@ -22,6 +22,8 @@ PENDING = ROOT / "signoff" / "pending"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 NOT_ELECTRICAL = {"seq_bench", "seq_reset", "seq_flow", "rules"}   # logic and drawn-geometry benches
 EXTRACTED_MARK = "extracted by Magic"                              # first lines of an extracted cell in cells.spice
+KIT_CELL_PREFIX = "sg13g2_"                                        # the kit's standard cells
+MODEL_FIGURES = {"model.error_pct", "model.settle_error_pct"}       # the model against transistors
 
 NAMES = {
     "wakeup": "Wake-up time, EN to OUT within 1 mV",
@@ -53,9 +55,19 @@ NAMES = {
     "supply_order_current": "VDD33 current with VDDL absent",
     "wake_overshoot": "OUT overshoot at wake-up",
     "switch_dip": "OUT outside the tap interval at a switch",
-    "model_slew_up": "Buffer slew rate, rising, from the model bench",
+    "model_slew_up": "Buffer slew rate, rising, from the model's block decks",
     "supply_ramp_chain": "Start-up chain outside the rails, 100 ns supply ramp",
     "noise_operating_point": "Noise bench operating point by transient fallback",
+    "mux_off_leakage": "Leakage into mux_out, off channels and dummies",
+    "stress_static_scan": "Device voltage above VDD33 held 10 ns, awake",
+    "stress_static_pd": "Device voltage above VDD33 held 10 ns, asleep",
+    "stress_static_powerseq": "Device voltage above VDD33 held 10 ns, supplies in either order",
+    "stress_excess_powerseq": "Device voltage above VDD33, supplies in either order",
+    "stress_excess_ramp": "Device voltage above VDD33, 100 ns supply ramp",
+    "node_beyond_rail_powerseq": "Node outside the rails, supplies in either order",
+    "node_beyond_rail_ramp": "Node outside the rails, 100 ns supply ramp",
+    "active_function": "OUT against IN0 while the active current is taken",
+    "model_settle_error": "Model settling after connect against transistors",
 }
 
 
@@ -185,23 +197,52 @@ def read_status(path: Path) -> dict:
     return status
 
 
+def cell_views(text: str) -> tuple[set, set]:
+    """The project's cells in a run's cells.spice, split into extracted and schematic by their header lines.
+
+    signoff heads each cell with "* NAME" or "* NAME, extracted by Magic", and the cell's own .subckt
+    follows, perhaps after subcircuits of its own."""
+    extracted, schematic = set(), set()
+    name = mark = None
+    for line in text.splitlines():
+        if line.startswith("* "):
+            name, _, mark = (part.strip() for part in line[2:].partition(","))
+            continue
+        words = line.split()
+        if name and len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == name:
+            if not name.startswith(KIT_CELL_PREFIX):
+                (extracted if EXTRACTED_MARK in mark else schematic).add(name)
+            name = None
+    return extracted, schematic
+
+
 def read_views(spec: Path) -> dict:
-    """The view each bench simulated: the extracted core where a run's cells hold it, else the schematic."""
+    """Each bench's view, from the cells its runs simulated: those extracted and those taken from their netlist."""
     views = {}
     for bench in (path for path in spec.iterdir() if path.is_dir()):
         cells = sorted(bench.glob("*/cells.spice"))
         if not cells:
             continue
-        extracted = [EXTRACTED_MARK in path.read_text() for path in cells]
-        if all(extracted):
-            views[bench.name] = "extracted core"
-        elif not any(extracted):
-            views[bench.name] = "schematic"
-        else:
-            views[bench.name] = "mixed"
+        extracted, schematic = set(), set()
+        for path in cells:
+            found = cell_views(path.read_text())
+            extracted |= found[0]
+            schematic |= found[1]
+        mixed = extracted & schematic
+        if mixed:
+            raise DatasheetError(f"{bench}: {', '.join(sorted(mixed))} extracted in some runs and not in others")
+        if extracted or schematic:
+            views[bench.name] = view_text(extracted, schematic)
     return views
 
 
+def view_text(extracted: set, schematic: set) -> str:
+    parts = []
+    if extracted:
+        parts.append("extracted " + ", ".join(sorted(extracted)))
+    if schematic:
+        parts.append("schematic " + ", ".join(sorted(schematic)))
+    return "; ".join(parts)
 def read_run(label: str, folder: Path) -> Run:
     spec = folder / "spec"
     if not spec.is_dir():
@@ -215,14 +256,15 @@ def read_run(label: str, folder: Path) -> Run:
 
 # TABLE
 def view_of(row: Row, runs: list[Run]) -> str:
-    if row.bench == "model":
-        return "model"
     views = sorted({run.views[row.bench] for run in runs if row.bench in run.views
                     and any(name == row.name for name, _ in run.values)})
     if not views:
         netlists = {value[2] for run in runs for (name, _), value in run.values.items() if name == row.name}
         views = sorted(netlists)
-    return ", ".join(views)
+    view = " / ".join(views)
+    if row.figure in MODEL_FIGURES:
+        return f"model against transistors ({view})" if view else "model against transistors"
+    return view
 
 
 def number(value: float) -> str:
@@ -297,21 +339,33 @@ def run_lines(runs: list[Run], source: str) -> list[str]:
     lines = [f"Generated by `python3 -m foster_mux.datasheet` (`make datasheet`) from these runs, made on {source}.",
              "", "| Run | Command | Folder |", "|---|---|---|"]
     for run in runs:
-        folder = run.folder.relative_to(ROOT) if run.folder.is_relative_to(ROOT) else run.folder
-        lines.append(f"| {run.label} | `{run.command}` | `{folder}` |")
+        lines.append(f"| {run.label} | `{run.command}` | `{checkout_path(run.folder)}` |")
     return lines
 
 
+def checkout_path(folder: Path) -> Path:
+    """The folder relative to the checkout that holds it (this one or a clean clone), else as given."""
+    folder = folder.resolve()
+    for parent in folder.parents:
+        if (parent / ".git").exists():
+            return folder.relative_to(parent)
+    return folder
+
+
 # AREA
-def core_area(folder: Path) -> tuple[float, str, str]:
+DRAWN = ["ota_core", "mux4", "outsw", "bias"]
+
+
+def drawn_area(folder: Path, block: str) -> tuple[float, str, str]:
+    """A drawn block's area, the command of its run and the run's verdict, from its report.json."""
     report = folder / "report.json"
     if not report.is_file():
         raise DatasheetError(f"{report}: missing")
     try:
         data = json.loads(report.read_text())
-        area_um2 = float(data["figures"]["ota_core.area_um2"])
+        area_um2 = float(data["figures"][f"{block}.area_um2"])
     except (json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
-        raise DatasheetError(f"{report}: no ota_core.area_um2 figure ({error})") from None
+        raise DatasheetError(f"{report}: no {block}.area_um2 figure ({error})") from None
     command = f"signoff run signoff/{folder.name}.toml"
     if data.get("not_run"):
         ran = sorted(set(data.get("checks", {})))
@@ -319,16 +373,20 @@ def core_area(folder: Path) -> tuple[float, str, str]:
     return area_um2, command, data.get("verdict", "unknown")
 
 
-def area_lines(core: float, estimate: dict) -> list[str]:
-    lines = ["| Block | Copies | Area (um2) | Source |", "|---|---|---|---|",
-             f"| ota_core | 1 | {core:.0f} | drawn, `ota_core.area_um2` |"]
-    total = core
+def area_lines(drawn: dict, estimate: dict) -> list[str]:
+    lines = ["| Block | Copies | Area (um2) | Source |", "|---|---|---|---|"]
+    total = 0.0
+    for name, (area_um2, command, verdict) in drawn.items():
+        lines.append(f"| {name} | 1 | {area_um2:.0f} | drawn, `{name}.area_um2` of `{command}` (verdict {verdict}) |")
+        total += area_um2
     for name, block in estimate["blocks"].items():
+        if name in drawn:
+            continue
         source = ("estimated, Yosys cell area on the typical library plus the kit buffers"
                   if name == "sequencer" else f"estimated, PCell footprints times {estimate['factor']:.2f}")
         lines.append(f"| {name} | {block['copies']} | {block['area_um2']:.0f} | {source} |")
         total += block["area_um2"]
-    lines.append(f"| all blocks | | {total:.0f} | drawn core plus estimates, before top-level wiring |")
+    lines.append(f"| all blocks | | {total:.0f} | drawn blocks plus estimates, before top-level wiring |")
     return lines
 
 
@@ -369,7 +427,8 @@ def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python3 -m foster_mux.datasheet")
     parser.add_argument("--run", type=Path, action="append",
                         help="signoff run or sim folder with spec/values.csv; repeat for several")
-    parser.add_argument("--core-run", type=Path, default=RUNS / "ota_core")
+    parser.add_argument("--drawn-runs", type=Path, default=RUNS,
+                        help="folder that holds the drawn blocks' signoff run folders")
     parser.add_argument("--config", type=Path, default=CONFIG)
     parser.add_argument("--doc", type=Path, default=DOC)
     parser.add_argument("--source", help="the tree that the runs were made on (default: HEAD)")
@@ -380,8 +439,8 @@ def main(argv=None) -> int:
         folders = options.run or [RUNS / "foster_mux"]
         runs = [read_run(f"R{index}", folder) for index, folder in enumerate(folders, start=1)]
         pending = read_pending()
-        core, core_command, core_verdict = core_area(options.core_run)
-        estimate = area.estimate(core)
+        drawn = {block: drawn_area(options.drawn_runs / block, block) for block in DRAWN}
+        estimate = area.estimate(drawn["ota_core"][0])
         if not options.doc.is_file():
             raise DatasheetError(f"{options.doc}: missing")
         text = options.doc.read_text()
@@ -390,14 +449,13 @@ def main(argv=None) -> int:
             chosen = [row for row in rows if row.specified == specified]
             body += ["", f"**{title}**", ""] + characteristics(chosen, runs, pending)
         text = replace_region(text, "characteristics", body)
-        heading = (f"Drawn core from `{core_command}` (verdict {core_verdict}), "
-                   "estimates from `python3 -m foster_mux.area`.")
-        text = replace_region(text, "area", [heading, ""] + area_lines(core, estimate))
+        heading = "Drawn blocks from their own sign-off runs, estimates from `python3 -m foster_mux.area`."
+        text = replace_region(text, "area", [heading, ""] + area_lines(drawn, estimate))
     except (DatasheetError, area.AreaError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
     options.doc.write_text(text)
-    print(f"{options.doc}: {len(runs)} runs, area {core:.0f} um2 drawn")
+    print(f"{options.doc}: {len(runs)} runs, {sum(value[0] for value in drawn.values()):.0f} um2 drawn")
     return 0
 
 

@@ -9,11 +9,12 @@ import sys
 from pathlib import Path
 
 from foster_mux.kit import KIT
-from foster_mux.logic import RTL
+from foster_mux.logic import MODES, RTL
 
 ROOT = Path(__file__).resolve().parents[1]
 OUT = ROOT / "build" / "gate_level"
 WRAPPER = ROOT / "cells" / "sequencer.spice"
+WRAPPERS = {"single": WRAPPER, "differential": ROOT / "cells" / "fd_sequencer.spice"}
 CELLS = KIT / "libs.ref" / "sg13g2_stdcell"
 CELL_SPICE = CELLS / "spice" / "sg13g2_stdcell.spice"
 TYPICAL = CELLS / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
@@ -41,37 +42,41 @@ class GateLevelError(RuntimeError):
 
 # SYNTHESIS
 
-def synthesise(rtl=RTL, out=OUT, liberty=TYPICAL):
+def synthesise(rtl=RTL, out=OUT, liberty=TYPICAL, top="sequencer"):
     """Map the RTL to the kit's cells; returns the Verilog and JSON netlists."""
-    rtl, out, liberty = Path(rtl), Path(out), Path(liberty)
-    for source in (rtl, liberty):
+    sources = [Path(rtl)] if isinstance(rtl, (str, Path)) else [Path(source) for source in rtl]
+    out, liberty = Path(out), Path(liberty)
+    for source in (*sources, liberty):
         if not source.is_file():
             raise GateLevelError(f"missing {source}")
     out.mkdir(parents=True, exist_ok=True)
-    verilog, netlist = out / "sequencer.v", out / "sequencer.json"
+    verilog, netlist = out / f"{top}.v", out / f"{top}.json"
+    # The single-ended build keeps the names it had before the differential mode.
+    stat, log = (out / "stat.txt", out / "yosys.log") if top == "sequencer" else \
+        (out / f"{top}_stat.txt", out / f"{top}_yosys.log")
     for target in (verilog, netlist):
         target.unlink(missing_ok=True)
 
     avoid = " ".join(f"-dont_use {cell}" for cell in DONT_USE)
     script = "; ".join([
         f"read_liberty -lib {liberty}",
-        f"read_slang {rtl} --top sequencer",
-        "hierarchy -check -top sequencer",
-        "synth -top sequencer -flatten",
+        f"read_slang {' '.join(map(str, sources))} --top {top}",
+        f"hierarchy -check -top {top}",
+        f"synth -top {top} -flatten",
         f"dfflibmap -liberty {liberty} {avoid}",
         f"abc -liberty {liberty} {avoid}",
         "hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO",
         "opt_clean -purge",
         "rename -enumerate",
         "check -assert",
-        f"tee -q -o {out / 'stat.txt'} stat -liberty {liberty}",
+        f"tee -q -o {stat} stat -liberty {liberty}",
         f"write_verilog -noattr -noexpr {verilog}",
         f"write_json {netlist}",
     ])
     done = subprocess.run(["yosys", "-q", "-p", script], capture_output=True, text=True)
-    (out / "yosys.log").write_text(done.stdout + done.stderr)
+    log.write_text(done.stdout + done.stderr)
     if done.returncode != 0 or not verilog.is_file() or not netlist.is_file():
-        raise GateLevelError(f"yosys failed on {rtl}; see {out / 'yosys.log'}")
+        raise GateLevelError(f"yosys failed on {', '.join(map(str, sources))}; see {log}")
     return verilog, netlist
 
 
@@ -108,14 +113,14 @@ def _port_pin(name, index, width):
     return name.upper() + (str(index) if width > 1 else "")
 
 
-def spice_netlist(netlist, wrapper_pins, cell_pins, name="sequencer_gl"):
+def spice_netlist(netlist, wrapper_pins, cell_pins, name="sequencer_gl", top="sequencer"):
     """The text of a subcircuit with the wrapper's pins, from a Yosys JSON netlist."""
     try:
         modules = json.loads(Path(netlist).read_text())["modules"]
-        module = modules["sequencer"]
+        module = modules[top]
         ports, cells = module["ports"], module["cells"]
     except (OSError, ValueError, KeyError, TypeError) as error:
-        raise GateLevelError(f"{netlist}: not a Yosys netlist of sequencer ({error})") from None
+        raise GateLevelError(f"{netlist}: not a Yosys netlist of {top} ({error})") from None
 
     # PORTS
     signal_pins = [pin for pin in wrapper_pins if pin not in SUPPLY.values()]
@@ -203,12 +208,13 @@ def spice_netlist(netlist, wrapper_pins, cell_pins, name="sequencer_gl"):
     return "\n".join(text)
 
 
-def build(rtl=RTL, out=OUT):
-    verilog, netlist = synthesise(rtl, out)
-    wrapper_pins = subcircuit_pins(WRAPPER, ["sequencer"])["sequencer"]
+def build(rtl=RTL, out=OUT, mode="single"):
+    top = MODES[mode].top
+    verilog, netlist = synthesise(rtl, out, top=top)
+    wrapper_pins = subcircuit_pins(WRAPPERS[mode], [top])[top]
     cell_pins = subcircuit_pins(CELL_SPICE)
-    target = Path(out) / "sequencer_gl.spice"
-    target.write_text(spice_netlist(netlist, wrapper_pins, cell_pins))
+    target = Path(out) / f"{top}_gl.spice"
+    target.write_text(spice_netlist(netlist, wrapper_pins, cell_pins, f"{top}_gl", top))
     return verilog, target
 
 
@@ -276,17 +282,19 @@ def leakage(spice, liberty=SLOW):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m foster_mux.gate_level")
     parser.add_argument("action", choices=["build", "leakage"])
-    parser.add_argument("--rtl", type=Path, default=RTL)
+    parser.add_argument("--mode", choices=sorted(MODES), default="single")
+    parser.add_argument("--rtl", type=Path, nargs="+", help="RTL sources, the shared core first")
     parser.add_argument("--out", type=Path, default=OUT)
     parser.add_argument("--liberty", type=Path, default=SLOW)
     options = parser.parse_args(argv)
+    mode = MODES[options.mode]
 
     try:
         if options.action == "build":
-            verilog, spice = build(options.rtl, options.out)
+            verilog, spice = build(options.rtl or mode.sources, options.out, options.mode)
             print(f"built {verilog} and {spice}")
             return 0
-        total, current, count = leakage(options.out / "sequencer_gl.spice", options.liberty)
+        total, current, count = leakage(options.out / f"{mode.top}_gl.spice", options.liberty)
     except GateLevelError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

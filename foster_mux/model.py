@@ -3,20 +3,11 @@
 import argparse
 import json
 import math
-import os
-import re
-import subprocess
 import sys
 from dataclasses import asdict, dataclass, fields
 from pathlib import Path
 
 import numpy as np
-
-from foster_mux.settling import WaveformError, edges, read_wrdata, settle
-
-ROOT = Path(__file__).resolve().parents[1]
-RTL = ROOT / "rtl" / "sequencer.sv"
-MODEL_DECKS = ROOT / "benches" / "model"
 
 BOLTZMANN = 1.380649e-23
 TOLERANCE = 1e-3            # V, settling band
@@ -28,7 +19,6 @@ CLOCK_NS = 50.0
 EN_PHASE_NS = 25.0          # EN pin after the rising clock edge
 WAKE_INPUT_V = 1.0
 WAKE_OUT_START_V = 0.0      # ADC capacitor before connect
-WAKE_END_S = 2.5e-6
 
 BENCH_TAPS = (1.0, 0.5, 1.7, 1.3)
 SPREAD_TAPS = (0.5, 0.9, 1.3, 1.7)
@@ -36,10 +26,6 @@ SPREAD_TAPS = (0.5, 0.9, 1.3, 1.7)
 
 class ParameterError(ValueError):
     """The parameter file is missing, unreadable or holds a value the model cannot use."""
-
-
-class BenchError(RuntimeError):
-    """A simulation of the model bench failed or left a figure out."""
 
 
 # PARAMETERS
@@ -56,7 +42,14 @@ class Parameters:
     slew_down_vus: float
     ota_cap_pf: float          # at ota_out, output switch open
     sample_cap_pf: float       # added at ota_out by closing the switch
-    bias_start_ns: float       # BIAS_EN to reference current within 1%
+    cc_pf: float               # of ota_cap_pf, on ota_out itself
+    cz_pf: float               # of ota_cap_pf, behind rz
+    rz_kohm: float
+    switch_ohm: float          # output switch on-resistance
+    fold_cap_pf: float         # folding node x3 or x4
+    fold_rest_v: float         # folding nodes while settled
+    fold_reach_v: float        # how far a folding node can rise above the lower input
+    bias_start_ns: float       # BIAS_EN to the reference current's first rise to 90%
     shift_delay_ns: float      # level shifter, VDDL input to 3.3 V output
     noise_nv: float            # input referred at 100 kHz, source and rppd included
     clock_ns: float
@@ -66,7 +59,8 @@ class Parameters:
 
 
 POSITIVE = ("dc_gain_db", "unity_mhz", "phase_margin_deg", "slew_up_vus", "slew_down_vus", "ota_cap_pf",
-            "sample_cap_pf", "noise_nv", "clock_ns", "sync_stages", "ota_cycle", "connect_cycle")
+            "sample_cap_pf", "cc_pf", "cz_pf", "rz_kohm", "switch_ohm", "fold_cap_pf", "fold_reach_v", "noise_nv",
+            "clock_ns", "sync_stages", "ota_cycle", "connect_cycle")
 
 
 def load_parameters(path) -> Parameters:
@@ -107,6 +101,8 @@ def parameters_from(data: dict, where: str = "parameters") -> Parameters:
             raise ParameterError(f"{where}: {name} must be positive, not {values[name]}")
     if values["bias_start_ns"] < 0 or values["shift_delay_ns"] < 0:
         raise ParameterError(f"{where}: a delay is negative")
+    if values["fold_rest_v"] < 0:
+        raise ParameterError(f"{where}: the folding nodes rest below VSS")
     if values["phase_margin_deg"] >= 90:
         raise ParameterError(f"{where}: a phase margin of {values['phase_margin_deg']} deg has no second pole")
     if values["connect_cycle"] < values["ota_cycle"]:
@@ -168,6 +164,156 @@ def open_switch_loop(parameters: Parameters) -> Loop:
 
 def charge_share(parameters: Parameters) -> float:
     return parameters.sample_cap_pf / (parameters.ota_cap_pf + parameters.sample_cap_pf)
+
+
+# OUTPUT NODE AND SAMPLING CAPACITOR
+
+RECYCLING = 3.0             # K, the 3:1 cross-coupled mirrors
+
+
+@dataclass(frozen=True)
+class Network:
+    """The recycling folded cascode on its real output node.
+
+    ota_out carries Cc, Cz behind Rz, and the sampling capacitor Cs behind the switch (Ron).
+    The tail current I_T splits between the input halves as x = (1 + tanh(e / V_T)) / 2, and the
+    split reaches the folding branches through the second pole, tau2 x_d' = x - x_d. The branch
+    that sources OUT (M5, mirrored by M7 to M10) asks for I_T (K x_d - (1 - x_d)) / 2 and the one
+    that sinks it (M6) for I_T (K (1 - x_d) - x_d) / 2. A cascode cannot carry a negative current:
+    its folding node charges instead, and the cascode stays off until that charge is returned.
+    This holds the slewing current after the error has gone and gives the overshoot of slew
+    recovery. A folding node rises no further than the reach above the lower of the two inputs,
+    where the input device feeding it leaves saturation, so the charge it holds is at most
+    C_x (min(V_inp, V_ota_out) + reach - V_rest). I_T follows from the slew current of the
+    direction, K I_T / 2, and V_T from Gm.
+    """
+    gm: float
+    tau2: float
+    current_up: float          # K I_T / 2, rising output
+    current_down: float
+    cc: float
+    cz: float
+    rz: float
+    ron: float
+    cs: float
+    fold_cap: float
+    fold_rest: float
+    fold_reach: float
+    recycling: float = RECYCLING
+
+
+def admittance(network: Network, omega: float, closed: bool = True) -> complex:
+    s = 1j * omega
+    y = s * network.cc + s * network.cz / (1 + s * network.rz * network.cz)
+    if closed:
+        y += s * network.cs / (1 + s * network.ron * network.cs)
+    return y
+
+
+def output_network(parameters: Parameters) -> Network:
+    """Gm and the second pole from the loop's crossing and phase margin on this load, slew currents from the slew rates."""
+    shape = Network(1.0, 0.0, 1.0, 1.0, parameters.cc_pf * 1e-12, parameters.cz_pf * 1e-12,
+                    parameters.rz_kohm * 1e3, parameters.switch_ohm, parameters.sample_cap_pf * 1e-12,
+                    parameters.fold_cap_pf * 1e-12, parameters.fold_rest_v, parameters.fold_reach_v)
+    omega_c = 2 * math.pi * parameters.unity_mhz * 1e6
+    load = 1 / admittance(shape, omega_c)
+    lag = math.degrees(math.atan2(load.imag, load.real)) + 180 - parameters.phase_margin_deg
+    if lag >= 90:
+        raise ParameterError(f"a phase margin of {parameters.phase_margin_deg} deg is below what this load gives"
+                             " with any second pole")
+    tau2 = math.tan(math.radians(lag)) / omega_c
+    gm = math.hypot(1, omega_c * tau2) / abs(load)
+    total = shape.cc + shape.cz + shape.cs
+    return Network(gm, tau2, parameters.slew_up_vus * 1e6 * total, parameters.slew_down_vus * 1e6 * total,
+                   shape.cc, shape.cz, shape.rz, shape.ron, shape.cs, shape.fold_cap, shape.fold_rest, shape.fold_reach)
+
+
+def _expm(matrix: np.ndarray) -> np.ndarray:
+    """Matrix exponential by scaling and squaring of a Taylor series."""
+    norm = float(np.max(np.sum(np.abs(matrix), axis=1)))
+    squarings = max(0, int(math.ceil(math.log2(norm))) + 1) if norm > 0.5 else 0
+    scaled = matrix / 2 ** squarings
+    result = np.eye(len(matrix))
+    term = np.eye(len(matrix))
+    for order in range(1, 18):
+        term = term @ scaled / order
+        result = result + term
+    for _ in range(squarings):
+        result = result @ result
+    return result
+
+
+def _stepper(network: Network, closed: bool, dt: float):
+    """Exact discrete step of the output node, states (v_ota_out, v_cz, v_out), OTA current held over dt."""
+    ron = network.ron if closed else 1e18
+    a = np.zeros((4, 4))
+    a[0, 0] = -(1 / network.rz + 1 / ron) / network.cc
+    a[0, 1] = 1 / (network.rz * network.cc)
+    a[0, 2] = 1 / (ron * network.cc)
+    a[0, 3] = 1 / network.cc
+    a[1, 0] = 1 / (network.rz * network.cz)
+    a[1, 1] = -1 / (network.rz * network.cz)
+    a[2, 0] = 1 / (ron * network.cs)
+    a[2, 2] = -1 / (ron * network.cs)
+    step = _expm(a * dt)
+    return step[:3, :3], step[:3, 3]
+
+
+def _branch(demand: float, held: float, limit: float, dt: float) -> tuple[float, float]:
+    """Current of a cascode asked for demand, and the charge left on its folding node (at most limit)."""
+    if held > 0 or demand < 0:
+        held = min(limit, max(0.0, held - demand * dt))
+        return (0.0 if held > 0 else max(demand, 0.0)), held
+    return demand, held
+
+
+def network_response(network: Network, target: float, start, duration: float, closed: bool = True):
+    """Time and (v_ota_out, v_cz, v_out) from start, the buffer settled before it (no folding charge)."""
+    # The node is stepped exactly, so only the loop through the input pair sets the step:
+    # a fortieth of the fastest loop time constant, Cc / Gm.
+    dt = network.cc / network.gm / 40
+    count = int(math.ceil(duration / dt))
+    if count > 2_000_000:
+        raise ParameterError(f"the network needs {count} steps; its time constants are too far apart")
+    phi, gamma = _stepper(network, closed, dt)
+    decay = math.exp(-dt / network.tau2) if network.tau2 > 0 else 0.0
+    k = network.recycling
+    x = np.array(start, dtype=float)
+    split, source_held, sink_held = 0.5, 0.0, 0.0
+    states = np.empty((count, 3))
+    for index in range(count):
+        error = target - x[0]
+        tail = 2 * (network.current_up if error > 0 else network.current_down) / k
+        split = decay * split + (1 - decay) * 0.5 * (1 + math.tanh(2 * network.gm * error / ((k + 1) * tail)))
+        tail = 2 * (network.current_up if split > 0.5 else network.current_down) / k
+        limit = max(0.0, network.fold_cap * (min(target, x[0]) + network.fold_reach - network.fold_rest))
+        source, source_held = _branch(tail * (k * split - (1 - split)) / 2, source_held, limit, dt)
+        sink, sink_held = _branch(tail * (k * (1 - split) - split) / 2, sink_held, limit, dt)
+        x = phi @ x + gamma * (source - sink)
+        states[index] = x
+    return (np.arange(count) + 1) * dt, states
+
+
+def network_settle(network: Network, target: float, start, closed: bool = True,
+                   tolerance: float = TOLERANCE) -> float:
+    """Time for OUT (ota_out with the switch open) to stay within tolerance of target.
+
+    start is (v_ota_out, v_cz, v_out); the input pair sees target - v_ota_out.
+    """
+    watch = 2 if closed else 0
+    if abs(start[watch] - target) <= tolerance and abs(start[0] - target) <= tolerance:
+        return 0.0
+    total = network.cc + network.cz + (network.cs if closed else 0.0)
+    slow = max(network.tau2, network.rz * network.cz, total / network.gm,
+               network.ron * network.cs if closed else 0.0)
+    slew = abs(target - start[watch]) * total / min(network.current_up, network.current_down)
+    time, states = network_response(network, target, start, slew + 80 * slow, closed)
+    outside = np.nonzero(np.abs(states[:, watch] - target) > tolerance)[0]
+    if len(outside) == 0:
+        return 0.0
+    if outside[-1] == len(time) - 1:
+        raise ParameterError("the network has not settled at the end of its window")
+    return float(time[outside[-1] + 1])
 
 
 # SETTLING
@@ -308,17 +454,18 @@ def wakeup(parameters: Parameters, vin: float = WAKE_INPUT_V, en_phase_ns: float
     start = max(ota_on, bias_ready)
     ota_ready = start + settle_time(open_switch_loop(parameters), final - ota_start)
 
-    # At connect the sampling capacitor shares charge with ota_out, and the buffer makes up the rest.
+    # At connect the sampling capacitor takes its share through the switch while the buffer holds ota_out.
     begin = max(connect, ota_ready)
-    step = charge_share(parameters) * (final - out_start)
-    settled = begin + settle_time(loaded_loop(parameters), step)
+    network = output_network(parameters)
+    settled = begin + network_settle(network, final, (final, final, out_start))
     return Wakeup(bias_edge, bias_ready, ota_on, ota_ready, connect, settled)
 
 
 def channel_switch(parameters: Parameters, old: float, new: float) -> float:
     """From the clock edge that registers a new code to OUT within tolerance, input taps old to new."""
-    step = final_value(parameters, new) - final_value(parameters, old)
-    return parameters.shift_delay_ns * 1e-9 + settle_time(loaded_loop(parameters), step)
+    start = final_value(parameters, old)
+    return (parameters.shift_delay_ns * 1e-9
+            + network_settle(output_network(parameters), final_value(parameters, new), (start, start, start)))
 
 
 # NOISE
@@ -336,251 +483,6 @@ def noise(parameters: Parameters) -> dict:
     buffer = parameters.noise_nv * 1e-9 * math.sqrt(bandwidth)
     return {"ktc_uv": ktc * 1e6, "noise_bandwidth_mhz": bandwidth / 1e6, "buffer_noise_uv": buffer * 1e6,
             "sampled_noise_uv": math.hypot(ktc, buffer) * 1e6}
-
-
-# MEASUREMENTS
-
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
-
-
-def figures(log: str, names) -> dict:
-    """The named 'name = value' lines of an ngspice log; each must appear, finite, with one value."""
-    found: dict[str, list[float]] = {}
-    for line in log.splitlines():
-        match = FIGURE.match(line)
-        if not match or match[1] not in names:
-            continue
-        try:
-            value = float(match[2])
-        except ValueError:
-            raise BenchError(f"{match[1]} printed as {match[2]!r}") from None
-        found.setdefault(match[1], []).append(value)
-    result = {}
-    for name in names:
-        values = found.get(name, [])
-        if len(values) != 1:
-            raise BenchError(f"{name} printed {len(values)} times")
-        if not math.isfinite(values[0]):
-            raise BenchError(f"{name} is {values[0]}")
-        result[name] = values[0]
-    return result
-
-
-def slew_rate(time, value, start: float, end: float) -> float:
-    """Mean slope between 20% and 80% of the step that begins at start, settled by end (V/s, signed)."""
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.size < 2 or value.size != time.size:
-        raise WaveformError("waveform is empty or its columns differ in length")
-    if not time[0] <= start < end <= time[-1]:
-        raise WaveformError(f"waveform covers {time[0]:.4g} to {time[-1]:.4g} s, window {start:.4g} to {end:.4g} s")
-    before = float(np.interp(start, time, value))
-    after = float(np.interp(end, time, value))
-    step = after - before
-    if abs(step) < 10 * TOLERANCE:
-        raise WaveformError(f"no step between {start:.4g} and {end:.4g} s")
-    rising = step > 0
-    low = edges(time, value, before + 0.2 * step, rising=rising, after=start)
-    high = edges(time, value, before + 0.8 * step, rising=rising, after=start)
-    low = [t for t in low if t < end]
-    high = [t for t in high if t < end]
-    if not low or not high or high[0] <= low[0]:
-        raise WaveformError(f"the step at {start:.4g} s does not pass 20% and 80% in order")
-    return 0.6 * step / (high[0] - low[0])
-
-
-def sequencer_counts(path=RTL) -> dict:
-    text = Path(path).read_text()
-    counts = {}
-    for name in ("OTA_CYCLE", "CONNECT_CYCLE"):
-        match = re.search(rf"localparam\s+logic\s*\[[^]]*\]\s*{name}\s*=\s*\d*'d(\d+)\s*;", text)
-        if not match:
-            raise BenchError(f"{path}: no localparam {name}")
-        counts[name.lower()] = int(match[1])
-    return counts
-
-
-# BENCH
-
-BLOCKS = {
-    # deck: figures it must print
-    "gain": (ROOT / "benches" / "gain.sp", ["dc_gain_db", "out_v_100"]),
-    "loop": (ROOT / "benches" / "loop.sp", ["unity_mhz", "phase_margin_deg"]),
-    "startup": (ROOT / "benches" / "startup.sp", ["settle_long_ns"]),
-    "noise": (MODEL_DECKS / "noise.sp", ["input_nv"]),
-    "load": (MODEL_DECKS / "load.sp", ["ota_cap_pf", "sample_cap_pf"]),
-    "slew": (MODEL_DECKS / "slew.sp", []),
-    "shift": (MODEL_DECKS / "shift.sp", []),
-}
-WAKE_DECK = MODEL_DECKS / "wake.sp"
-FIXED = ("corner", "temp_c", "clock_ns", "sync_stages", "ota_cycle", "connect_cycle")   # not printed
-SLEW_STEPS = (200e-9, 1200e-9, 2200e-9)     # rising step, falling step, end of the record
-FAILED = re.compile(r"^\s*error\b|simulation\(s\) aborted|timestep too small", re.IGNORECASE)
-
-
-@dataclass
-class Environment:
-    folder: Path
-    header: Path
-    netlist: Path
-    corner: str
-    temp_c: float
-
-
-def environment() -> Environment:
-    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_TEMP"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError(f"run through signoff: {', '.join(missing)} not set")
-    env = Environment(Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]),
-                      Path(os.environ["SIGNOFF_NETLIST"]), os.environ["SIGNOFF_CORNER"],
-                      float(os.environ["SIGNOFF_TEMP"]))
-    for path in (env.header, env.netlist):
-        if not path.is_file():
-            raise BenchError(f"{path}: missing")
-    return env
-
-
-def start_deck(env: Environment, name: str, deck: Path) -> tuple[subprocess.Popen, Path]:
-    """Write the deck with the header and the cell netlist after its title line, and start ngspice."""
-    if not deck.is_file():
-        raise BenchError(f"{deck}: missing")
-    folder = env.folder / name
-    folder.mkdir(parents=True, exist_ok=True)
-    title, _, body = deck.read_text().partition("\n")
-    text = "\n".join([title, f'.include "{env.header}"', f'.include "{env.netlist}"', body])
-    (folder / "run.sp").write_text(text)
-    if name == "wake":
-        sequencer = (ROOT / "cells" / "sequencer.spice").read_text().replace("$ROOT", str(ROOT))
-        (folder / "sequencer.spice").write_text(sequencer)
-    log = (folder / "run.log").open("w")
-    process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    log.close()
-    return process, folder
-
-
-def finish_deck(process: subprocess.Popen, folder: Path) -> str:
-    code = process.wait()
-    log = (folder / "run.log").read_text(errors="replace")
-    failed = [line for line in log.splitlines() if FAILED.search(line)]
-    if code != 0 or failed:
-        reason = failed[0].strip() if failed else f"exit {code}"
-        raise BenchError(f"ngspice failed in {folder}: {reason}")
-    return log
-
-
-def block_parameters(env: Environment, logs: dict) -> tuple[Parameters, dict]:
-    """Parameters from the block decks, and the settling of the slew steps on transistors."""
-    gain_figures = figures(logs["gain"], BLOCKS["gain"][1])
-    a0 = 10 ** (gain_figures["dc_gain_db"] / 20)
-    offset = gain_figures["out_v_100"] * (1 + a0) / a0 - 1.0
-    loop_figures = figures(logs["loop"], BLOCKS["loop"][1])
-    load = figures(logs["load"], BLOCKS["load"][1])
-
-    slew = read_wrdata(env.folder / "slew" / "slew.dat", ["ota_out", "out", "src"])
-    rising, falling, end = SLEW_STEPS
-    slew_up = slew_rate(slew["time"], slew["ota_out"], rising, falling)
-    slew_down = slew_rate(slew["time"], slew["ota_out"], falling, end)
-    if slew_up <= 0 or slew_down >= 0:
-        raise BenchError("the slew steps moved the wrong way")
-    steps = {}
-    for name, start, stop in (("step_rise_ns", rising, falling), ("step_fall_ns", falling, end)):
-        try:
-            steps[name] = settle(slew["time"], slew["out"], start, stop, TOLERANCE).settle_time * 1e9
-        except WaveformError as error:
-            raise WaveformError(f"slew deck, step at {start * 1e9:.0f} ns: {error}") from None
-
-    shift = read_wrdata(env.folder / "shift" / "shift.dat", ["ls_in", "en33", "vdd", "vddl"])
-    vdd = float(np.max(shift["vdd"]))
-    vddl = float(np.max(shift["vddl"]))
-    inputs = edges(shift["time"], shift["ls_in"], vddl / 2, rising=True, after=100e-9)
-    outputs = edges(shift["time"], shift["en33"], vdd / 2, rising=True, after=100e-9)
-    if len(inputs) != 1 or len(outputs) != 1 or outputs[0] < inputs[0]:
-        raise BenchError(f"level shifter edges: {len(inputs)} in, {len(outputs)} out")
-
-    counts = sequencer_counts()
-    parameters = parameters_from({
-        "corner": env.corner,
-        "temp_c": env.temp_c,
-        "dc_gain_db": gain_figures["dc_gain_db"],
-        "offset_mv": offset * 1e3,
-        "unity_mhz": loop_figures["unity_mhz"],
-        "phase_margin_deg": loop_figures["phase_margin_deg"],
-        "slew_up_vus": slew_up / 1e6,
-        "slew_down_vus": -slew_down / 1e6,
-        "ota_cap_pf": load["ota_cap_pf"],
-        "sample_cap_pf": load["sample_cap_pf"],
-        "bias_start_ns": figures(logs["startup"], BLOCKS["startup"][1])["settle_long_ns"],
-        "shift_delay_ns": (outputs[0] - inputs[0]) * 1e9,
-        "noise_nv": figures(logs["noise"], BLOCKS["noise"][1])["input_nv"],
-        "clock_ns": CLOCK_NS,
-        "sync_stages": SYNC_STAGES,
-        "ota_cycle": counts["ota_cycle"],
-        "connect_cycle": counts["connect_cycle"],
-    }, "block benches")
-    return parameters, steps
-
-
-def transistor_wakeup(folder: Path) -> float:
-    waves = read_wrdata(folder / "wake.dat", ["out", "en", "clk", "ready"])
-    time = waves["time"]
-    high = float(np.max(waves["clk"]))
-    en = edges(time, waves["en"], high / 2, rising=True)
-    if len(en) != 1:
-        raise BenchError(f"EN rose {len(en)} times")
-    clock = [t for t in edges(time, waves["clk"], high / 2, rising=True) if t < en[0]]
-    if len(clock) < 2:
-        raise BenchError("no clock before EN")
-    period = clock[-1] - clock[-2]
-    phase = en[0] - clock[-1]
-    if abs(period - CLOCK_NS * 1e-9) > 0.5e-9 or abs(phase - EN_PHASE_NS * 1e-9) > 1e-9:
-        raise BenchError(f"wake deck clock {period * 1e9:.2f} ns, EN {phase * 1e9:.2f} ns after its edge, "
-                         f"model takes {CLOCK_NS} and {EN_PHASE_NS} ns")
-    try:
-        return settle(time, waves["out"], en[0], WAKE_END_S, TOLERANCE).settle_time
-    except WaveformError as error:
-        raise WaveformError(f"wake deck: {error}") from None
-
-
-def bench(params_only: bool = False) -> int:
-    env = environment()
-    env.folder.mkdir(parents=True, exist_ok=True)
-
-    # The whole-channel wake-up runs beside the block decks, which follow one another.
-    wake = None if params_only else start_deck(env, "wake", WAKE_DECK)
-    logs = {}
-    try:
-        for name, (deck, _) in BLOCKS.items():
-            logs[name] = finish_deck(*start_deck(env, name, deck))
-        parameters, steps = block_parameters(env, logs)
-        save_parameters(parameters, env.folder / "model_parameters.json")
-        if wake is not None:
-            finish_deck(*wake)
-            measured = transistor_wakeup(env.folder / "wake")
-    finally:
-        if wake is not None and wake[0].poll() is None:
-            wake[0].kill()
-            wake[0].wait()
-
-    parameters = load_parameters(env.folder / "model_parameters.json")
-    report = {name: value for name, value in asdict(parameters).items() if name not in FIXED}
-    report["output_error_mv"] = (final_value(parameters, WAKE_INPUT_V) - WAKE_INPUT_V) * 1e3
-    report.update(noise(parameters))
-
-    # The slew steps drive INP straight from the source, so the loop model alone should match them.
-    loop = loaded_loop(parameters)
-    step = final_value(parameters, 1.7) - final_value(parameters, 0.5)
-    report["model_step_rise_ns"] = settle_time(loop, step) * 1e9
-    report["model_step_fall_ns"] = settle_time(loop, -step) * 1e9
-    report.update(steps)
-    if not params_only:
-        predicted = wakeup(parameters).settled
-        report["model_wakeup_us"] = predicted * 1e6
-        report["transistor_wakeup_us"] = measured * 1e6
-        report["error_pct"] = abs(predicted - measured) / measured * 100
-    for name, value in report.items():
-        print(f"{name} = {value:.6g}")
-    return 0
 
 
 # PAIRS
@@ -614,8 +516,6 @@ def write_pairs(paths, csv_path) -> list[dict]:
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python3 -m foster_mux.model")
     commands = parser.add_subparsers(dest="command", required=True)
-    run = commands.add_parser("bench", help="block benches, model and one transistor wake-up, under signoff")
-    run.add_argument("--params-only", action="store_true", help="block benches and parameters only")
     predict = commands.add_parser("predict", help="wake-up and noise from a parameter file")
     predict.add_argument("parameters", type=Path)
     sweep = commands.add_parser("pairs", help="channel-switch settling of every ordered pair of taps")
@@ -624,8 +524,6 @@ def main(argv=None) -> int:
     options = parser.parse_args(argv)
 
     try:
-        if options.command == "bench":
-            return bench(options.params_only)
         if options.command == "predict":
             parameters = load_parameters(options.parameters)
             result = wakeup(parameters)
@@ -639,7 +537,7 @@ def main(argv=None) -> int:
             print(f"{row['corner']:8s} {row['taps']:6s} {row['from_v']:.1f} V to {row['to_v']:.1f} V  "
                   f"{row['settle_ns']:7.1f} ns")
         return 0
-    except (ParameterError, BenchError, WaveformError, OSError) as error:
+    except (ParameterError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 

@@ -13,6 +13,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
+from foster_mux.datasheet import cell_views, view_text  # noqa: E402
 from foster_mux.scan import SIGNALS, channel_at  # noqa: E402
 from foster_mux.settling import WaveformError, edges, read_wrdata, value_at  # noqa: E402
 
@@ -28,7 +29,6 @@ CORNERS = ["tt", "ss_cold"]
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:red"}
 SWITCH_WINDOW = 350e-9           # s after the registering edge, past READY at five cycles
 OFFSET_LINE = re.compile(r"^offset_mv = (\S+)\s*$", re.M)
-EXTRACTED_MARK = "extracted by Magic"     # first lines of an extracted cell in a run's cells.spice
 
 
 class PlotError(RuntimeError):
@@ -341,14 +341,16 @@ def run_corner(path: Path) -> str:
 
 
 def view(*sources: Path) -> str:
-    """What the runs simulated: the extracted OTA core with schematic blocks, or schematics alone."""
-    views = set()
+    """What the runs simulated: the cells extracted and those taken from their netlists."""
+    extracted, schematic = set(), set()
     for source in sources:
         cells = source.parent / "cells.spice"
         if not cells.is_file():
             raise PlotError(f"{cells}: missing, so the run's view is unknown")
-        views.add("schematic, extracted OTA core" if EXTRACTED_MARK in cells.read_text() else "schematic")
-    return " and ".join(sorted(views))
+        found = cell_views(cells.read_text())
+        extracted |= found[0]
+        schematic |= found[1]
+    return view_text(extracted, schematic) or "schematic"
 
 
 # MAIN

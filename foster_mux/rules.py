@@ -160,19 +160,26 @@ def wide_spacing(layout, top):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m foster_mux.rules")
-    parser.add_argument("gds")
+    parser.add_argument("gds", nargs="+", help="drawn blocks; the figures are the worst over all of them")
     args = parser.parse_args(argv)
+    worst = 0.0
+    totals = {}
     try:
-        layout, top = load(args.gds)
-        distance = latchup(layout, top)
-        counts = wide_spacing(layout, top)
+        for path in args.gds:
+            layout, top = load(path)
+            distance = latchup(layout, top)
+            counts = wide_spacing(layout, top)
+            print(f"{Path(path).stem}: LU.b {distance:.3f} um, {sum(counts.values())} wide-metal spaces under their bar")
+            worst = max(worst, distance)
+            for name, count in counts.items():
+                totals[name] = totals.get(name, 0) + count
     except RuleError as error:
         print(f"rules: {error}", file=sys.stderr)
         return 1
-    for name, count in counts.items():
+    for name, count in totals.items():
         print(f"wide_space_{name.lower()} = {count}")
-    print(f"lu_b_max_um = {distance:.3f}")
-    print(f"wide_space_violations = {sum(counts.values())}")
+    print(f"lu_b_max_um = {worst:.3f}")
+    print(f"wide_space_violations = {sum(totals.values())}")
     return 0
 
 

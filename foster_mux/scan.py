@@ -1,12 +1,10 @@
-"""Figures of the whole-channel scan: wake-up, channel-switch settling, errors at READY, held sample."""
+"""Figures of the whole-channel scan: wake-up, channel-switch settling, errors while READY is high, held sample."""
 
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from foster_mux.settling import WaveformError, edges, read_wrdata, settle, value_at, worst
+from foster_mux.settling import WaveformError, edges, post_main, settle, value_at, worst
 
 SIGNALS = ["out", "ready", "en", "clk", "ch0", "ch1", "src0", "src1", "src2", "src3"]
 TOLERANCE = 1e-3
@@ -19,24 +17,38 @@ def channel_at(waves: dict, at: float, threshold: float) -> int:
     return int(bit0) + 2 * int(bit1)
 
 
-def measure(waves: dict) -> dict:
-    time = waves["time"]
+def clock_edges(waves: dict) -> tuple[float, list[float]]:
+    """Half the logic level, and the rising edges of the clock."""
     logic_high = float(np.max(waves["clk"]))
     if logic_high < 0.5:
         raise WaveformError("the clock never rose")
     threshold = logic_high / 2
-    clock = edges(time, waves["clk"], threshold)
+    return threshold, edges(waves["time"], waves["clk"], threshold)
 
-    # EVENTS
-    en_rise = edges(time, waves["en"], threshold, rising=True)
-    en_fall = edges(time, waves["en"], threshold, rising=False)
+
+def wake_and_sleep(waves: dict, threshold: float) -> tuple[float, float]:
+    """The one rise and the one fall of EN."""
+    en_rise = edges(waves["time"], waves["en"], threshold, rising=True)
+    en_fall = edges(waves["time"], waves["en"], threshold, rising=False)
     if len(en_rise) != 1 or len(en_fall) != 1:
         raise WaveformError(f"expected one wake and one sleep, found {len(en_rise)} and {len(en_fall)}")
-    wake, sleep = en_rise[0], en_fall[0]
+    return en_rise[0], en_fall[0]
+
+
+def channel_writes(waves: dict, threshold: float) -> list[float]:
+    """Times at which the CH code changes, two bits moving together counted once."""
     writes = sorted(t for name in ("ch0", "ch1") for rising in (True, False)
-                    for t in edges(time, waves[name], threshold, rising=rising))
-    writes = [t for t in writes if wake < t < sleep]
-    writes = [t for index, t in enumerate(writes) if index == 0 or t - writes[index - 1] > 5e-9]
+                    for t in edges(waves["time"], waves[name], threshold, rising=rising))
+    return [t for index, t in enumerate(writes) if index == 0 or t - writes[index - 1] > 5e-9]
+
+
+def measure(waves: dict) -> dict:
+    time = waves["time"]
+    threshold, clock = clock_edges(waves)
+
+    # EVENTS
+    wake, sleep = wake_and_sleep(waves, threshold)
+    writes = [t for t in channel_writes(waves, threshold) if wake < t < sleep]
     # one write during wake-up, then the channel changes after READY
     if len(writes) < 2:
         raise WaveformError(f"expected channel writes after the wake, found {len(writes)}")
@@ -77,7 +89,9 @@ def measure(waves: dict) -> dict:
     results["fall_ns"] = worst(falls).settle_time * 1e9
     results["settle_ns"] = worst(rises + falls).settle_time * 1e9
 
-    # ERRORS AT READY
+    # ERRORS FROM READY TO THE END OF EACH SEGMENT
+    # A conversion may start at any time while READY is high, so the READY error is the worst
+    # distance from the settled value over that whole stretch, not its value at the READY edge.
     segments = [(wake, wake_end, wakeup)] + steps
     function_error = 0.0
     ready_error = 0.0
@@ -92,7 +106,8 @@ def measure(waves: dict) -> dict:
         out = value_at(time, waves["out"], ready)
         source = value_at(time, waves[f"src{channel}"], ready)
         function_error = max(function_error, abs(out - source))
-        ready_error = max(ready_error, abs(out - result.final))
+        held = (time >= ready) & (time <= end)
+        ready_error = max(ready_error, float(np.max(np.abs(waves["out"][held] - result.final))))
     if seen != {0, 1, 2, 3}:
         raise WaveformError(f"READY was seen on channels {sorted(seen)} only")
     results["error_mv"] = function_error * 1e3
@@ -108,16 +123,7 @@ def measure(waves: dict) -> dict:
 
 
 def main() -> int:
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        waves = read_wrdata(folder / "scan.dat", SIGNALS)
-        results = measure(waves)
-    except WaveformError as error:
-        print(f"scan: {error}", file=sys.stderr)
-        return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post_main("scan", SIGNALS, measure)
 
 
 if __name__ == "__main__":

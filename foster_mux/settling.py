@@ -1,6 +1,8 @@
 """Settling of a step on a sampled waveform, and the ngspice files it comes from."""
 
 import math
+import os
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -153,3 +155,16 @@ def edges(time: np.ndarray, value: np.ndarray, threshold: float, rising: bool = 
         if t > after:
             found.append(float(t))
     return found
+
+
+def post_main(bench: str, signals: list[str], measure) -> int:
+    """A bench's post step: BENCH.dat from the run folder, each figure printed as name = value."""
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        results = measure(read_wrdata(folder / f"{bench}.dat", signals))
+    except WaveformError as error:
+        print(f"{bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+    return 0

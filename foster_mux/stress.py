@@ -1,5 +1,6 @@
 """Gate-oxide and junction stress of every HV device over a transient (raw file and netlist)."""
 
+import argparse
 import os
 import re
 import sys
@@ -11,6 +12,9 @@ import numpy as np
 HV_DEVICES = ("sg13_hv_nmos", "sg13_hv_pmos")
 RATED_V = 3.3
 SUPPLY_NODE = "vdd33"
+LOGIC_SUPPLY_NODE = "vddl"
+HELD_S = 10e-9       # an excess that lasts this long counts as static
+GRID_S = 0.1e-9      # resampling step of the held excess
 
 
 class StressError(ValueError):
@@ -191,14 +195,8 @@ def stress(devices: list[Device], waves: dict[str, np.ndarray]) -> tuple[int, fl
     return over, worst_v, worst_device
 
 
-def excess(devices: list[Device], waves: dict[str, np.ndarray], supply: str = SUPPLY_NODE) -> tuple[float, str]:
-    """Worst voltage between any two terminals of any device, less the supply at that instant."""
-    if not devices:
-        raise StressError("no HV device in the netlist")
-    if supply not in waves:
-        raise StressError(f"supply node {supply} was not saved")
-    rail = waves[supply]
-
+def _terminal_pairs(devices: list[Device], waves: dict[str, np.ndarray], rail: np.ndarray):
+    """Every pair of terminals of every device, as (device path, |difference| - rail)."""
     def node(name: str) -> np.ndarray:
         if name in ("0", "gnd"):
             return np.zeros(len(rail))
@@ -206,39 +204,121 @@ def excess(devices: list[Device], waves: dict[str, np.ndarray], supply: str = SU
             raise StressError(f"node {name} was not saved")
         return waves[name]
 
-    worst_v = -np.inf
-    worst_device = ""
     for device in devices:
         terminals = [node(name) for name in (device.drain, device.gate, device.source, device.body)]
         for first in range(4):
             for second in range(first + 1, 4):
-                peak = float(np.max(np.abs(terminals[first] - terminals[second]) - rail))
-                if peak > worst_v:
-                    worst_v, worst_device = peak, device.path
+                yield device.path, np.abs(terminals[first] - terminals[second]) - rail
+
+
+def _supply(waves: dict[str, np.ndarray], supply: str) -> np.ndarray:
+    if supply not in waves:
+        raise StressError(f"supply node {supply} was not saved")
+    return waves[supply]
+
+
+def excess(devices: list[Device], waves: dict[str, np.ndarray], supply: str = SUPPLY_NODE) -> tuple[float, str]:
+    """Worst voltage between any two terminals of any device, less the supply at that instant."""
+    if not devices:
+        raise StressError("no HV device in the netlist")
+    worst_v = -np.inf
+    worst_device = ""
+    for path, over in _terminal_pairs(devices, waves, _supply(waves, supply)):
+        peak = float(np.max(over))
+        if peak > worst_v:
+            worst_v, worst_device = peak, path
     return worst_v, worst_device
 
 
+def held_minimum(time: np.ndarray, values: np.ndarray, span: float = HELD_S, grid: float = GRID_S) -> float:
+    """Largest level that the waveform stays at or above for a whole span."""
+    if len(time) < 2 or time[-1] - time[0] < span:
+        raise StressError(f"the record is shorter than {span * 1e9:.3g} ns")
+    uniform = np.arange(time[0], time[-1] + grid / 2, grid)
+    sampled = np.interp(uniform, time, values)
+    width = int(round(span / grid)) + 1
+    # least of every window of width samples (van Herk and Gil-Werman)
+    padded = np.concatenate([sampled, np.full((-len(sampled)) % width, np.inf)])
+    blocks = padded.reshape(-1, width)
+    ahead = np.minimum.accumulate(blocks, axis=1).ravel()
+    behind = np.minimum.accumulate(blocks[:, ::-1], axis=1)[:, ::-1].ravel()
+    count = len(sampled) - width + 1
+    return float(np.max(np.minimum(behind[:count], ahead[width - 1:width - 1 + count])))
+
+
+def static_excess(devices: list[Device], waves: dict[str, np.ndarray], supply: str = SUPPLY_NODE,
+                  span: float = HELD_S) -> tuple[float, str]:
+    """Worst excess of a terminal pair over the supply that lasts at least span."""
+    if not devices:
+        raise StressError("no HV device in the netlist")
+    if "time" not in waves:
+        raise StressError("the record has no time axis")
+    time = waves["time"]
+    worst_v = -np.inf
+    worst_device = ""
+    for path, over in _terminal_pairs(devices, waves, _supply(waves, supply)):
+        # a pair whose peak is below the worst so far cannot hold above it
+        if float(np.max(over)) <= worst_v:
+            continue
+        held = held_minimum(time, over, span)
+        if held > worst_v:
+            worst_v, worst_device = held, path
+    return worst_v, worst_device
+
+
+def beyond_rail(waves: dict[str, np.ndarray], supply: str = SUPPLY_NODE,
+                logic: str = LOGIC_SUPPLY_NODE) -> tuple[float, str]:
+    """Worst voltage of a node inside a block below VSS or above the higher supply at that instant."""
+    top = _supply(waves, supply)
+    if logic in waves:
+        top = np.maximum(top, waves[logic])
+    worst_v = -np.inf
+    worst_node = ""
+    for name, values in waves.items():
+        # Nodes of the blocks only: the bench drives its own nets and the ports, and device-internal
+        # nodes and branch currents are not circuit nodes.
+        if "." not in name or "#" in name or "(" in name or name.startswith("@"):
+            continue
+        peak = float(np.max(np.maximum(values - top, -values)))
+        if peak > worst_v:
+            worst_v, worst_node = peak, name
+    if worst_node == "":
+        raise StressError("the record holds no node voltage")
+    return worst_v, worst_node
+
+
 def main(argv=None) -> int:
-    argv = sys.argv[1:] if argv is None else argv
+    parser = argparse.ArgumentParser(prog="python3 -m foster_mux.stress")
+    parser.add_argument("raw", nargs="?", default="stress.raw")
+    parser.add_argument("--supply", default=SUPPLY_NODE, help="the 3.3 V supply node of the deck")
+    parser.add_argument("--keep", action="store_true", help="leave the raw file in place")
+    args = parser.parse_args(sys.argv[1:] if argv is None else argv)
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    raw = folder / (argv[0] if argv else "stress.raw")
+    raw = folder / args.raw
     try:
         top, subcircuits = read_netlist(folder / "run.sp", [folder, Path.cwd()])
         devices = hv_devices(top, subcircuits)
         waves = read_raw(raw)
         over, worst_v, worst_device = stress(devices, waves)
-        excess_v, excess_device = excess(devices, waves)
+        excess_v, excess_device = excess(devices, waves, args.supply)
+        static_v, static_device = static_excess(devices, waves, args.supply)
+        rail_v, rail_node = beyond_rail(waves, args.supply)
     except (StressError, OSError) as error:
         print(f"stress: {error}", file=sys.stderr)
         return 1
     # every node of a whole-circuit transient runs to hundreds of MB, so the file goes once read
-    raw.unlink()
+    if not args.keep:
+        raw.unlink()
     print(f"overstress_devices = {over}")
     print(f"overstress_v = {worst_v:.4g}")
     print(f"stress_checked_devices = {len(devices)}")
     print(f"worst stressed device: {worst_device}")
     print(f"overstress_excess_mv = {excess_v * 1e3:.4g}")
     print(f"worst device above the supply: {excess_device}")
+    print(f"overstress_static_mv = {static_v * 1e3:.4g}")
+    print(f"worst device held above the supply: {static_device}")
+    print(f"node_beyond_rail_mv = {rail_v * 1e3:.4g}")
+    print(f"worst node beyond the rails: {rail_node}")
     return 0
 
 

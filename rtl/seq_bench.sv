@@ -93,10 +93,12 @@ module seq_bench;
     {ready_was, bias_was, ota_was, sel_was, out_was} = previous;
 
     if (!rst_n) begin
+      // reset counts as a sleep, so the minimum sleep runs from the reset
+      if (bias_was === 1'b1)
+        last_bias_fall = e;
       wake_edge      = NONE;
       ready_allowed  = NONE;
       last_sel_drop  = NONE;
-      last_bias_fall = NONE;
       stop_edge      = NONE;
       code_at_edge   = 2'd0;
       if (monitor_armed) begin
@@ -292,6 +294,58 @@ module seq_bench;
     check(ready === 1'b1, "no wake after a reset with en held high");
   endtask
 
+  // Reset at cycle k of a wake with en held high, then the wake that follows.
+  task automatic reset_during_wake(input int k);
+    int rise_edge, reset_edge;
+
+    start_case($sformatf("reset at cycle %0d of the wake", k), 2'(k));
+    @(posedge clk);
+    #(WRITE_DELAY);
+    en = 1'b1;
+    // the synchronised en wakes the sequencer at the third edge after the write
+    repeat (3 + k) @(posedge clk);
+    #(PERIOD / 4);
+    rst_n = 1'b0;
+    reset_edge = edge_number + 1;
+    repeat (2) @(posedge clk);
+    #(WRITE_DELAY);
+    rst_n = 1'b1;
+    rise_edge = NONE;
+    for (int n = 0; n < 40; n++) begin
+      @(posedge clk);
+      #(SAMPLE);
+      if (bias_en === 1'b1 && rise_edge == NONE)
+        rise_edge = edge_number;
+    end
+    check(rise_edge != NONE, "no wake after a reset with en held high");
+    if (rise_edge != NONE)
+      check(rise_edge - reset_edge >= 8, $sformatf("bias_en low for %0d cycles from the reset", rise_edge - reset_edge));
+    check(ready === 1'b1, "not ready after the wake that follows a reset");
+  endtask
+
+  // en rises at one of eight phases of the clock period once the minimum sleep is
+  // over; the wake follows at the third edge after the write and ready at the wake
+  // count after it.
+  task automatic phase_case(input int phase);
+    int write_edge;
+    logic [7:0] want;
+
+    start_case($sformatf("en at phase %0d of 8", phase), 2'(phase));
+    // past the minimum sleep that the reset started
+    repeat (8) @(posedge clk);
+    #(1 + phase * PERIOD / 8);
+    en = 1'b1;
+    write_edge = edge_number;
+    for (int rel = 1; rel <= 3 + WAKE_COUNT + 3; rel++) begin
+      @(posedge clk);
+      #(SAMPLE);
+      want = (rel < 3) ? 8'd0 : awake(rel - 3, 2'(phase), 2'(phase), NONE);
+      check(outputs_now() === want, $sformatf("edge %0d after en at phase %0d: %s, expected %s",
+                                              rel, phase, show(outputs_now()), show(want)));
+    end
+    check(edge_number - write_edge == 3 + WAKE_COUNT + 3, "edge count lost");
+  endtask
+
   initial begin
     rst_n = 1'b0;
     en    = 1'b0;
@@ -314,6 +368,14 @@ module seq_bench;
       run_case("sleep at connect", 2'd3, 2'd3, NONE, 8, 9, 70);
       // sleep in the cycle after a channel change
       run_case("sleep after a change", 2'd0, 2'd1, 38, 40, NONE, 60);
+      // en high for one cycle only
+      run_case("one-cycle en", 2'd2, 2'd2, NONE, 1, NONE, 30);
+      // reset at every cycle of the wake, ready included
+      for (int k = 0; k <= WAKE_COUNT + 2; k++)
+        reset_during_wake(k);
+      // en at eight phases of the clock
+      for (int phase = 0; phase < 8; phase++)
+        phase_case(phase);
     end
 
     $display("failures = %0d", failures);

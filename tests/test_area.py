@@ -49,3 +49,20 @@ def test_kit_capacitor_footprint():
     # the cmim PCell draws its plate 0.6 um beyond the 10 um MIM on each side
     footprint = kit.footprint(area.Device("XC", "cap_cmim", {"w": "10u", "l": "10u"}))
     assert footprint == pytest.approx(11.2 * 11.2, rel=1e-3)
+
+
+def test_devices_of_a_nested_subcircuit_count(tmp_path):
+    netlist = tmp_path / "nested.spice"
+    netlist.write_text(""".subckt link A B VDD VSS
+XP1 B VSS A VDD sg13_hv_pmos w=0.3u l=10u ng=1
+XC1 VDD B cap_cmim w=2u l=2u
+.ends link
+.subckt top A B VDD VSS
+X1 A m VDD VSS link
+X2 m B VDD VSS link
+XN B A VSS VSS sg13_hv_nmos w=1u l=2u ng=1
+.ends top
+""")
+    devices = area.read_subckt(netlist, "top")
+    assert sorted(device.model for device in devices) == ["cap_cmim", "cap_cmim", "sg13_hv_nmos",
+                                                           "sg13_hv_pmos", "sg13_hv_pmos"]

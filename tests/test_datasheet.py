@@ -60,8 +60,8 @@ def test_sampled_row(rows):
 def test_views_from_the_run_cells(rows):
     run = datasheet.read_run("R1", RUN)
     result = table(datasheet.characteristics(rows, [run], {}))
-    assert result["settle"]["View"] == "extracted core"
-    assert result["gain"]["View"] == "schematic"
+    assert result["settle"]["View"] == "extracted ota_core; schematic bias"
+    assert result["gain"]["View"] == "schematic ota_core"
 
 
 def test_row_without_figure_names_pending(rows):
@@ -108,3 +108,75 @@ def test_region_replaced_and_text_kept():
 def test_missing_markers_fail():
     with pytest.raises(datasheet.DatasheetError, match="markers"):
         datasheet.replace_region("no markers here\n", "area", ["new"])
+
+
+# VIEWS OF A RECORDED RUN
+# tests/fixtures/foster_mux_run is the record of one signoff run of signoff/foster_mux.toml (see its README).
+
+RECORD = Path(__file__).parent / "fixtures" / "foster_mux_run"
+CONFIG = RECORD / "foster_mux.toml"     # the configuration that the recorded run ran
+WHOLE = "extracted bias, mux4, ota_core, outsw; schematic lvlshift, seldrv, vddl_det"
+
+
+@pytest.fixture(scope="module")
+def recorded():
+    found, _ = datasheet.read_config(CONFIG)
+    run = datasheet.read_run("R1", RECORD)
+    return table(datasheet.characteristics(found, [run], {}))
+
+
+@pytest.mark.parametrize("row, view", [
+    ("wakeup", WHOLE),
+    ("dc_gain", "extracted bias, ota_core, outsw"),
+    ("bias_startup", "extracted bias, ota_core"),
+    ("mux_on_resistance", "extracted mux4, outsw; schematic lvlshift, seldrv, vddl_det"),
+    ("model_slew_up", WHOLE),
+    ("model_settle_error", f"model against transistors ({WHOLE})"),
+    ("model_wakeup", f"model against transistors ({WHOLE})"),
+])
+def test_recorded_views(recorded, row, view):
+    assert recorded[row]["View"] == view
+
+
+def test_a_cell_marked_otherwise_changes_the_view(tmp_path):
+    copy = tmp_path / "foster_mux"
+    shutil.copytree(RECORD, copy)
+    for cells in (copy / "spec" / "gain").glob("*/cells.spice"):
+        cells.write_text(cells.read_text().replace("* ota_core, extracted by Magic", "* ota_core"))
+    found, _ = datasheet.read_config(CONFIG)
+    result = table(datasheet.characteristics(found, [datasheet.read_run("R1", copy)], {}))
+    assert result["dc_gain"]["View"] == "extracted bias, outsw; schematic ota_core"
+
+
+def test_a_cell_extracted_at_some_corners_only_fails(tmp_path):
+    copy = tmp_path / "foster_mux"
+    shutil.copytree(RECORD, copy)
+    cells = copy / "spec" / "gain" / "tt" / "cells.spice"
+    cells.write_text(cells.read_text().replace("* ota_core, extracted by Magic", "* ota_core"))
+    with pytest.raises(datasheet.DatasheetError, match="ota_core extracted in some runs"):
+        datasheet.read_run("R1", copy)
+
+
+# AREA
+
+def test_drawn_block_takes_the_place_of_its_estimate(tmp_path):
+    folder = tmp_path / "mux4"
+    folder.mkdir()
+    (folder / "report.json").write_text('{"verdict": "PASS", "not_run": [], "figures": {"mux4.area_um2": 1494.8}}')
+    drawn = {"mux4": datasheet.drawn_area(folder, "mux4")}
+    estimate = {"factor": 2.0, "blocks": {"mux4": {"copies": 1, "area_um2": 900.0},
+                                          "lvlshift": {"copies": 7, "area_um2": 700.0}}}
+    lines = datasheet.area_lines(drawn, estimate)
+    assert any(line.startswith("| mux4 | 1 | 1495 | drawn") for line in lines)
+    assert not any("| mux4 | 1 | 900 |" in line for line in lines)
+    assert lines[-1].startswith("| all blocks | | 2195 |")
+
+
+def test_drawn_block_without_its_area_fails(tmp_path):
+    folder = tmp_path / "outsw"
+    folder.mkdir()
+    (folder / "report.json").write_text('{"verdict": "PASS", "figures": {}}')
+    with pytest.raises(datasheet.DatasheetError, match="outsw.area_um2"):
+        datasheet.drawn_area(folder, "outsw")
+    with pytest.raises(datasheet.DatasheetError, match="missing"):
+        datasheet.drawn_area(tmp_path / "none", "bias")

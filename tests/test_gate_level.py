@@ -2,7 +2,7 @@ import json
 
 import pytest
 
-from foster_mux import gate_level
+from foster_mux import gate_level, logic
 from foster_mux.gate_level import GateLevelError
 
 WRAPPER_PINS = ["CLK", "D", "Q", "VDDL", "VSS"]
@@ -195,6 +195,22 @@ def test_product_builds_with_the_wrapper_pins(tmp_path):
     wrapper = gate_level.subcircuit_pins(gate_level.WRAPPER)["sequencer"]
     assert f".subckt sequencer_gl {' '.join(wrapper)}" in text
     assert text.count("sg13g2_dfrbpq_1") >= 28
+
+
+def test_differential_product_builds_with_its_wrapper_pins(tmp_path):
+    verilog, spice = gate_level.build(logic.MODES["differential"].sources, tmp_path, "differential")
+    assert verilog.name == "fd_sequencer.v"
+    text = spice.read_text()
+    wrapper = gate_level.subcircuit_pins(gate_level.WRAPPERS["differential"])["fd_sequencer"]
+    assert f".subckt fd_sequencer_gl {' '.join(wrapper)}" in text
+    assert {"SAMPLE", "TRACK", "PH_EN"} <= set(wrapper)
+    assert text.count("sg13g2_dfrbpq_1") >= 38
+    assert (tmp_path / "fd_sequencer_stat.txt").is_file()
+
+
+def test_netlist_of_another_top_fails(tmp_path):
+    with pytest.raises(GateLevelError, match="fd_sequencer"):
+        gate_level.spice_netlist(yosys_netlist(tmp_path), WRAPPER_PINS, CELL_PINS, top="fd_sequencer")
 
 
 def test_missing_rtl_fails(tmp_path):

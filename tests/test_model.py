@@ -5,14 +5,17 @@ import re
 import numpy as np
 import pytest
 
-from foster_mux.model import (BenchError, Loop, ParameterError, Parameters, channel_switch, charge_share,
-                              figures, final_value, linear_error, load_parameters, loaded_loop, noise,
-                              parameters_from, save_parameters, sequencer_counts, settle_time, slew_phase,
-                              slew_rate, wakeup, MODEL_DECKS, SLEW_STEPS)
+from foster_mux.model import (Loop, Network, ParameterError, Parameters, admittance, channel_switch, charge_share,
+                              final_value, linear_error, load_parameters, loaded_loop, network_response,
+                              network_settle, noise, output_network, parameters_from, save_parameters, settle_time,
+                              slew_phase, wakeup)
+from foster_mux.model_bench import (BenchError, MODEL_DECKS, SLEW_STEPS, compensation_branch, figures, folding_nodes,
+                                    sequencer_counts, slew_rate, transistor_wakeup)
 from foster_mux.settling import WaveformError
 
 TYPICAL = dict(corner="tt", temp_c=27.0, dc_gain_db=81.5, offset_mv=0.2, unity_mhz=17.7, phase_margin_deg=69.0,
-               slew_up_vus=16.6, slew_down_vus=22.1, ota_cap_pf=4.3, sample_cap_pf=2.16, bias_start_ns=150.0,
+               slew_up_vus=16.6, slew_down_vus=22.1, ota_cap_pf=4.3, sample_cap_pf=2.16, cc_pf=2.8, cz_pf=1.5,
+               rz_kohm=2.0, switch_ohm=110.0, fold_cap_pf=0.45, fold_rest_v=0.23, fold_reach_v=0.8, bias_start_ns=150.0,
                shift_delay_ns=2.8, noise_nv=27.0, clock_ns=50.0, sync_stages=2, ota_cycle=6, connect_cycle=8)
 
 
@@ -108,9 +111,9 @@ def test_channel_switch_up_and_down():
     parameters = typical(slew_up_vus=10.0, slew_down_vus=30.0)
     up = channel_switch(parameters, 0.5, 1.7)
     down = channel_switch(parameters, 1.7, 0.5)
-    assert up > 1.8 * down
+    assert up > 1.4 * down
     swapped = typical(slew_up_vus=30.0, slew_down_vus=10.0)
-    assert channel_switch(swapped, 1.7, 0.5) == pytest.approx(up, rel=1e-6)
+    assert channel_switch(swapped, 1.7, 0.5) > 1.4 * channel_switch(swapped, 0.5, 1.7)
 
 
 # DC, CHARGE SHARE, NOISE
@@ -135,7 +138,7 @@ def test_ktc_of_two_picofarads():
 # WAKE-UP SEQUENCE
 
 def fast(**changes) -> Parameters:
-    return typical(unity_mhz=5000.0, slew_up_vus=1e5, slew_down_vus=1e5, **changes)
+    return typical(unity_mhz=5000.0, slew_up_vus=1e5, slew_down_vus=1e5, switch_ohm=1.0, **changes)
 
 
 def test_wakeup_follows_synchroniser_and_counts():
@@ -155,7 +158,8 @@ def test_wakeup_waits_for_a_slow_bias():
 
 def test_wakeup_slews_the_shared_charge():
     parameters = typical(unity_mhz=5000.0, slew_up_vus=10.0, slew_down_vus=1e5, ota_cap_pf=2.0,
-                         sample_cap_pf=2.0, shift_delay_ns=0.0, offset_mv=0.0)
+                         sample_cap_pf=2.0, cc_pf=1.99, cz_pf=0.01, rz_kohm=0.01, switch_ohm=1.0,
+                         shift_delay_ns=0.0, offset_mv=0.0)
     # after the share the output is 0.5 V short, which takes 50 ns at 10 V/us
     assert wakeup(parameters, out_start=0.0).settled == pytest.approx(575e-9, abs=1.5e-9)
 
@@ -265,3 +269,176 @@ def test_sequencer_counts_from_the_rtl(tmp_path):
     broken.write_text("module sequencer; endmodule\n")
     with pytest.raises(BenchError):
         sequencer_counts(broken)
+
+
+# OUTPUT NETWORK
+
+def bare(gm=1e-3, tau2=1e-12, up=1.0, down=1.0, cc=2e-12, cz=1e-15, rz=10.0, ron=1.0, cs=2e-12,
+         fold_cap=0.5e-12, fold_rest=0.2, fold_reach=0.8):
+    return Network(gm, tau2, up, down, cc, cz, rz, ron, cs, fold_cap, fold_rest, fold_reach)
+
+
+def test_network_without_slew_settles_as_one_pole():
+    network = bare()
+    tau = (2e-12 + 1e-15 + 2e-12) / 1e-3
+    assert network_settle(network, 0.1, (0.0, 0.0, 0.0)) == pytest.approx(tau * math.log(100), rel=0.02)
+    assert network_settle(network, -0.1, (0.0, 0.0, 0.0)) == pytest.approx(tau * math.log(100), rel=0.02)
+
+
+def slope(network, target, start):
+    time, states = network_response(network, target, (start, start, start), 150e-9)
+    out = states[:, 2]
+    low = np.interp(start + 0.2 * (target - start), out if target > start else out[::-1],
+                    time if target > start else time[::-1])
+    high = np.interp(start + 0.8 * (target - start), out if target > start else out[::-1],
+                     time if target > start else time[::-1])
+    return 0.6 * (target - start) / (high - low)
+
+
+def test_network_slews_at_its_current():
+    # 4 pF at 40 uA is 10 V/us up, and at 160 uA 40 V/us down
+    network = bare(gm=0.1, up=40e-6, down=160e-6)
+    assert slope(network, 1.0, 0.0) == pytest.approx(10e6, rel=0.02)
+    assert slope(network, 0.0, 1.0) == pytest.approx(-40e6, rel=0.02)
+    swapped = bare(gm=0.1, up=160e-6, down=40e-6)
+    assert slope(swapped, 0.0, 1.0) == pytest.approx(-10e6, rel=0.02)
+    assert slope(swapped, 1.0, 0.0) == pytest.approx(40e6, rel=0.02)
+
+
+def test_folding_charge_makes_the_slew_overshoot():
+    # the cascode that turned off holds the slewing current until its folding node is empty
+    kept = bare(gm=2e-3, up=40e-6, down=40e-6, tau2=0.2e-9)
+    none = bare(gm=2e-3, up=40e-6, down=40e-6, tau2=0.2e-9, fold_cap=1e-18)
+    peaks = []
+    for network in (none, kept):
+        time, states = network_response(network, 1.0, (0.2, 0.2, 0.2), 400e-9)
+        peaks.append(float(np.max(states[:, 2])) - 1.0)
+    assert peaks[0] < 2e-3
+    assert peaks[1] > 10e-3
+    less = bare(gm=2e-3, up=40e-6, down=40e-6, tau2=0.2e-9, fold_reach=0.25)
+    time, states = network_response(less, 1.0, (0.2, 0.2, 0.2), 400e-9)
+    assert 2e-3 < float(np.max(states[:, 2])) - 1.0 < peaks[1]
+
+
+def test_network_open_switch_leaves_the_sample():
+    network = bare()
+    tau = (2e-12 + 1e-15) / 1e-3
+    assert network_settle(network, 0.1, (0.0, 0.0, 0.0), closed=False) == pytest.approx(
+        tau * math.log(100), rel=0.02)
+
+
+def test_connect_shares_charge_through_the_switch():
+    # a buffer that holds ota_out leaves the sample to charge through Ron alone
+    network = bare(gm=0.1, ron=1000.0)
+    expected = 1000.0 * 2e-12 * math.log(1.0 / 1e-3)
+    assert network_settle(network, 1.0, (1.0, 1.0, 0.0)) == pytest.approx(expected, rel=0.03)
+    assert network_settle(network, 1.0, (1.0, 1.0, 1.0)) == 0.0
+
+
+def test_output_network_meets_the_measured_crossing():
+    parameters = typical()
+    network = output_network(parameters)
+    omega = 2 * math.pi * parameters.unity_mhz * 1e6
+    loop = network.gm / admittance(network, omega) / (1 + 1j * omega * network.tau2)
+    assert abs(loop) == pytest.approx(1.0, rel=1e-9)
+    assert 180 + math.degrees(math.atan2(loop.imag, loop.real)) == pytest.approx(69.0, rel=1e-9)
+    total = (2.8 + 1.5 + 2.16) * 1e-12
+    assert network.current_up == pytest.approx(16.6e6 * total)
+    assert network.current_down == pytest.approx(22.1e6 * total)
+
+
+def test_margin_below_the_load_alone_fails():
+    with pytest.raises(ParameterError):
+        output_network(typical(phase_margin_deg=5.0, rz_kohm=5.0))
+
+
+def test_compensation_branch_from_two_frequencies():
+    cc, cz, rz = 2.6e-12, 1.5e-12, 2.0e3
+    omega = 2 * math.pi * 100e6
+    y = 1j * omega * cc + 1j * omega * cz / (1 + 1j * omega * rz * cz)
+    low = (cc + cz) * 1e12
+    found = compensation_branch(low, y.real * 1e6, y.imag / omega * 1e12)
+    assert found["cc_pf"] == pytest.approx(2.6, rel=1e-6)
+    assert found["cz_pf"] == pytest.approx(1.5, rel=1e-6)
+    assert found["rz_kohm"] == pytest.approx(2.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("low, g_us, c_pf", [(4.1, 0.0, 3.0), (4.1, 100.0, 4.5), (4.1, -5.0, 3.0)])
+def test_compensation_branch_without_a_branch_fails(low, g_us, c_pf):
+    with pytest.raises(BenchError):
+        compensation_branch(low, g_us, c_pf)
+
+
+def write_wake(path, connect_s=1.05e-6, settle_s=1.12e-6, swap=False, closes=1):
+    time = np.arange(0.0, 2.6e-6, 0.5e-9)
+    clk = np.where((time % 50e-9) < 25e-9, 1.2, 0.0)
+    en = np.where(time > 525e-9, 1.2, 0.0)
+    gate = np.where(time > connect_s, 3.3, 0.0)
+    if closes == 2:
+        gate = np.where((time > connect_s) & ((time < 1.3e-6) | (time > 1.4e-6)), 3.3, 0.0)
+    tau = (settle_s - connect_s) / math.log(0.3 / 1e-3)
+    out = np.where(time > connect_s, 1.0 - 0.3 * np.exp(-(time - connect_s) / tau), 0.0)
+    columns = [out, en, clk, np.full(time.size, 0.0), gate, np.full(time.size, 3.3)]
+    if swap:
+        columns[0], columns[4] = columns[4], columns[0]
+    path.mkdir(parents=True, exist_ok=True)
+    np.savetxt(path / "wake.dat", np.column_stack([c for column in columns for c in (time, column)]), fmt="%.9e")
+
+
+def test_transistor_wakeup_and_connect(tmp_path):
+    write_wake(tmp_path)
+    settled, connect = transistor_wakeup(tmp_path)
+    assert connect == pytest.approx(1.05e-6 - 525e-9, abs=1e-9)
+    assert settled == pytest.approx(1.12e-6 - 525e-9, abs=1.5e-9)
+
+
+def test_transistor_wakeup_with_the_switch_closing_twice_fails(tmp_path):
+    write_wake(tmp_path, closes=2)
+    with pytest.raises(BenchError):
+        transistor_wakeup(tmp_path)
+
+
+def test_transistor_wakeup_of_a_missing_record_fails(tmp_path):
+    with pytest.raises(WaveformError):
+        transistor_wakeup(tmp_path)
+
+
+def folding_record(reach3=0.8, reach4=0.78, slope=80e6, rest=0.23):
+    """Folding nodes on the slew deck's steps: x4 rises at slope on the rising step, x3 on the falling one."""
+    time = np.arange(0.0, 2.21e-6, 0.1e-9)
+    rising, falling = SLEW_STEPS[0], SLEW_STEPS[1]
+    inp = np.where((time >= rising) & (time < falling), 1.7, 0.5)
+    ota_out = np.clip(0.5 + 16e6 * (time - rising), 0.5, 1.7)
+    ota_out[time >= falling] = np.clip(1.7 - 22e6 * (time[time >= falling] - falling), 0.5, 1.7)
+    x4 = np.full(time.size, rest)
+    up = (time >= rising) & (time < falling)
+    x4[up] = np.minimum(rest + slope * (time[up] - rising), ota_out[up] + reach4)
+    x4[up & (time > rising + 90e-9)] = rest
+    x3 = np.full(time.size, rest)
+    down = time >= falling
+    x3[down] = np.minimum(rest + slope * (time[down] - falling), inp[down] + reach3)
+    x3[down & (time > falling + 70e-9)] = rest
+    return time, x3, x4, inp, ota_out
+
+
+def test_folding_nodes_of_known_slope_and_reach():
+    time, x3, x4, inp, ota_out = folding_record()
+    found = folding_nodes(time, x3, x4, inp, ota_out, *SLEW_STEPS, current_up=108e-6)
+    assert found["fold_rest_v"] == pytest.approx(0.23, abs=1e-6)
+    assert found["fold_cap_pf"] == pytest.approx(108e-6 / 3 / 80e6 * 1e12, rel=0.02)
+    assert found["fold_reach_v"] == pytest.approx(0.8, abs=0.01)
+
+
+def test_folding_reach_is_the_larger_side_in_either_order():
+    for reach3, reach4 in ((0.8, 0.6), (0.6, 0.8)):
+        time, x3, x4, inp, ota_out = folding_record(reach3=reach3, reach4=reach4)
+        found = folding_nodes(time, x3, x4, inp, ota_out, *SLEW_STEPS, current_up=108e-6)
+        assert found["fold_reach_v"] == pytest.approx(0.8, abs=0.01)
+
+
+def test_folding_nodes_that_never_rise_fail():
+    time, x3, x4, inp, ota_out = folding_record()
+    with pytest.raises(BenchError):
+        folding_nodes(time, x3, np.full(time.size, 0.23), inp, ota_out, *SLEW_STEPS, current_up=108e-6)
+    with pytest.raises(WaveformError):
+        folding_nodes(time[:100], x3[:100], x4[:100], inp[:100], ota_out[:100], *SLEW_STEPS, current_up=108e-6)

@@ -111,3 +111,62 @@ def test_garbled_gds_fails(tmp_path):
     code, figures = run(path)
     assert code != 0
     assert figures == {}
+
+
+# EACH RULE JUST INSIDE, JUST OUTSIDE AND AT TWICE ITS VALUE
+# A slip that doubles a distance, reads the wrong layer or takes the wrong bar moves one of these.
+
+LAYERS = {"metal1": (8, 0), "metal2": (10, 0), "metal3": (30, 0), "metal4": (50, 0), "metal5": (67, 0),
+          "topmetal2": (134, 0)}
+# (layer, wide line width, run, neighbour width, rule)
+BARS = [("metal1", 0.5, 5.0, 0.2, 0.22), ("metal2", 1.0, 5.0, 0.2, 0.24), ("metal3", 1.0, 5.0, 0.2, 0.24),
+        ("metal4", 1.0, 5.0, 0.2, 0.24), ("metal5", 1.0, 5.0, 0.2, 0.24), ("metal3", 12.0, 12.0, 0.2, 0.6),
+        ("topmetal2", 6.0, 60.0, 2.0, 5.0)]
+MARGIN = 0.01
+
+
+@pytest.mark.parametrize("layer, width, run_um, neighbour, rule", BARS)
+@pytest.mark.parametrize("where, expected", [("inside", 0), ("outside", 1), ("twice", 0)])
+def test_spacing_around_each_bar(tmp_path, layer, width, run_um, neighbour, rule, where, expected):
+    space = {"inside": rule + MARGIN, "outside": rule - MARGIN, "twice": 2 * rule - MARGIN}[where]
+    path = tmp_path / "bar.gds"
+    make_rule_cases.write(path, make_rule_cases.pair(LAYERS[layer], width, space, run_um, neighbour=neighbour))
+    code, figures = run(path)
+    assert code == 0
+    assert figures[f"wide_space_{layer}"] == expected
+    assert figures["wide_space_violations"] == expected
+
+
+@pytest.mark.parametrize("distance, fails", [(rules.LU_B_UM - 0.1, False), (rules.LU_B_UM + 0.1, True),
+                                             (2 * rules.LU_B_UM, True)])
+def test_latchup_around_the_rule(tmp_path, distance, fails):
+    # N+ in line with a tie, so its far end lies distance from the tie's edge
+    cases = make_rule_cases
+    path = tmp_path / "lu.gds"
+    cases.write(path, cases.tie(-2, 0, -1, 1) + [(cases.ACTIV, 0, 0, distance - 1, 1)])
+    code, figures = run(path)
+    assert code == 0
+    assert figures["lu_b_max_um"] == pytest.approx(distance, abs=0.06)
+    assert (figures["lu_b_max_um"] > rules.LU_B_UM) == fails
+
+
+def test_worst_over_several_blocks_in_either_order(cases):
+    for order in ([cases / "rules_lu_pass.gds", cases / "rules_lu_fail.gds"],
+                  [cases / "rules_lu_fail.gds", cases / "rules_lu_pass.gds"]):
+        result = subprocess.run([sys.executable, "-m", "foster_mux.rules", *map(str, order)],
+                                capture_output=True, text=True, cwd=Path(__file__).parent.parent)
+        figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+        assert result.returncode == 0
+        assert float(figures["lu_b_max_um"]) == pytest.approx(31.0, abs=0.05)
+    both = subprocess.run([sys.executable, "-m", "foster_mux.rules", str(cases / "rules_metal_fail.gds"),
+                           str(cases / "rules_metal_fail.gds")], capture_output=True, text=True,
+                          cwd=Path(__file__).parent.parent)
+    assert "wide_space_violations = 8" in both.stdout
+
+
+def test_one_missing_block_fails_the_whole(cases, tmp_path):
+    result = subprocess.run([sys.executable, "-m", "foster_mux.rules", str(cases / "rules_lu_pass.gds"),
+                             str(tmp_path / "none.gds")], capture_output=True, text=True,
+                            cwd=Path(__file__).parent.parent)
+    assert result.returncode != 0
+    assert "lu_b_max_um" not in result.stdout

@@ -1,68 +1,16 @@
 import math
+import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
 
+from foster_mux import scan
 from foster_mux.scan import SIGNALS, measure
 from foster_mux.settling import WaveformError
 
-SOURCES = [1.0, 0.5, 1.7, 1.3]
-HIGH = 1.2
-WAKE = 525e-9
-SLEEP = 7525e-9
-# channel writes: (time, new code); the first lands during wake-up
-WRITES = [(775e-9, 0), (3525e-9, 1), (4525e-9, 2), (5525e-9, 1), (6525e-9, 3)]
-
-
-def synthetic(tau_rise=15e-9, tau_fall=15e-9, wake_delay=1.2e-6, ready_after=300e-9, offset=0.0, droop=0.0,
-              overshoot=0.0, dip_rise=0.0, dip_fall=0.0):
-    step = 0.5e-9
-    time = np.arange(0.0, 8.1e-6, step)
-    clk = np.where((time % 50e-9) < 25e-9, HIGH, 0.0)
-    en = np.where((time > WAKE) & (time < SLEEP), HIGH, 0.0)
-    code = np.full(time.size, 1)
-    for at, new in WRITES:
-        code[time >= at] = new
-    ch0 = np.where(code % 2 == 1, HIGH, 0.0)
-    ch1 = np.where(code >= 2, HIGH, 0.0)
-
-    out = np.zeros(time.size)
-    ready = np.zeros(time.size)
-    # wake-up settles on channel 0 after a delay
-    start = WAKE + wake_delay
-    target = SOURCES[0] + offset
-    wake_part = (time >= start) & (time < WRITES[1][0])
-    out[wake_part] = target * (1 - np.exp(-(time[wake_part] - start) / 40e-9))
-    out[wake_part] += overshoot * np.exp(-(((time[wake_part] - start - 200e-9) / 30e-9) ** 2))
-    ready[(time > WAKE + 1.8e-6) & (time < WRITES[1][0])] = HIGH
-    previous = target
-    bounds = WRITES[1:] + [(SLEEP, None)]
-    for (at, new), (end, _) in zip(WRITES[1:], bounds[1:]):
-        registered = (math.floor(at / 50e-9) + 1) * 50e-9
-        target = SOURCES[new] + offset
-        tau = tau_rise if target > previous else tau_fall
-        part = (time >= at) & (time < end)
-        held = part & (time < registered)
-        moving = part & (time >= registered)
-        out[held] = previous
-        out[moving] = target + (previous - target) * np.exp(-(time[moving] - registered) / tau)
-        # a dip out of the range just after the edge, below the lower tap or above the upper one
-        kick = moving & (time < registered + 3e-9)
-        if target > previous:
-            out[kick] = previous - dip_rise
-        else:
-            out[kick] = previous + dip_fall
-        ready[moving & (time > registered + ready_after)] = HIGH
-        previous = target
-    after = time >= SLEEP
-    out[after] = previous + droop * (time[after] - SLEEP) / 0.5e-6
-
-    waves = {"time": time, "out": out, "ready": ready, "en": en, "clk": clk, "ch0": ch0, "ch1": ch1}
-    for index, value in enumerate(SOURCES):
-        waves[f"src{index}"] = np.full(time.size, value)
-    assert set(waves) == set(SIGNALS) | {"time"}
-    return waves
-
+sys.path.insert(0, str(Path(__file__).parent / "cases"))
+from make_scan_cases import synthetic  # noqa: E402
 
 def test_settling_of_both_directions():
     results = measure(synthetic(tau_rise=15e-9, tau_fall=30e-9))
@@ -128,3 +76,24 @@ def test_switch_dip_is_the_worse_excursion(rise, fall):
 def test_wake_overshoot():
     results = measure(synthetic(overshoot=0.48))
     assert results["wake_overshoot_mv"] == pytest.approx(480.0, rel=0.02)
+
+
+def test_synthetic_record_has_the_scan_signals():
+    assert set(synthetic()) == set(SIGNALS) | {"time"}
+
+
+def test_excursion_after_ready_shows_in_ready_error(tmp_path, monkeypatch, capsys):
+    import make_scan_cases
+    make_scan_cases.main(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert scan.main() == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["ready_error_mv"]) == pytest.approx(3.0, rel=0.02)
+    # the same record is within 1 mV at the READY edge itself
+    quiet = measure(synthetic())
+    assert quiet["ready_error_mv"] < 0.1
+
+
+def test_late_excursion_in_either_sign():
+    for kick in (2e-3, -2e-3):
+        assert measure(synthetic(late_kick=kick))["ready_error_mv"] == pytest.approx(2.0, rel=0.02)

@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from foster_mux.stress import StressError, excess, hv_devices, read_netlist, read_raw, stress
+from foster_mux.stress import (StressError, beyond_rail, excess, held_minimum, hv_devices, read_netlist, read_raw,
+                               static_excess, stress)
 
 DECK = """* stress case
 .include block.spice
@@ -162,3 +163,105 @@ def test_missing_supply_fails(netlist, tmp_path):
     write_raw(tmp_path / "s.raw", {"time": time, "a": 0 * time, "xtop.mid": 0 * time, "y": 0 * time, "vdd": 0 * time})
     with pytest.raises(StressError):
         excess(hv_devices(*netlist), read_raw(tmp_path / "s.raw"))
+
+
+# EXCESS HELD FOR 10 NS
+
+def held_case(tmp_path, dips):
+    """Node a of the first inverter dips below ground for each (start, length, depth) in ns and V."""
+    (tmp_path / "run.sp").write_text(DECK)
+    (tmp_path / "block.spice").write_text(BLOCK)
+    devices = hv_devices(*read_netlist(tmp_path / "run.sp", [tmp_path]))
+    time = np.linspace(0, 200e-9, 2001)
+    low = np.zeros(time.size)
+    for start, length, depth in dips:
+        low[(time >= start * 1e-9) & (time <= (start + length) * 1e-9)] = -depth
+    supply = np.full(time.size, 3.6)
+    write_raw(tmp_path / "h.raw", {"time": time, "a": low, "xtop.mid": supply, "y": 0 * time,
+                                   "vdd": supply, "vdd33": supply})
+    return devices, read_raw(tmp_path / "h.raw")
+
+
+def test_held_excess_reads_a_long_dip(tmp_path):
+    devices, waves = held_case(tmp_path, [(50, 40, 0.3)])
+    worst, device = static_excess(devices, waves)
+    assert worst == pytest.approx(0.3, abs=1e-6)
+    assert device == "xtop.xinv1.xmp"
+
+
+def test_held_excess_ignores_a_short_spike(tmp_path):
+    devices, waves = held_case(tmp_path, [(50, 4, 0.5), (120, 30, 0.1)])
+    worst, _ = static_excess(devices, waves)
+    assert worst == pytest.approx(0.1, abs=1e-6)
+    assert excess(devices, waves)[0] == pytest.approx(0.5)
+
+
+def test_held_excess_takes_the_deeper_of_two_in_either_order(tmp_path):
+    for dips in ([(20, 15, 0.2), (100, 15, 0.35)], [(20, 15, 0.35), (100, 15, 0.2)]):
+        devices, waves = held_case(tmp_path, dips)
+        assert static_excess(devices, waves)[0] == pytest.approx(0.35, abs=1e-6)
+
+
+def test_held_minimum_needs_the_whole_span():
+    time = np.linspace(0, 100e-9, 1001)
+    values = np.where((time > 30e-9) & (time < 39e-9), 1.0, 0.0)
+    assert held_minimum(time, values) == pytest.approx(0.0, abs=1e-9)
+    values = np.where((time > 30e-9) & (time < 41e-9), 1.0, 0.0)
+    assert held_minimum(time, values) == pytest.approx(1.0)
+
+
+def test_held_minimum_of_a_short_record_fails():
+    time = np.linspace(0, 5e-9, 51)
+    with pytest.raises(StressError):
+        held_minimum(time, np.zeros(51))
+
+
+# NODES BEYOND THE RAILS
+
+def rail_waves(tmp_path, nodes, vddl=None):
+    time = np.linspace(0, 10e-9, 11)
+    waves = {"time": time, "vdd33": np.full(11, 3.3)}
+    if vddl is not None:
+        waves["vddl"] = np.full(11, vddl)
+    waves.update(nodes)
+    write_raw(tmp_path / "r.raw", waves)
+    return read_raw(tmp_path / "r.raw")
+
+
+def test_node_below_ground_and_above_supply(tmp_path):
+    low = np.zeros(11)
+    low[2] = -0.2
+    high = np.full(11, 3.3)
+    high[6] = 3.45
+    for nodes in ({"x.low": low, "x.high": high}, {"x.high": high, "x.low": low}):
+        worst, node = beyond_rail(rail_waves(tmp_path, nodes))
+        assert worst == pytest.approx(0.2) and node == "x.low"
+    worst, node = beyond_rail(rail_waves(tmp_path, {"x.high": high}))
+    assert worst == pytest.approx(0.15) and node == "x.high"
+
+
+def test_logic_supply_above_an_absent_3v3_is_a_rail(tmp_path):
+    time = np.linspace(0, 10e-9, 11)
+    waves = {"time": time, "vdd33": np.zeros(11), "vddl": np.full(11, 1.2), "x.in": np.full(11, 1.2)}
+    write_raw(tmp_path / "l.raw", waves)
+    worst, _ = beyond_rail(read_raw(tmp_path / "l.raw"))
+    assert worst == pytest.approx(0.0)
+
+
+def test_beyond_rail_without_the_supply_fails(tmp_path):
+    time = np.linspace(0, 10e-9, 11)
+    write_raw(tmp_path / "n.raw", {"time": time, "x.a": 0 * time})
+    with pytest.raises(StressError):
+        beyond_rail(read_raw(tmp_path / "n.raw"))
+
+
+def test_bench_nets_are_left_to_the_bench(tmp_path):
+    time = np.linspace(0, 10e-9, 11)
+    waves = {"time": time, "vdd33": np.zeros(11), "src": np.full(11, 1.0), "x.inner": np.full(11, -0.08)}
+    write_raw(tmp_path / "b.raw", waves)
+    worst, node = beyond_rail(read_raw(tmp_path / "b.raw"))
+    assert worst == pytest.approx(0.08) and node == "x.inner"
+    del waves["x.inner"]
+    write_raw(tmp_path / "c.raw", waves)
+    with pytest.raises(StressError):
+        beyond_rail(read_raw(tmp_path / "c.raw"))

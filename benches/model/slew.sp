@@ -10,6 +10,8 @@ Rsrc src inp 10k
 * BUFFER WITH ITS LOAD
 Xbias vdd 0 vbp vcn vcp vdd 0 bias
 Xota inp ota_out ota_out vbp vcn vcp vdd 0 vdd 0 ota_core
+* quad well junction on tail, left out by the extraction (gain bench)
+Xwell xota.tail 0 cparasitic c=76.4f
 Xsw ota_out out vdd 0 vdd 0 outsw
 Xcs out 0 cap_cmim w=36.5u l=36.5u
 XCw_ota ota_out 0 cparasitic c=30f
@@ -17,8 +19,8 @@ XCw_out out 0 cparasitic c=20f
 
 .option method=gear reltol=1e-4
 .control
-save v(ota_out) v(out) v(src)
+save v(ota_out) v(out) v(src) v(inp) v(xota.x3) v(xota.x4)
 tran 0.1n 2.2u 0 0.5n
-wrdata slew.dat v(ota_out) v(out) v(src)
+wrdata slew.dat v(ota_out) v(out) v(src) v(inp) v(xota.x3) v(xota.x4)
 .endc
 .end

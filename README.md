@@ -2,6 +2,10 @@
 
 foster-mux is a hard analog macro on IHP SG13G2 through which a power-management chip's housekeeping ADC samples its rail dividers. Four divider taps are selected by a mux of sg13_hv transmission gates, each behind an rppd series resistor, whose 3.3 V drivers make the break between channels with an interlock, and buffered by a recycling folded-cascode OTA (K = 3) in unity gain. An output switch drives the ADC's 2 pF sampling capacitor. A self-biased beta-multiplier reference with a start-up branch biases the OTA, level shifters bring the 1.2 V logic to 3.3 V and are held low while VDDL is absent, and a sequencer in SystemVerilog wakes the channel from EN, connects it after a fixed count of 20 MHz cycles and raises READY once the output has settled. The macro sleeps between conversions.
 
+The signal path is drawn: the OTA core, the multiplexer, the output switch and the bias are gdstk scripts on the kit's PCells, each with zero DRC errors, an LVS match and its own sign-off configuration, and every whole-channel bench simulates them extracted. The level shifters, switch drivers, VDDL detector and the top level are drawn next.
+
+The macro has a second mode, foster-mux-fd, a fully differential track-and-hold for a differential ADC (see The differential variant below). It works on the schematic of its four new blocks at five corners, and none of those blocks is drawn yet.
+
 The topology follows "The Recycling Folded Cascode: A General Enhancement of the Folded Cascode Amplifier" (Assaad and Silva-Martinez, IEEE JSSC 2009), sections II and III.
 
 ```
@@ -21,64 +25,6 @@ IN3 -[rppd]-|TG3|-+                   | RFC OTA |--+-- ota_out --|OUTSW|-- OUT =
 CLK EN RST_N CH[1:0] --> sequencer --> READY
 ```
 
-## Results
-
-The figures below come from one clean-clone run of `bash .ci/run` on commit 0ce93a0 (empty HOME), whose `make test` ran pytest and then `signoff run` on `signoff/foster_mux.toml` and `signoff/ota_core.toml`. The table is copied from that run's `build/signoff/foster_mux/spec/values.csv`. Every bench there simulates the OTA core as its extracted layout (capacitance only) and every other block as its schematic. The sequencer runs as RTL through d_cosim in the whole-channel benches (scan, sequence), and as its synthesised gate-level netlist on the kit's standard-cell SPICE in `pd`, not placed and routed. The model bench simulates its blocks in the same views and compares the model with a transistor wake-up of the channel at each corner.
-
-The drawn core's own configuration, `signoff run signoff/ota_core.toml` in the same run, ended SIGNOFF PASS: zero DRC errors, an LVS match, core_dc_gain met on the extracted core at all five corners, the planted layout fault caught, and `ota_core.area_um2` = 10271 um2 (94.9 by 108.3 um).
-
-| Row | Limit | Worst (corner) | tt |
-|---|---|---|---|
-| wakeup | at most 2 us | 0.6065 us (ss_cold) | 0.581 us |
-| channel_switch | at most 300 ns | 163.5 ns (ss_cold) | 119.5 ns |
-| dc_gain (extracted core) | at least 66 dB | 79.98 dB (ss_hot) | 81.54 dB |
-| phase_margin (extracted core) | at least 60 deg | 64.5 deg (ff_cold) | 69.27 deg |
-| offset_sigma | at most 2.5 mV | 1.914 mV (tt, sigma of 40 samples) | |
-| powerdown_current | at most 200 nA | 67.55 nA (ff_hot) | |
-| active_current | at most 160 uA | 119.1 uA (tt) | 119.1 uA |
-| function_typical | at most 5 mV | 0.1659 mV (tt) | 0.1659 mV |
-| function | at most 5 mV | 0.2722 mV (ff_hot) | 0.1659 mV |
-| ready_settled | at most 1 mV | 0.02175 mV (ss_cold) | 0.01161 mV |
-| bias_startup | at most 1000 ns | 212.6 ns (ss_cold) | 148.9 ns |
-| model_wakeup (model against extracted core) | at most 15% | 3.975% (ss_hot) | 0.8842% |
-| logic_bench | at most 0 | 0 (RTL, no corner) | |
-| logic_reset | at most 0 | 0 (RTL, no corner) | |
-| flow_route | at most 0 | 0 (routed, no corner) | |
-| flow_slack_slow | at least 0 ns | 0.3382 ns (slow Liberty corner) | |
-| flow_slack_fast | at least 0 ns | 0.1125 ns (fast Liberty corner) | |
-| channel_switch_fast (stretch) | at most 150 ns | 163.5 ns (ss_cold) | 119.5 ns |
-| input_noise (stretch) | at most 40 nV/rtHz | 33.12 nV/rtHz (ss_hot) | 26.97 nV/rtHz |
-| sample_hold | at most 1 mV | 0.4532 mV (ff_cold) | 0.1843 mV |
-| sequence_ready | at least 14 | 14 (all five) | 14 |
-| headroom_margin | at least 50 mV | 68.2 mV (ss_cold) | 94.42 mV |
-| dc_gain_swing | at least 66 dB | 70.53 dB (ff_hot) | 76.45 dB |
-| mux_on_resistance | at most 1000 ohm | 681.8 ohm (ss_cold) | |
-| outsw_on_resistance | at most 300 ohm | 282.1 ohm (ss_hot) | 109.5 ohm |
-| level_shift_delay | at most 10 ns | 5.003 ns (ss_hot) | 3.051 ns |
-| level_shift_leakage | at most 14 nA | 1.904 nA (ff_hot) | |
-| latchup_tie_distance | at most 20 um | 17.84 um (drawn core, no corner) | |
-| wide_metal_spacing | at most 0 | 0 (drawn core, no corner) | |
-| break_before_make | at least 0.5 ns | 1.537 ns (ff_cold) | 2.246 ns |
-| stress_excess_scan | at most 50 mV | 365.8 mV (ss_cold), missed | 348.1 mV |
-| stress_excess_pd | at most 50 mV | 0.01315 mV (ss_hot) | 0.007159 mV |
-| supply_ramp_chain | at most 50 mV | 26.14 mV (ff_hot) | 18.54 mV |
-| supply_order_channels | at most 1 | 1 (all five) | 1 |
-| supply_order_current | at most 200 nA | 61.52 nA (ff_hot) | 24.25 nA |
-| wake_overshoot | at most 120 mV | 35.61 mV (ff_cold) | 29.11 mV |
-| switch_dip | at most 120 mV | 92.9 mV (ff_cold) | 61.49 mV |
-| noise_operating_point | at most 0 | 0 (all five) | 0 |
-| model_slew_up (model bench, extracted core) | at least 8.5 V/us | 10.69 V/us (ss_cold) | 16.65 V/us |
-| logic_bench_gl | at most 0 | 0 (synthesised netlist, no corner) | |
-| logic_reset_gl | at most 0 | 0 (synthesised netlist, no corner) | |
-
-Rows of the project's own come from the design budgets and the design review (`doc/design_review.rst`). `signoff run signoff/foster_mux.toml` ended SIGNOFF OPEN, with its spec group open and its faults group passed: stress_excess_scan is missed at every corner and stands on the pending list with its three recorded attempts, and the stretch row channel_switch_fast is missed at ss_cold only. No bench of that run reached its operating point through ngspice's transient fallback (its run logs hold no such note). The datasheet (`doc/datasheet.md`) and its plots were regenerated from the same run by `make datasheet`, and its tables agree with this one.
-
-In the same run `pd` measured the sequencer's own VDDL current: 18.69 uA with the clock running and 26.7 nA with it stopped at tt, and 26.6 uA and 4.70 uA at ff_hot, while idd33_na read 46.5 nA (tt) and 67.5 nA (ff_hot). The logic supply is reported and not bounded. The flow rows come from the `seq_flow` bench, which runs the kit's stock OpenROAD flow on the sequencer with CORNERS = slow fast and a 5% derate; both slacks are hold.
-
-Planted faults in that run: the start-up slip (`tests/faults/startup_threshold_gate.patch`) turned bias_startup from met to missed (1948.6 to 1949 ns over the five corners), the sequencer slip (`tests/faults/reload_when_idle.patch`) failed logic_bench (30 failures), the reference-resistor slip (`tests/faults/reference_resistor_length.patch`) turned model_slew_up from met to missed at every corner (3.66 V/us at ss_cold to 8.40 V/us at ff_hot), and the layout slip (`tests/faults/quad_well_on_vdd.patch`) failed LVS, so all four are caught. The reference-resistor slip was a listed miss until the model bench's slew deck gave each step 1 us to settle: with 400 ns the faulted rise was still ringing at the end of its window and the bench stopped without a figure (see the model note).
-
-That `bash .ci/run` took 26 minutes on 8 cores (20:53 to 21:19 UTC), of which the spec group of `signoff/foster_mux.toml` took 1223 s and its faults 278 s. Records that CI does not make are in the notes: the crossings (`make crossings`, `doc/crossings.md`), the tolerance check (`make reltol`, settle_ns 163.51 ns at reltol 1e-4 against 163.71 ns at 1e-5 at ss_cold, `doc/channel.md`), the offset with 40 seeds at ss_cold and ff_hot (`make offsets` on commit 3f359bf, sigma 1.89 and 1.93 mV, `doc/channel.md`), and the settling of all twelve channel pairs from the model (`make pairs`, `doc/model_pairs.csv`, `doc/model.md`).
-
 ## Ports
 
 | Port | Direction | Domain | Function |
@@ -95,6 +41,19 @@ That `bash .ci/run` took 26 minutes on 8 cores (20:53 to 21:19 UTC), of which th
 
 The sample is held by the output switch. When EN falls, OUT_EN is lowered one cycle before the buffer and bias are shut down, so the ADC's capacitor keeps the last settled value.
 
+## Blocks
+
+| Block | Netlist | Layout | Signed off alone by | Area (um2) |
+|---|---|---|---|---|
+| ota_core | `cells/ota_core.spice` | `layout/ota_core.py` | `signoff/ota_core.toml` (core_dc_gain) | 8288 |
+| mux4 | `cells/mux4.spice` | `layout/mux4.py` | `signoff/mux4.toml` (channel_switch from `channel_step`) | 1495 |
+| outsw | `cells/outsw.spice` | `layout/outsw.py` | `signoff/outsw.toml` (phase_margin from `loop`) | 168 |
+| bias | `cells/bias.spice` | `layout/bias.py` | `signoff/bias.toml` (bias_startup from `startup`) | 3284 |
+| lvlshift (7 copies), seldrv, vddl_det | `cells/*.spice` | not drawn yet | | estimated in the datasheet |
+| sequencer | `rtl/sequencer.sv` | routed by the kit's OpenROAD flow (`seq_flow`) | `signoff/foster_mux.toml` (logic and flow rows) | estimated in the datasheet |
+
+The areas are `BLOCK.area_um2` of each block's own sign-off run, named in the results below. `signoff/foster_mux.toml` lists the seven analog blocks as leaves and gives the four drawn ones their layouts, so its benches simulate those extracted (capacitance only) and the other three as schematics with estimated wire loads; the top level `cells/foster_mux.spice` carries the wire loads of the nets that cross the macro until it is drawn.
+
 ## Tools
 
 The project needs these tools on the machine: ngspice 45 with d_cosim and Icarus's ivlng, Icarus Verilog, Yosys with read_slang, OpenROAD, OpenROAD-flow-scripts under `FLOW_HOME`, KLayout, Python 3.11 with the packages in `requirements.txt`, the IHP SG13G2 PDK under `PDK_ROOT`, and `signoff`, the sign-off command. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`.
@@ -105,9 +64,15 @@ The whole channel at the typical corner, printing its figures:
 
     make channel
 
-The drawn OTA core, `build/gds/ota_core.gds` (part of `make all`):
+The drawn blocks, `build/gds/ota_core.gds`, `mux4.gds`, `outsw.gds` and `bias.gds` (part of `make all`), one script each in `layout/`:
 
     make layout
+
+The crossing corners of the specification's ranges, the tolerance check and 40-seed offsets at ss_cold and ff_hot, recorded outside CI (crossings and channel notes):
+
+    make -j4 crossings
+    make reltol
+    make offsets
 
 The channel-switch settling of every ordered pair of taps at each corner, from the model with the parameters that its bench simulates at that corner (`doc/model_pairs.csv`, outside CI):
 
@@ -118,7 +83,12 @@ The sequencer's gate-level netlist for `pd` and the Icarus benches, `build/gate_
     make gate_level
     make flow
 
-What CI runs (pytest, then `signoff run` on each configuration in `signoff/`, then the pending list):
+The differential variant's sequencer through the same flow (`build/fd_seq_flow`), and its 40-sample offsets at ss_cold and ff_hot, recorded outside CI:
+
+    make fd_flow
+    make fd_offsets
+
+What CI runs (pytest, then `signoff run` on each configuration in `signoff/`, two at a time with the single-ended channel in one lane, then the pending list):
 
     make test
 
@@ -126,17 +96,168 @@ The datasheet's tables and plots (`doc/datasheet.md`), from the runs that `make 
 
     make datasheet
 
+## Results
+
+The figures below come from one clean-clone run of `bash .ci/run` on commit 71ddce1 with an empty HOME (09:05 to 09:34 UTC). Its `make test` built everything, ran pytest (314 passed) and then `signoff run` on each configuration in `signoff/`, two at a time. The run took 28 min 59 s on 8 cores and 208.3 min of CPU time (user 205.0, sys 3.3), which is over the 200 min that CI is held to, so that figure stands on the pending list (`ci_cpu_time`).
+
+| Configuration | Verdict | What it holds |
+|---|---|---|
+| `signoff/foster_mux.toml` | SIGNOFF OPEN | spec 43 of 49 items, the six open ones on the pending list; faults 3 of 3 caught |
+| `signoff/foster_mux_fd.toml` | SIGNOFF OPEN | the differential variant (below): spec 28 of 30 items, the two open ones on the pending list; its fault caught |
+| `signoff/ota_core.toml` | SIGNOFF PASS | DRC, LVS, core_dc_gain 79.4 dB worst, the layout fault caught, 8288 um2 |
+| `signoff/mux4.toml` | SIGNOFF PASS | DRC, LVS, channel_switch 162.3 ns worst (`channel_step`), 1495 um2 |
+| `signoff/outsw.toml` | SIGNOFF PASS | DRC, LVS, phase_margin 64.1 deg worst, 168 um2 |
+| `signoff/bias.toml` | SIGNOFF PASS | DRC, LVS, bias_startup 359.4 ns worst, 3284 um2 |
+
+In `signoff/foster_mux.toml` every bench simulates ota_core, mux4, outsw and bias as their extracted layouts (capacitance only) and lvlshift, seldrv and vddl_det as schematics with estimated wire loads; its own table therefore says "met on the schematic" for every row whose bench holds one of those three, also where the drawn blocks ran extracted. The sequencer runs as RTL through d_cosim in the whole-channel benches (scan, sequence, the model's wake-up), and as its synthesised gate-level netlist on the kit's standard-cell SPICE in `pd`. The model rows compare the model with a transistor wake-up of that channel at each corner. `offset` simulates the signal path alone, all four drawn blocks extracted, so its row reads met; its samples are drawn on that smaller netlist, so the figure differs from the 1.906 mV of the whole channel in earlier runs. The table is copied from the run's `build/signoff/foster_mux/spec/values.csv`.
+
+| Row | Limit | Worst (corner) | tt |
+|---|---|---|---|
+| wakeup | at most 2 us | 0.5932 us (ss_cold) | 0.5805 us |
+| channel_switch | at most 300 ns | 163.5 ns (ss_cold) | 117.1 ns |
+| dc_gain | at least 66 dB | 79.44 dB (ff_hot) | 81.66 dB |
+| phase_margin | at least 60 deg | 63.92 deg (ff_cold) | 68.97 deg |
+| offset_sigma | at most 2.5 mV | 1.581 mV (tt, sigma of 40 samples) | |
+| powerdown_current | at most 200 nA | 120.5 nA (ff_hot) | |
+| active_current | at most 160 uA | 120.4 uA (tt) | 120.4 uA |
+| function_typical | at most 5 mV | 0.1648 mV (tt) | 0.1648 mV |
+| function | at most 5 mV | 0.2832 mV (ff_hot) | 0.1648 mV |
+| ready_settled | at most 1 mV | 0.02111 mV (ss_cold) | 0.01274 mV |
+| bias_startup | at most 1000 ns | 392.9 ns (ss_cold) | 249.8 ns |
+| model_wakeup (model against transistors) | at most 15% | 1.115% (ss_cold) | 0.1597% |
+| logic_bench, logic_reset | at most 0 | 0 (RTL, no corner) | |
+| flow_route | at most 0 | 0 (routed, no corner) | |
+| flow_slack_slow | at least 0 ns | 0.3364 ns (slow Liberty corner) | |
+| flow_slack_fast | at least 0 ns | 0.1124 ns (fast Liberty corner) | |
+| channel_switch_fast (stretch) | at most 150 ns | 163.5 ns (ss_cold), missed | 117.1 ns |
+| input_noise (stretch) | at most 40 nV/rtHz | 33.2 nV/rtHz (ss_hot) | 26.98 nV/rtHz |
+| sample_hold | at most 1 mV | 0.3069 mV (ss_hot) | 0.1971 mV |
+| sequence_ready | at least 14 | 14 (all five) | 14 |
+| headroom_margin | at least 50 mV | 67.42 mV (ss_cold) | 98.71 mV |
+| dc_gain_swing | at least 66 dB | 70.6 dB (ff_hot) | 76.46 dB |
+| mux_on_resistance | at most 1000 ohm | 820 ohm (ss_cold) | |
+| outsw_on_resistance | at most 300 ohm | 282.1 ohm (ss_hot) | 109.5 ohm |
+| level_shift_delay | at most 10 ns | 5.02 ns (ss_hot) | 3.053 ns |
+| level_shift_leakage | at most 14 nA | 1.904 nA (ff_hot) | |
+| latchup_tie_distance | at most 20 um | 17.84 um (drawn blocks, no corner) | |
+| wide_metal_spacing | at most 0 | 0 (drawn blocks, no corner) | |
+| mux_off_leakage | at most 8000 pA | 293.6 pA (ff_hot) | 0.2403 pA |
+| break_before_make | at least 0.5 ns | 1.55 ns (ff_cold) | 2.302 ns |
+| stress_excess_scan | at most 50 mV | 328.4 mV (ff_cold), missed, out of reach | 287.9 mV |
+| stress_excess_pd | at most 50 mV | 0.01329 mV (ss_hot) | 0.007274 mV |
+| stress_static_scan | at most 50 mV | 38.09 mV (ss_hot) | 11.77 mV |
+| stress_static_pd | at most 50 mV | 0.0129 mV (ss_hot) | 0.007099 mV |
+| stress_static_powerseq | at most 50 mV | 146.5 mV (ff_cold), missed | 131.3 mV |
+| stress_excess_powerseq | at most 50 mV | 305 mV (ss_cold), missed | 287.6 mV |
+| stress_excess_ramp | at most 50 mV | 77.39 mV (ss_cold), missed | 55.5 mV |
+| node_beyond_rail_powerseq | at most 50 mV | 309.2 mV (ss_cold), missed | 287.6 mV |
+| node_beyond_rail_ramp | at most 50 mV | 143.1 mV (ss_cold), missed | 75.5 mV |
+| active_function | at most 1 mV | 0.2 mV (ff_hot) | 0.1 mV |
+| supply_ramp_chain | at most 50 mV | 21.01 mV (ff_hot) | 17.98 mV |
+| supply_order_channels | at most 1 | 1 (all five) | 1 |
+| supply_order_current | at most 200 nA | 123 nA (ff_hot) | 81.2 nA |
+| wake_overshoot | at most 120 mV | 46.39 mV (ss_cold) | 29.7 mV |
+| switch_dip | at most 120 mV | 86 mV (ff_cold) | 59.15 mV |
+| noise_operating_point | at most 0 | 0 (all five) | 0 |
+| model_settle_error (model against transistors) | at most 15% | 11.3% (ff_hot) | 0.7638% |
+| model_slew_up (the model's block decks) | at least 8.5 V/us | 10.74 V/us (ss_cold) | 16.68 V/us |
+| logic_bench_gl, logic_reset_gl | at most 0 | 0 (synthesised netlist, no corner) | |
+
+The rows after flow_slack_fast are the project's own, from the design budgets and the design review (`doc/design_review.rst`). The open items are all rows of the project's own and stand on the pending list with their reasons: stress_excess_scan is printed unmet as out of reach, with its three recorded attempts in `doc/records/`; the power-sequence and ramp rows are missed by dynamic kicks at the enable edges and, for stress_static_powerseq, by the level shifters' latch node while VDDL collapses (switches note); channel_switch_fast is a stretch row. No bench of the run reached its operating point through ngspice's transient fallback.
+
+In the same run `pd` measured the sequencer's own VDDL current: 19.7 uA with the clock running and 27.4 nA with it stopped at tt, and 27.9 uA and 4.82 uA at ff_hot, while idd33_na read 94.4 nA (tt) and 120.5 nA (ff_hot). The logic supply is reported and not bounded. The flow rows come from the `seq_flow` bench, which runs the kit's stock OpenROAD flow on the sequencer with CORNERS = slow fast and a 5% derate.
+
+Planted faults, all caught in that run: the start-up slip (`tests/faults/startup_threshold_gate.patch`, rebuilt into the drawn bias) fails bias_startup, the reference-resistor slip (`tests/faults/reference_resistor_length.patch`, R1 twice as long) fails model_slew_up, the sequencer slip (`tests/faults/reload_when_idle.patch`) fails logic_bench, and the layout slip (`tests/faults/quad_well_on_vdd.patch`) fails LVS of the core. The faults group of `signoff/foster_mux.toml` took 95 s.
+
+The datasheet (`doc/datasheet.md`) and its plots were regenerated from this run's folders by `python3 -m foster_mux.plots` and `python3 -m foster_mux.datasheet` (what `make datasheet` runs), with the multiplexer's own figures from its `mux_char` bench. Records that CI does not make are in the notes: the crossings (`make crossings`, crossings note), the tolerance check (`make reltol`, channel note, made on commit ada86d7 and not rerun), the 40-seed offsets at ss_cold and ff_hot (`make offsets`, channel note, made on commit 3f359bf and not rerun), and the channel-switch pairs from the model (`make pairs`, model note).
+
+## The differential variant
+
+foster-mux-fd serves a differential ADC. It samples one of four differential inputs (INP0 to INP3 against INN0 to INN3, each pin behind 10 kohm, differences of -1.2 to +1.2 V) and holds their difference on OUTP and OUTN, around the ADC's common mode VCM (1.08 to 1.12 V), into 2 pF a side. It is a flip-around track-and-hold with autozero around a fully differential recycling folded cascode. In track each side's 0.5 pF Cs follows its input while the OTA, a follower on each side, stores its own offset on the bottom plates. In hold Cs is flipped around the OTA, so the held difference is the sampled one. A continuous-time CMFB holds the output common mode at VCM in both phases, and the outputs are shorted together in the first cycle of every track, so they meet at VCM at once.
+
+```
+INPk -[rppd]-|TG|-- mux_p --|SI|-- top_p --||Cs||-- xp --+------ INN  fd_ota_core  OUTP -- otp --|OUTSW|-- OUTP ==> 2 pF
+(mux4, P side)               top_p --|FLIP|-- otp         +-|AZ|-- otp          |EQ|           |
+INNk -[rppd]-|TG|-- mux_n --|SI|-- top_n --||Cs||-- xn ------ INP               OUTN -- otn --|OUTSW|-- OUTN ==> 2 pF
+                                                 fd_cmfb senses (otp + otn) / 2 against VCM and drives CMC
+seldrv drives both muxes; phdrv makes SI, AZ, FLIP and TIE from TRACK and PH_EN; bias, vddl_det and ten lvlshift copies
+CLK RST_N EN CH[1:0] SAMPLE --> fd_sequencer --> READY
+```
+
+| Port | Direction | Domain | Function |
+|---|---|---|---|
+| INP0 to INP3, INN0 to INN3 | analog input | 0.5 to 1.7 V | four differential inputs, 10 kohm source a pin |
+| OUTP, OUTN | analog output | VCM +/- 0.6 V | to the ADC's two 2 pF sampling capacitors |
+| VCM | analog input | 1.08 to 1.12 V | the ADC's common mode, a reference for the CMFB only |
+| SAMPLE | input | VDDL | each registered rising edge starts a new track and hold on the present channel |
+| CLK, RST_N, EN, CH[1:0], READY, VDD33, VDDL, VSS | | | as in the single-ended macro; READY rises once the held difference lies within 1 mV of its final value |
+
+| Block | Netlist | Note |
+|---|---|---|
+| fd_ota_core, fd_cmfb, fd_sample | `cells/fd_*.spice` | signal path note (`doc/fd_signal_path.md`) |
+| phdrv | `cells/phdrv.spice` | phdrv note |
+| fd_sequencer | `rtl/fd_sequencer.sv` on the shared core of `rtl/sequencer.sv` | sequencer note, section Differential mode |
+| top level | `cells/foster_mux_fd.spice` | variant note (`doc/fd.md`), with two mux4, two outsw and the single-ended bias, seldrv, vddl_det and lvlshift |
+
+### Results of the variant
+
+Every figure below comes from `signoff run signoff/foster_mux_fd.toml` in the clean-clone CI run of commit 71ddce1 described under Results, copied from its `build/signoff/foster_mux_fd/spec/values.csv`. The View column names the circuit that the row's bench simulated, as the run's cell netlists give it:
+
+- whole: the analog blocks of the variant, with bias, mux4 and outsw extracted and fd_ota_core, fd_cmfb, fd_sample, phdrv, lvlshift, seldrv and vddl_det as schematics with estimated wire loads. `fd_scan` adds the sequencer as RTL in d_cosim, and `fd_droop`, `fd_active` and `fd_pd` drive its outputs from kit buffers.
+- signal path: bias, mux4 and outsw extracted with fd_ota_core, fd_cmfb and fd_sample as schematics.
+- core: the bias and outsw extracted with fd_ota_core and fd_cmfb as schematics.
+- phases: phdrv behind two level shifters, loaded by fd_sample, all schematics.
+
+signoff's status reads "met on the schematic" wherever a bench holds a schematic block. The rows after flow_slack_fast are the project's own.
+
+| Row | Limit | Worst (corner) | tt | View | Status |
+|---|---|---|---|---|---|
+| wakeup | at most 2 us | 1.072 us (ss_cold) | 1.029 us | whole | met on the schematic |
+| channel_switch | at most 300 ns | 256.7 ns (ss_cold) | 211.2 ns | whole | met on the schematic |
+| dc_gain | at least 66 dB | 85.46 dB (ff_hot) | 87.37 dB | core | met on the schematic |
+| phase_margin | at least 60 deg | 68.89 deg (ff_hot) | 72.37 deg | signal path | met on the schematic |
+| cm_phase_margin | at least 60 deg | 64.85 deg (ff_cold) | 66.77 deg | signal path | met on the schematic |
+| offset_sigma | at most 2.5 mV | 0.06379 mV (tt, sigma of 40 samples) |  | signal path | met on the schematic |
+| powerdown_current | at most 200 nA | 129.8 nA (ff_hot) |  | whole | met on the schematic |
+| active_current | at most 160 uA | 138.7 uA (tt) |  | whole | met on the schematic |
+| function_typical | at most 5 mV | 0.2314 mV (tt) |  | whole | met on the schematic |
+| function | at most 5 mV | 0.4142 mV (ss_hot) | 0.2314 mV | whole | met on the schematic |
+| ready_settled | at most 1 mV | 0.06452 mV (ss_cold) | 0.00281 mV | whole | met on the schematic |
+| model_wakeup | at most 15 % | no bench yet |  |  | open (pending) |
+| logic_bench | at most 0 | 0 |  | RTL and gate level, Icarus | met |
+| logic_reset | at most 0 | 0 |  | RTL and gate level, Icarus | met |
+| flow_route | at most 0 | 0 |  | routed, slow and fast Liberty | met |
+| flow_slack_slow | at least 0 ns | 0.3376 ns (slow Liberty corner) |  | routed, slow and fast Liberty | met |
+| flow_slack_fast | at least 0 ns | 0.1107 ns (fast Liberty corner) |  | routed, slow and fast Liberty | met |
+| channel_switch_fast (stretch) | at most 150 ns | 256.7 ns (ss_cold) | 211.2 ns | whole | missed on the schematic (stretch) |
+| input_noise (stretch) | at most 40 nV/rtHz | 37.79 nV/rtHz (ss_hot) | 30.84 nV/rtHz | signal path | met on the schematic (stretch) |
+| held_common_mode | at most 10 mV | 6.763 mV (ff_hot) | 1.816 mV | whole | met on the schematic |
+| hold_droop | at most 0.5 mV | 0.0028 mV (ss_hot) | 0.0016 mV | whole | met on the schematic |
+| function_vcm_high | at most 5 mV | 0.2918 mV (ss_hot) | 0.1271 mV | whole | met on the schematic |
+| active_function | at most 1 mV | 0.0865 mV (tt) |  | whole | met on the schematic |
+| stress_excess_scan | at most 50 mV | 360.8 mV (ff_cold) | 334 mV | whole | missed on the schematic (pending) |
+| stress_static_scan | at most 50 mV | 38.07 mV (ss_hot) | 13.08 mV | whole | met on the schematic |
+| stress_excess_pd | at most 50 mV | 0.08175 mV (ss_hot) | 0.03867 mV | whole | met on the schematic |
+| stress_static_pd | at most 50 mV | 0.07961 mV (ss_hot) | 0.03771 mV | whole | met on the schematic |
+| fd_logic_bench_gl | at most 0 | 0 |  | RTL and gate level, Icarus | met |
+| fd_logic_reset_gl | at most 0 | 0 |  | RTL and gate level, Icarus | met |
+| phase_gap | at least 0.5 ns | 0.832 ns (ff_cold) | 1.226 ns | phases | met on the schematic |
+| phdrv_stress_static | at most 50 mV | 0.02218 mV (ss_hot) | 0.01166 mV | phases | met on the schematic |
+| fd_headroom_margin | at least 50 mV | 60.2 mV (ss_cold) | 95.95 mV | core | met on the schematic |
+
+The configuration ends SIGNOFF OPEN. Its two open rows stand on the pending list: model_wakeup has no bench, because the model of the variant is not written yet, and stress_excess_scan is missed by the same kicks at the 3.3 V logic edges as the single-ended row, here worst in phdrv. channel_switch_fast is a stretch row and is missed at every corner, since each step holds a two-cycle track and a hold that slews up to 0.6 V a side. The planted CMFB slip (`tests/faults/cmfb_one_side_sense.patch`, the sense of one output only) was caught by fd_headroom_margin. No figure comes from an extracted layout of the new blocks, which are drawn in a later step, and the 40-sample offsets at ss_cold and ff_hot (`make fd_offsets`, variant note) were recorded outside CI on an earlier working tree. The variant note (`doc/fd.md`) describes the top level, the benches and the faults found on the way.
+
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| `layout/` | the gdstk script that draws the OTA core from the kit's PCells, and the script that renders its picture |
-| `cells/` | one hand-written SPICE subcircuit a block, the sequencer's d_cosim wrapper, and the top level `foster_mux.spice` |
-| `rtl/` | the sequencer and its testbench |
-| `flow/` | the sequencer's OpenROAD flow configuration, its SDC and the `seq_flow` script |
-| `benches/` | ngspice decks, and in `benches/model/` the decks that only the model bench runs |
+| `layout/` | one gdstk script a drawn block on the kit's PCells, the primitives they share (`draw.py`), and the script that renders a picture |
+| `cells/` | one hand-written SPICE subcircuit a block, the sequencers' d_cosim wrappers, and the top levels `foster_mux.spice` and `foster_mux_fd.spice` |
+| `rtl/` | the sequencer with its differential mode, and the testbenches of both modes |
+| `flow/` | the sequencer's OpenROAD flow configuration, its SDC and the script that `seq_flow` and `fd_seq_flow` run |
+| `benches/` | ngspice decks, and in `benches/model/` the decks that only the model's benches run |
 | `foster_mux/` | Python: gm/ID tables, settling and stress measurements, the model and its bench, logic runner, gate-level netlist, datasheet tables, plots and area estimate |
-| `signoff/` | the configuration, the locked limits copy and the pending list |
-| `crossings/` | configurations for the records outside CI: the crossing corners (`make crossings`), the tolerance check (`make reltol`) and the model's parameters alone (`make pairs`) |
-| `tests/` | pytest for the Python |
-| `doc/` | design notes, the design review table, and the datasheet with its plots |
+| `signoff/` | the configurations, the locked limits copies and the pending list |
+| `crossings/` | configurations for the records outside CI: the crossing corners (`make crossings`) and the tolerance check (`make reltol`) |
+| `tests/` | pytest for the Python, its own inputs in `tests/cases/`, the record of a run in `tests/fixtures/`, and the planted faults in `tests/faults/` |
+| `doc/` | design notes, the design review table, the records of attempts on unmet rows, and the datasheet with its plots and the blocks' pictures |

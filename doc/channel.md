@@ -2,20 +2,20 @@
 
 The top level `cells/foster_mux.spice` wires the blocks in three layers. `foster_mux_blocks` holds the seven level shifters, the bias, mux4, ota_core and outsw, with one VDD33 pin for each group so that the power-down bench can measure them apart. `foster_mux_analog` ties those pins to VDD33. `foster_mux` adds the sequencer, which runs the RTL in d_cosim behind the kit's sg13g2_buf_1 cells. The feedback is taken at ota_out, ahead of the output switch, so the switch resistance carries no DC error.
 
-Wire loads (cparasitic) are placed on mux_out, ota_out, OUT, the three bias nets and the 3.3 V enables, which cross the macro.
+Wire loads (cparasitic) are placed on the top-level nets that cross the macro: mux_out, ota_out, OUT, the three bias nets, the 3.3 V enables and HOLD, the IN0 to IN3 routes from the pins to mux4 (20 fF each), the gate lines g0 to gb3 from seldrv to mux4 (12 fF) and the shifter outputs sel0_33 to sel3_33 (8 fF), at about 0.2 fF/um of Metal2 over the lengths of the planned floorplan. They stay until the top level is drawn. The drawn blocks (ota_core, mux4, outsw, bias) carry none of their own, since their extraction does. The quad's well junction to the substrate, which the capacitance-only extraction leaves out, is added on ota_core's tail by its flattened name (76.4 fF, see the outsw note).
 
 ## Benches
 
 | Bench | Circuit | Notes |
 |---|---|---|
-| scan | `foster_mux` with the sequencer, 2 pF cap_cmim, 10 kohm sources at 1.0, 0.5, 1.7 and 1.3 V | supplies ramp from 0 V in 100 ns and the record starts at 200 ns, EN at 525 ns with CH = 1, CH = 0 written at cycle 3 of wake-up, then 0 to 1, 1 to 2, 2 to 1 and 1 to 3 a microsecond apart, EN low at 7.525 us |
-| active, offset | `foster_mux_analog` with its controls held by kit buffers (`benches/channel.inc`, `benches/wake.inc`) | supplies ramp from 0 V, the channel wakes in the sequencer's order |
-| noise | the same channel at DC (`benches/awake.inc`) | one point at 100 kHz |
+| scan | `foster_mux` with the sequencer, 2 pF cap_cmim, 10 kohm sources at 1.0, 0.5, 1.7 and 1.3 V | supplies ramp from 0 V in 100 ns and the record starts at 200 ns, EN at 525 ns with CH = 1, CH = 0 registered at cycle 7 of wake-up (after the buffer starts on channel 1 and before connect, so the settle counter's reload runs on transistors), then 0 to 1, 1 to 2, 2 to 1 and 1 to 3 a microsecond apart, EN low at 7.525 us |
+| active, offset | `foster_mux_analog` with its controls held by kit buffers (`benches/channel.inc`, `benches/wake.inc`) | supplies ramp from 0 V, the channel wakes in the sequencer's order with OUT_EN from its own source two cycles after SEL0; `active` also prints OUT's error against IN0 over the microsecond of its current |
+| noise | the signal path at DC: source, mux4 with its gates on the rails of a selected channel, bias, OTA, outsw and 2 pF | one point at 100 kHz |
 | pd | gate-level sequencer (`sequencer_gl`) and `foster_mux_blocks`, EN low | VDD33 split per block, VDDL with the clock running and stopped |
 
-`foster_mux/scan.py` finds every event in the waveform itself: the EN edges, the CH writes and the clock edge that registers each write. Wake-up is timed from the EN pin to the last exit from a 1 mV band around the value reached before the next write. Each switch is timed from the registering edge. The error at READY is taken against the source voltage of the channel that CH selects at that instant, and against the settled output of that segment. The held sample is OUT 0.5 us after EN falls, against OUT at the falling edge of EN.
+`foster_mux/scan.py` finds every event in the waveform itself: the EN edges, the CH writes and the clock edge that registers each write. Wake-up is timed from the EN pin to the last exit from a 1 mV band around the value reached before the next write. Each switch is timed from the registering edge. The function error is taken at READY against the source voltage of the channel that CH selects at that instant. The READY error is the worst distance of OUT from the settled output of its segment over the whole stretch from READY to the end of the segment, since a conversion may start at any time while READY is high. The held sample is OUT 0.5 us after EN falls, against OUT at the falling edge of EN.
 
-`foster_mux/stress.py` flattens the deck's netlist and reads every node of the transient from its raw file. It prints the count of HV devices with more than 3.3 V between gate and any other terminal, or from drain to source, and the worst such voltage.
+`foster_mux/stress.py` flattens the deck's netlist and reads every node of the transient from its raw file. It prints the count of HV devices with more than 3.3 V between gate and any other terminal, or from drain to source, and the worst such voltage; the worst voltage between any two terminals less VDD33 at that instant (`overstress_excess_mv`); the worst such excess that lasts 10 ns or more (`overstress_static_mv`); and the worst node inside a block below VSS or above the higher supply (`node_beyond_rail_mv`). `scan`, `pd`, `powerseq` and `ramp` run it.
 
 ## Tolerance
 
@@ -33,7 +33,7 @@ The settling figures agree within 0.2%, inside the 2% that the tolerance check a
 
 ## Offset at the corners
 
-`make offsets` ran `offset` with 40 fixed-seed mismatch samples at ss_cold and at ff_hot, outside CI (schematic, with the extracted ota_core). The row `offset_sigma` itself is judged at 27 C, where the specification sets it. The first record was made on commit 571c436; after the capacitors of the bias start-up chain it was made again on commit 3f359bf, in a clean clone.
+`make offsets` ran `offset` with 40 fixed-seed mismatch samples at ss_cold and at ff_hot, outside CI (schematic, with the extracted ota_core). Since commit c345af3 the `offset` deck holds the signal path alone, bias, mux4, ota_core and outsw with the top level's wire loads, with the shifter outputs and gate lines driven by sources at the times of the wake. The level shifters, the detector and the switch drivers, which carry no offset to OUT, are left out, so a sample takes about 6 s at tt (five samples, working tree of 22e78f9). The draws of the samples change with the netlist, so the records below were made with the whole channel and were not made again. The row `offset_sigma` itself is judged at 27 C, where the specification sets it. The first record was made on commit 571c436; after the capacitors of the bias start-up chain it was made again on commit 3f359bf, in a clean clone.
 
 | Corner | sigma of offset_mv, 3f359bf | lowest, highest sample, 3f359bf | sigma of offset_mv, 571c436 | lowest, highest sample, 571c436 |
 |---|---|---|---|---|
@@ -45,6 +45,6 @@ Both stay under the 2.5 mV limit, so the mirror and quad budget holds at both en
 ## Design failures
 
 - **Operating points of the asleep circuit.** With every switch open, OUT and mux_out are held only by junction leakage. The pd bench failed its operating point with 1.7 V on every input (it passed at 1.5 V and failed at 1.3 and 1.6 V), and 8 of the 40 offset samples failed theirs. The pd and scan decks now set OUT to 0 V with `.ic` and give every node 1e13 ohm (rshunt), well under 0.1 nA in all. The channel benches instead ramp the supplies from 0 V, which made every offset sample converge.
-- **Awake operating point of the channel.** The DC solution of the whole channel fails at tt and ff_cold, both directly and in ngspice's transient fallback, which the level shifters' latches and the cold lv models of their input stages make hard. A fallback from a deck whose sources start at 0 V left VDDL at 0 V, and the ss_hot noise figure read 233819 nV/rtHz. The noise bench now takes DC sources only (`benches/awake.inc`) and uses `noopiter` with rshunt of 1e12 ohm, which converges at four corners. ff_cold is on the pending list.
+- **Awake operating point of the channel.** The DC solution of the whole channel fails at tt and ff_cold, both directly and in ngspice's transient fallback, which the level shifters' latches and the cold lv models of their input stages make hard. A fallback from a deck whose sources start at 0 V left VDDL at 0 V, and the ss_hot noise figure read 233819 nV/rtHz. The noise bench then took DC sources only, nodesets of the awake state one node a line, `noopiter` and rshunt of 1e11 ohm, which converged at all five corners. With the VDDL detector's 48-device chain, the seldrv stack keepers and the bias's new VCN branch, the same deck failed at ss_cold even in the fallback (`signoff sim signoff/foster_mux.toml noise --corner ss_cold`, with the detector's taps added to the nodesets). A swap of cells in that deck put the failure on the new bias together with the other changes: the old bias reached a point through the fallback. The bench now holds the signal path alone, with the gates of mux4 and outsw on the rails of a selected channel, as the model's noise deck had done since the model landed and read the same density as the whole channel at all five corners. It converges without the fallback at every corner, and the model bench now runs this deck for its noise parameter.
 - **Start-up stack kicked far below ground.** `stress.py` first printed 14 to 17 V on the bias start-up device MU0 in scan. Its floating stack was kicked to -10 V at each wake. The bias note has the fix.
 - **Measures printed as figures.** Every `meas` result is printed as `name = value`, and signoff takes each one as a figure. Measures in amperes are named with an `_a` suffix, so that no raw current is read as a figure in microamperes.

@@ -63,6 +63,22 @@ Offset over 40 fixed seeds at tt (`signoff sim ... offset --corner tt --samples 
 
 In `scan` (schematic, whole channel with the sequencer) the channel gave, at ss_cold, wakeup 0.617 us, channel_switch 227.4 ns, error 0.12 mV, ready_error 0.010 mV and sample_hold 0.41 mV, and at ff_hot wakeup 0.605 us, channel_switch 148.1 ns, error 0.27 mV, ready_error 0.004 mV and sample_hold 0.09 mV. Before this change the ss_cold figures were 0.797 us and 200.6 ns. `active` at tt reads 119.0 uA and `pd` at ff_hot 11.16 nA (3.27 nA for the OTA).
 
+## Drawn core
+
+The core is drawn by `layout/ota_core.py` (see the layout note), with Cc and Cz over the NMOS rows and the quad clear of them. `signoff run signoff/ota_core.toml` on commit e7a5a94 ended SIGNOFF PASS with `ota_core.area_um2` = 8196.7 um2 (75.7 um by 108.3 um, against 10271 um2 with the capacitors beside the devices), 654.3 fF of extracted wiring and `core_dc_gain` at least 79.98 dB (ss_hot). The benches of the core now add the quad's well junction on tail, 76.4 fF, which the capacitance-only extraction leaves out.
+
+Extracted core, other blocks as schematics, from `signoff sim signoff/foster_mux.toml gain` and `... loop` at each corner on commit e7a5a94:
+
+| Corner | dc_gain_db at 0.5 / 1.0 / 1.7 V | phase_margin_deg | gain_margin_db | unity_mhz |
+|---|---|---|---|---|
+| tt | 76.45 / 81.54 / 83.25 | 69.08 | 16.11 | 17.84 |
+| ss_cold | 78.04 / 82.17 / 83.76 | 71.41 | 16.54 | 14.71 |
+| ss_hot | 72.99 / 79.98 / 81.50 | 72.48 | 17.77 | 13.62 |
+| ff_cold | 76.22 / 81.43 / 83.34 | 64.27 | 14.33 | 23.28 |
+| ff_hot | 70.53 / 79.99 / 81.99 | 65.60 | 15.43 | 21.30 |
+
+dc_gain, dc_gain_swing and phase_margin are met at every corner. The well junction moved the phase margin by +0.04 deg at ff_cold and +0.02 deg at tt, and left the DC gain unchanged.
+
 ## Design failures
 
 - **Phase margin 57 degrees at tt with Cc = 1.5 pF.** With INP driven through the mux instead of an ideal source, the signal coupled through the quad cost 10 degrees. We shortened the quad to L = 0.6 um, returned the mirrors to gm/ID 12 and raised Cc to 2.5 pF. This held until the headroom repair below.

@@ -1,6 +1,6 @@
 # Sequencer
 
-The sequencer wakes the channel from EN, enables the OTA, connects the selected input and raises READY once the output has settled. It is plain synthesisable SystemVerilog (`rtl/sequencer.sv`, 28 flops, which Yosys recodes to 29) clocked at 20 MHz from VDDL. Every output is registered except READY, which is also gated by the raw CH input. In ngspice the same RTL runs through d_cosim under Icarus (`cells/sequencer.spice`), except in `pd`, which runs the synthesised netlist on the kit's standard-cell SPICE so that the sequencer draws its own supply current.
+The sequencer wakes the channel from EN, enables the OTA, connects the selected input and raises READY once the output has settled. It is plain synthesisable SystemVerilog clocked at 20 MHz from VDDL. `rtl/sequencer.sv` holds the core `sequencer_core`, which the differential variant shares through its DIFFERENTIAL parameter (see Differential mode), and the single-ended top `sequencer`. That top ties SAMPLE low and leaves TRACK and PH_EN open, so synthesis keeps the single-ended logic alone (28 flops, which Yosys recodes to 29). Every output is registered except READY, which is also gated by the raw CH input. In ngspice the same RTL runs through d_cosim under Icarus (`cells/sequencer.spice`), except in `pd`, which runs the synthesised netlist on the kit's standard-cell SPICE so that the sequencer draws its own supply current.
 
 ## Ports
 
@@ -52,7 +52,7 @@ Two details protect the ADC controller:
 - READY is forced low combinationally while ch differs from the registered code. A controller that writes CH at one edge and samples READY at the next will always see it low.
 - On sleep, out_en falls one cycle before the buffer and bias are switched off, so the output switch opens while the OTA still drives the sampling capacitor.
 
-Reset clears every register and output. It is not counted as a sleep, so a wake can follow three edges after reset is released.
+Reset clears every register and output and counts as a sleep: it loads the minimum-sleep counter, so bias_en stays low for at least 8 cycles from the reset, as it does after EN falls. Before this, a reset during wake-up let bias_en rise again four edges after the reset, so the bias start-up was not re-armed for its full sleep (the one-cycle-sleep case of the bias note).
 
 ## Registers
 
@@ -66,6 +66,8 @@ Reset clears every register and output. It is not counted as a sleep, so a wake 
 | channel | 2 | registered channel code |
 | ready_q, bias_en, ota_en, sel, out_en | 8 | registered outputs |
 
+The differential mode adds sample_q (1 bit, the registered SAMPLE), span (7 bits, track or hold cycles still to run), track and ph_en.
+
 ## Testbench
 
 `rtl/seq_bench.sv` is self-checking. `python3 -m foster_mux.logic bench` compiles it with the RTL into `build/rtl/`, runs it with `vvp` and prints `failures` and `checks`. It then does the same with the gate-level netlist (`build/gate_level/sequencer.v`) and the kit's Verilog cell models in place of the RTL, and prints `failures_gl` and `checks_gl`. `python3 -m foster_mux.logic reset` runs the reset cases alone on both and prints `unknown_outputs` and `unknown_outputs_gl`. Either command exits non-zero when compiling or running fails, when the netlist is missing, or when a figure is not printed.
@@ -76,6 +78,9 @@ The stimulus writes inputs 2 ns after a clock edge, as a controller flop would, 
 - sleep after READY with a new wake request during the minimum sleep
 - en low for exactly one cycle
 - sleep before the OTA is on, at the connect edge, and in the cycle after a channel change
+- en high for exactly one cycle, which wakes for two cycles and then sleeps
+- a reset at every cycle of the wake, from cycle 0 to two cycles after READY, with en held high, followed by the wake that the reset must delay by the minimum sleep
+- en rising at eight phases of the clock period, each checked cycle by cycle from the write to READY
 - reset with unknown inputs, and an asynchronous reset while READY is high
 
 A monitor runs beside every case and checks these properties:
@@ -85,12 +90,12 @@ A monitor runs beside every case and checks these properties:
 - at most one sel is high, and sel always matches the registered code
 - ota_en and sel are never high before cycle 6, out_en never before cycle 8, and ota_en is high exactly while one sel is high
 - on sleep out_en falls with READY, and sel, ota_en and bias_en fall exactly one cycle later
-- bias_en stays low for at least 8 cycles after any sleep
+- bias_en stays low for at least 8 cycles after any sleep, a reset included
 - no output is ever unknown after reset is first asserted
 
 Ten slips were planted in copies of the first RTL, which still had a dead cycle on each channel change (early READY, short reload, ungated READY, no break-before-make, short minimum sleep, early connect, early OTA, an unreset register, everything falling with out_en, a frozen counter). Each gave failures above zero, and the unreset register also gave unknown outputs. Four of them are kept as tests in `tests/test_logic.py`, with two slips of the present sequence: sel taken from the registered code (one cycle late on a change) and sel raised at connect instead of with ota_en.
 
-The planted logic fault of the sign-off configuration, `tests/faults/reload_when_idle.patch`, reloads the settle counter on a channel change only when it has already run out. A change late in wake-up then keeps the short remainder of the wake count, READY rises early, and `seq_bench` reported 30 failures on it.
+The planted logic fault of the sign-off configuration, `tests/faults/reload_when_idle.patch`, reloads the settle counter on a channel change only when it has already run out. A change late in wake-up then keeps the short remainder of the wake count, READY rises early, and `seq_bench` reported 30 failures on it. The patch was carried over to the shared core unchanged in effect: `seq_bench` still reports 30 failures on it, and `fd_seq_bench` 80.
 
 ## Gate-level netlist
 
@@ -106,7 +111,7 @@ The flow's hold buffers and resized cells are not in it.
 
 Yosys maps the RTL to 137 cells, 29 of them sg13g2_dfrbpq_1, and the script adds 22 buffers. Both Icarus benches pass on it: `seq_bench` gives failures_gl = 0 over 24737 checks and `seq_reset` gives unknown_outputs_gl = 0 (`signoff sim signoff/foster_mux.toml seq_bench` and `seq_reset` on commit 67f4c9f).
 
-`pd` runs `sequencer_gl` in place of the d_cosim wrapper. The clock runs until 2 us and then stops low, so the logic supply is measured both ways, from 1.5 to 2 us with the clock running and from 2.5 to 3 us with it stopped. `iddl_na` and `iddl_stopped_na` are the whole of VDDL, with the level-shifter inputs and vddl_det. `seq_na` and `seq_stopped_na` are the sequencer alone, on an ammeter of its own. `python3 -m foster_mux.gate_level leakage` sums the Liberty cell leakage (cell_leakage_power, the average over states) of every cell of `sequencer_gl` and divides it by the library's voltage.
+`pd` runs `sequencer_gl` in place of the d_cosim wrapper. The clock runs for 15 cycles, until 0.75 us, and then stops low, so the logic supply is measured both ways, from 0.5 to 0.75 us with the clock running and from 1.5 to 2 us with it stopped. `iddl_na` and `iddl_stopped_na` are the whole of VDDL, with the level-shifter inputs and vddl_det. `seq_na` and `seq_stopped_na` are the sequencer alone, on an ammeter of its own. `python3 -m foster_mux.gate_level leakage` sums the Liberty cell leakage (cell_leakage_power, the average over states) of every cell of `sequencer_gl` and divides it by the library's voltage.
 
 Results of `signoff sim signoff/foster_mux.toml pd` at tt and at ff_hot on commit 82ffc43, schematic with the synthesised sequencer:
 
@@ -207,6 +212,125 @@ Results of `signoff sim signoff/foster_mux.toml sequence` at the five corners wi
 | rest_bias_low_cycles | 8.000 | 8.000 | 8.000 | 8.000 | 8.000 |
 
 The switch figures are counted from the clock edge that registered the new code.
+
+## Differential mode
+
+`fd_sequencer` (`rtl/fd_sequencer.sv`) is the sequencer of foster-mux-fd, the flip-around track-and-hold. It instantiates the same core with DIFFERENTIAL set, so the synchroniser, the settle counter, the minimum sleep and the channel logic are those of the single-ended macro. The mode adds a track and hold: TRACK drives the phase driver `phdrv` (see the phdrv note), which closes the input and autozero switches in track and the flip-around switch in hold, and PH_EN enables it.
+
+### Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | input | 20 MHz clock |
+| rst_n | input | asynchronous reset, active low |
+| en | input | wake request, asynchronous, synchronised by two flops |
+| ch[1:0] | input | channel code, synchronous to clk |
+| sample | input | a registered rising edge starts a new track and hold, synchronous to clk |
+| ready | output | held difference settled on the registered channel, in hold only |
+| bias_en | output | releases the bias |
+| ota_en | output | enables the OTA |
+| sel[3:0] | output | one-hot mux select, both mux4 copies |
+| out_en | output | closes both output switches |
+| track | output | high in track, low in hold |
+| equalise | output | high in the first cycle of every track, shorts OTP to OTN |
+| ph_en | output | enables phdrv, low opens every sampling switch and ties the OTA inputs |
+
+SAMPLE is registered like CH, with no synchroniser. A registering edge is an edge at which the code on ch differs from the registered one, or at which sample is high and was low at the edge before.
+
+### Sequence
+
+Cycles are counted from the wake (t_EN) as in the single-ended mode.
+
+| Event | Cycle | Action |
+|---|---|---|
+| wake | 0 | bias_en high, settle counter loaded with 22 |
+| OTA on, first track | 6 | ota_en, sel[ch], out_en, ph_en, track and equalise high |
+| first hold | 16 | track low |
+| ready | counter at zero, in hold | ready high, cycle 22 at the earliest |
+| new track | registering edge k | track and equalise high, track for k and k + 1 (longer if the first track still runs), sel moves on a new code, ready low, counter reloaded with the larger of its remainder and 6 |
+| equalised | k + 1 | equalise low |
+| hold | k + 2 | track low |
+| ready again | k + 6 | ready high |
+| hold limit | h + 80, the hold having started at h | track high again, ready low, counter reloaded as for a new track |
+| sleep | s, en seen low | ready, out_en, ph_en and track low |
+| shut-down | s + 1 | sel, ota_en and bias_en low |
+| next wake | s + 9 at the earliest | a wake request waits out the minimum sleep |
+
+| Count | Cycles | Time at 20 MHz |
+|---|---|---|
+| TRACK_WAKE | 10 | 500 ns of first track, in which the OTA starts and brings both ADC capacitors to VCM |
+| SETTLE_WAKE | 22 | READY 1.1 us after the wake, 300 ns into the first hold |
+| TRACK_CYCLES | 2 | 100 ns of track |
+| SETTLE_SWITCH | 6 | READY 300 ns after the registering edge, the single-ended count and one more cycle, because the -1.2 to +1.2 V step settled 256.6 ns after its registering edge at ss_cold |
+| HOLD_CYCLES | 80 | 4 us, the longest hold, which bounds the droop on the sampling capacitors |
+
+READY is high only in hold, with the OTA on, the switches enabled and the counter at zero. A registering edge that falls in a track makes the track last at least two cycles from that edge, and never cuts the first track short. A registering edge before the OTA cycle only reloads the counter, because the first track starts at cycle 6 in any case. READY is gated combinationally by the raw inputs (a new code on ch, or sample high while the registered sample is low), so a controller that writes CH or raises SAMPLE at one edge and samples READY at the next sees it low.
+
+The first track was two cycles at first, like every other. In the first `fd_scan` at tt (a scratch `signoff sim` on the working tree of 9a264e7) the OTA outputs were still at 0.07 to 0.2 V when it ended, because the OTA had just started and the ADC capacitors were far below VCM. The bottom plates were sampled there, the hold drove them to -0.34 V, and the held difference was still 0.7 V short of +1.0 V when READY rose at cycle 14. With a six-cycle first track (the same, on the working tree of 8d666ba) the outputs reached VCM only at its end, overshooting by 140 mV, and the common mode settled slowly in the hold, so the first track is ten cycles and READY comes six cycles into the hold.
+
+Every track starts with one cycle of equalise, which closes a transmission gate between the two OTA outputs. Without it, at ss_cold the outputs slewed back to VCM through most of the two-cycle track, and the bottom plates, which follow them through AZ, dragged the top plates behind their inputs. Channel 3 was then held 75 mV wrong and the full-range steps 16 to 26 mV wrong (scratch `signoff sim` of `fd_scan` on the working tree of 5a5b8be). With the equaliser the outputs meet at VCM within a few ns and the worst error at READY fell to 1.1 mV (the same run on commit 827443f). The -1.2 to +1.2 V steps then settled within 1 mV 256.6 ns after their registering edge at ss_cold (the same run on the working tree of 349caf4 with the 600 kohm averaging of the CMFB), after READY at five cycles, so the differential switch count is six.
+
+On sleep, out_en and ph_en fall together, one cycle before the OTA and the bias. phdrv then opens the sampling switches and the output switches open while the OTA still drives both sides. Reset counts as a sleep, as in the single-ended mode.
+
+### Testbench
+
+`rtl/fd_seq_bench.sv` is self-checking. `python3 -m foster_mux.logic bench --mode differential` compiles it with the core and the differential top, runs it, and then runs it again on the gate-level netlist `build/gate_level/fd_sequencer.v` with the kit's cell models. It prints `failures`, `checks`, `failures_gl` and `checks_gl`. `python3 -m foster_mux.logic reset --mode differential` runs the reset cases alone and prints `unknown_outputs` and `unknown_outputs_gl`. Both exit non-zero as the single-ended commands do.
+
+A reference model inside the testbench predicts every output after every edge from the inputs alone, in terms of events (the wake edge, the last registering edge, the last start of a track and the edge at which en was seen low), and the outputs are compared with it at every edge of every case. A property monitor beside it judges the outputs by themselves:
+
+- READY never before the wake count, never within 5 cycles of a registering edge or of a track start, never in track, never while not fully awake, and low at the first edge after a CH write or a SAMPLE rise
+- at most one sel high, sel on the registered code, ota_en high exactly while one sel is high
+- ota_en, sel, out_en, ph_en and track rise together at cycle 6, and ph_en equals out_en
+- track rises only at the OTA cycle, at a registering edge or after a hold of exactly 80 cycles, and falls exactly 10 cycles after the OTA cycle or 2 cycles after the last registering edge, whichever is later
+- no hold longer than 80 cycles
+- on sleep ph_en and out_en fall with READY and track low, and sel, ota_en and bias_en fall exactly one cycle later
+- bias_en low for at least 8 cycles after any sleep, a reset included
+- no unknown output after reset
+
+The cases are a CH write and, separately, a SAMPLE rise registered at every cycle from 3 before the wake to 96 after it (through the first hold and its limit), a CH write and a SAMPLE on one edge, each in the track of the other, SAMPLE held high through a wake, SAMPLE toggling every cycle, sleeps in hold, before and at the OTA cycle, in a track and at the hold limit, a one-cycle sleep and a one-cycle EN, three hold limits in a row with their edges checked explicitly, a reset at every cycle of the wake and in the hold, EN at eight phases of the clock, and resets with unknown inputs, while ready and while tracking.
+
+Eleven slips planted in copies of the core are kept as tests in `tests/test_logic.py`: a 3-cycle track, an 81-cycle hold, READY not gated by the raw SAMPLE, ph_en left high for the cycle after out_en, no reload at the hold limit, no new track on a SAMPLE edge, a 21-cycle wake count, a 9-cycle first track, a CH write that cuts the first track short, a 5-cycle switch count and no equalise on a new track. Each gives failures, and an unreset track register gives unknown outputs. Removing the track term from READY changes nothing, because the switch count outlasts the track.
+
+Results, on the working tree of commit 9001d07 (`signoff sim signoff/foster_mux_fd.toml fd_seq_bench`, then `fd_seq_reset`): failures = 0 and failures_gl = 0 over 222434 checks each, unknown_outputs = 0 and unknown_outputs_gl = 0. `seq_bench` and `seq_reset` of the single-ended configuration pass on the shared core (failures 0 over 36192 checks, no unknown output).
+
+### Gate level and flow
+
+`python3 -m foster_mux.gate_level build --mode differential` (part of `make gate_level`) writes `build/gate_level/fd_sequencer.v` and `build/gate_level/fd_sequencer_gl.spice` with the subcircuit `fd_sequencer_gl`, whose pins are those of `fd_sequencer`, in the same way as the single-ended netlist. Yosys maps the differential top to 189 cells, 39 of them flops.
+
+`flow/run.sh fd_sequencer` (`make fd_flow`) is the `fd_seq_flow` bench. It runs the same flow settings and constraints on the differential top in `build/fd_seq_flow`, beside the single-ended run in `build/seq_flow`. `flow/config.mk` takes the top from FLOW_DESIGN, which `run.sh` sets.
+
+| Figure | Value | Row |
+|---|---|---|
+| route_violations | 0 (DRC 0, antenna nets 0) | flow_route, at most 0 |
+| slack_slow_ns | 0.319 (setup 28.559, hold 0.319) | flow_slack_slow, at least 0 |
+| slack_fast_ns | 0.103 (setup 29.293, hold 0.103) | flow_slack_fast, at least 0 |
+
+These come from `signoff sim signoff/foster_mux_fd.toml fd_seq_flow` on the working tree of commit 9001d07, routed layout with the flow's extraction. The block has 235 cells (39 flops and 9 clock buffers), a core area of 11380 um2 and a die of 142.9 by 142.9 um. Hold binds at both corners, as in the single-ended block.
+
+With the shared core the single-ended top maps to 141 cells and 29 flops, as at commit 038e4a5, but ABC arranges its gates a little differently (2426 um2 of cells against 2418 um2). A bounded equivalence check in Yosys (a miter of the previous and the present `sequencer`, 70 cycles from reset) found no difference at the outputs. The single-ended flow then read route_violations 0, slack_slow_ns 0.345 and slack_fast_ns 0.115 (`signoff sim signoff/foster_mux.toml seq_flow` on the working tree of commit 9001d07), against 0.340 and 0.113 before.
+
+### ngspice wrapper
+
+`cells/fd_sequencer.spice` holds the subcircuit
+
+    fd_sequencer CLK RST_N EN CH0 CH1 SAMPLE READY BIAS_EN OTA_EN SEL0 SEL1 SEL2 SEL3 OUT_EN TRACK PH_EN VDDL VSS
+
+It is built like the single-ended wrapper and runs `build/rtl/fd_sequencer.vvp` (`make rtl`). Its notes hold for it too, and a deck places either wrapper, never both.
+
+A scratch deck at tt (working tree of commit 84b9af0, not a sign-off bench) ran the wrapper and then `fd_sequencer_gl` through a wake on channel 1, a SAMPLE and a CH write to channel 0, with the clock edges at 25 ns past each 50 ns. Both gave the same edges within 0.3 ns, listed here for the wrapper:
+
+| Event | Time (ns) | Cycles |
+|---|---|---|
+| bias_en rises | 575.5 | wake |
+| ota_en, sel1, out_en, ph_en and track rise | 875.6 | 6 |
+| track falls | 975.6 | 8 |
+| READY rises | 1275.6 | 14 |
+| SAMPLE written, READY falls | 1836.0 | |
+| track rises on the registering edge | 1875.5 | |
+| READY rises again | 2125.5 | 5 after that edge |
+| sel0 and track rise on the edge that registers code 0 | 2475.5 | |
+
+The gate-level run took 12 minutes for 3.2 us with a 0.2 ns step.
 
 ## Failures met
 

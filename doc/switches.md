@@ -2,7 +2,7 @@
 
 ## Design
 
-The mux, the output switch, the switch drivers and the level shifters are all sg13_hv circuits on VDD33 that carry no static current. The VDDL detector is the one exception, at about 50 nA while VDDL is up. Every SEL and enable line comes from its own level shifter, the four SEL lines then pass through the switch drivers, and every shifter is cleared by the detector while VDDL is absent.
+The mux, the output switch, the switch drivers and the level shifters are all sg13_hv circuits on VDD33 that carry no static current. The VDDL detector is the one exception, at about 62 nA while VDDL is up. Every SEL and enable line comes from its own level shifter, the four SEL lines then pass through the switch drivers, and every shifter is cleared by the detector while VDDL is absent.
 
 - `mux4` has four channels. Each is a 2 kohm rppd followed by an NMOS and PMOS transmission gate onto the shared OUT (mux_out), which drives the OTA's PMOS input pair. Each channel also has a half-size NMOS and PMOS dummy on OUT, driven in the opposite phase, and a small inverter that makes the NMOS dummy's gate from SELn.
 - `seldrv` turns the four level-shifted SEL lines into the gate pairs of mux4 with a break-before-make interlock (see below).
@@ -26,7 +26,11 @@ Each pull-down gate of the latch rises fast and falls slowly (0.15/2 um NMOS in 
 
 ### VDDL detector
 
-A stack of 24 PMOS of 0.3/10 um with their gates on VDDL pulls node D towards VDD33, and a stacked NMOS pair with its gates on VDDL pulls it down. With VDDL up the NMOS pair wins and the stack draws about 50 nA. With VDDL absent nothing pulls D down, so D rises, a 0.3/10 um PMOS driven from the first inverter takes it to the rail, and HOLD goes high. The stack then carries no current. VDDL must rise to about 0.9 to 1.0 V to pull D down again, so HOLD is released only once the level shifters can flip.
+A chain of 48 PMOS of 0.3/10 um with their gates on VSS pulls node D towards VDD33, and one 1/2 um NMOS with its gate on VDDL pulls it down. With VDDL up the NMOS wins and the chain draws about 62 nA at ff_hot. With VDDL absent nothing pulls D down, so D rises, a 0.3/10 um PMOS driven from the first inverter takes it to the rail, and HOLD goes high. The chain then carries no current. VDDL must rise to about 0.83 V (ff_hot) to 0.94 V (ss_cold) to pull D down again, so HOLD is released only once the level shifters can flip. Every chain node carries 6 fF to VDD33, so it follows the supply, and no node of the detector is left without a DC path to a rail in any state.
+
+### Stack nodes
+
+Every internal node of a stack has a DC path to a rail in every state. In `seldrv` the nodes n0a to n3c of the grant NANDs are cut off from both rails while their channel is not requested and another channel is busy, so each has a long NMOS (0.3/10 um, gate on VDD33) to VSS and 20 fF to VSS against the coupling of the sense inputs. In `lvlshift`, HOLD ties the three input nodes AN, AA and AB to VSS while VDDL is absent, when their own drivers have no supply. In `ota_core` the stack nodes d3b and d4b between each mirror and its cascode have their own asleep pulls.
 
 ### Lengths of the switches
 
@@ -49,12 +53,14 @@ The ports of `foster_mux`, `foster_mux_analog` and `foster_mux_blocks` are uncha
 | Device | W / L (um) | Reason |
 |---|---|---|
 | mux4 rppd | 1 / 7.6 | 2.0 kohm at res_typ |
-| mux4 NMOS | 8 / 0.45, 2 fingers | TG 682 ohm worst at ss_cold |
-| mux4 PMOS | 6 / 0.4, 2 fingers | carries the top of the range |
-| mux4 dummies | 4 / 0.45 and 3 / 0.4 | half of the switch, on OUT only |
+| mux4 NMOS | 5.6 / 0.45, 2 fingers | TG 820 ohm worst at ss_cold, sized in the mux4 note |
+| mux4 PMOS | 4.2 / 0.4, 2 fingers | a quarter of the conductance at 1.7 V |
+| mux4 dummies | 2.8 / 0.45 and 2.1 / 0.4 | half of the switch, on OUT only |
 | seldrv NAND | 2 / 0.6 NMOS in series, 2 and 1 / 0.5 PMOS | GBn and Gn switch in a few 100 ps into about 35 fF |
-| seldrv sense pull-up | 0.3 / 2 | sets the break, 1.2 to 3.5 ns |
+| seldrv sense pull-up | 0.3 / 4 | sets the break, 1.2 to 3.5 ns |
 | seldrv gate capacitors | 4 / 1.6 on Gn, 6 / 1.6 on GBn | about 30 and 45 fF |
+| seldrv stack keepers | 0.3 / 10, gate on VDD33 | about 1 uA, only while a request waits for the old channel |
+| seldrv stack capacitors | cap_cmim 3.6 / 3.6 | about 20 fF on each grant stack node |
 | outsw NMOS | 32.4 / 0.45, 4 fingers | TG 282 ohm worst at ss_hot |
 | outsw PMOS | 21.6 / 0.4, 3 fingers | carries the top of the range |
 | outsw NMOS dummy | 15.1 / 0.45 | trimmed against ota_core, then scaled with the switch |
@@ -64,9 +70,11 @@ The ports of `foster_mux`, `foster_mux_analog` and `foster_mux_blocks` are uncha
 | lvlshift cascodes | 0.3 / 0.6 | gate at VDD33 |
 | lvlshift latch PMOS | 0.3 / 0.6 | least gate area that still holds |
 | lvlshift clear | 1 / 0.6 | beats a latch PMOS |
+| lvlshift input holds | 0.5 / 0.6, gate on HOLD | tie AN, AA and AB to VSS while VDDL is absent |
 | lvlshift output drivers | 2 and 4 / 0.6 | turn the outsw gate off 0.5 to 1.4 ns after A falls |
-| vddl_det stack | 24 x 0.3 / 10 | about 50 nA at ff_hot with VDDL up |
-| vddl_det pull-down | 2 x 1 / 1 | beats the stack and the feedback PMOS above 0.9 to 1.0 V of VDDL |
+| vddl_det chain | 48 x 0.3 / 10, gates on VSS | about 62 nA at ff_hot with VDDL up |
+| vddl_det chain capacitors | cap_cmim 2 / 2 | about 6 fF from every chain node to VDD33 |
+| vddl_det pull-down | 1 / 2 | beats the chain and the feedback PMOS above 0.83 to 0.94 V of VDDL |
 
 The input gates use sg13_lv devices because they only see VDDL. An sg13_hv inverter would have about 0.35 V of overdrive at 1.08 V and -40 C.
 
@@ -76,7 +84,7 @@ Both level-shifter outputs are taken from the same latch node (X2), and YB is on
 
 `benches/switches.sp` measures every block at the corner it is run at. The level shifter is fed by a kit sg13g2_buf_1 at VDDL from a 1 ns edge and is loaded with an outsw gate, which is about four times the gate area of a mux4 SEL pair (14.6 um2 against 3.6 um2 on the EN side). The outsw under test sees the OTA as its closed-loop output resistance (1/Gm, a 1.6 kohm rppd) and a copy of the Cc of ota_core (cap_cmim, 40.8 um square) on A, with the 2 pF cap_cmim on B. This stand-in must follow Cc if ota_core changes, because the held-sample error depends on how the charge splits between A and B.
 
-The channel swap drives SEL1 and SEL2 from kit buffers through four level shifters and `seldrv` into a mux4 whose taps sit at 1.0, 0.5, 1.7 and 1.3 V behind 10 kohm. SEL1 falls and SEL2 rises on the same source edge, and 100 ns later they swap back. The OTA input is stood in for by 100 fF of cap_cmim, with 30 fF of wire. The transient supplies ramp from 0 V (VDD33 by 20 ns, VDDL from 30 to 50 ns), so the operating point is that of an unpowered circuit and needs no transient fallback, and the on-resistance sweep has its own constant supplies.
+The channel swap drives SEL1 and SEL2 from kit buffers through four level shifters and `seldrv` into a mux4 whose taps sit at 1.0, 0.5, 1.7 and 1.3 V behind 10 kohm. Channel 1 is on from the start and opens at 400 ns, as at a sleep, so mux_out is left at 0.5 V. Channel 2 wakes at 500 ns, SEL2 falls and SEL1 rises on one source edge at 600 ns, and they swap back at 700 ns. Taps 1 and 2 are fed through ammeters. The OTA input is stood in for by 100 fF of cap_cmim, with 30 fF of wire. The transient supplies ramp from 0 V (VDD33 by 20 ns, VDDL from 30 to 50 ns), so the operating point is that of an unpowered circuit and needs no transient fallback, and the on-resistance sweep has its own constant supplies.
 
 | Figure | Definition |
 |---|---|
@@ -88,18 +96,21 @@ The channel swap drives SEL1 and SEL2 from kit buffers through four level shifte
 | outsw_kick_mv | worst change of the held sample at 0.5, 1.0 and 1.7 V when EN falls while A is still driven |
 | break_ns | least time, over both swap directions, from the later gate of the old channel off to the earlier gate of the new channel on; a gate is off with the NMOS gate below 0.5 V and the PMOS gate above 1.7 V, outside the signal range |
 | mux_charge_mv | mux_out against the old tap just before the new channel's PMOS gate starts to fall, the worse swap |
+| kickback_fc | worst charge drawn from or put on tap 1 or tap 2 by the wake and the two full-range swaps, integrated through its 10 kohm source from 5 ns before the event to 95 ns after, less the steady current of the 40 ns before |
+| kickback_switch_fc, kickback_wake_fc | the same for the two swaps alone and for the wake alone |
+| wake_from_v | mux_out just before the wake |
 | idle_gate_mv | highest NMOS gate of an unused channel during the swaps |
 | gate_under_mv, gate_over_mv | how far the switched channel's NMOS gate goes below VSS and its PMOS gate above VDD33 |
 | mux_vds_on_mv, outsw_vds_on_mv | largest drain-source voltage of a switch while its NMOS gate is above 1 V |
 
-`benches/powerseq.sp` holds two copies of `foster_mux_analog`, each driven by kit buffers that ask for the awake state on channel 1 (IN0 to IN3 at 1.0, 0.5, 1.7 and 1.3 V behind 10 kohm, 2 pF on OUT). VDD33 is up from the start. VDDL is absent until 3 us, up from 3.3 to 5 us, and absent again from 5.1 to 7 us. At t = 0 every level shifter of copy A is set high by `.ic` (four channels, the OTA and the bias on) and every one of copy B low, and both detectors start with D low, as if VDDL were up. The transient starts from these values with every other node at 0 V (`uic`), since a DC solution of the forced state failed at the cold corners. The first 1.5 us are left out of the figures, because that state is set on purpose.
+`benches/powerseq.sp` holds two copies of `foster_mux_analog`, each driven by kit buffers that ask for the awake state on channel 1 (IN0 to IN3 at 1.0, 0.5, 1.7 and 1.3 V behind 10 kohm, 2 pF on OUT). VDD33 is up from the start. VDDL is absent until 4 us, rises to its level by 4.3 us, stays up to 6 us, falls by 6.1 us and is absent again until 8 us. At t = 0 every level shifter of copy A is set high by `.ic` (four channels, the OTA and the bias on) and every one of copy B low, and both detectors start with D low, as if VDDL were up. The transient starts from these values with every other node at 0 V (`uic`), since a DC solution of the forced state failed at the cold corners. The first 1.5 us are left out of the figures, because that state is set on purpose.
 
 | Figure | Definition |
 |---|---|
 | channels_on_max | most channels on at once in either copy from 1.5 us; a channel is on while its NMOS gate is above 1 V or its PMOS gate is more than 1 V below VDD33 |
 | awake_channels | channels on at 4.9 us, awake, the fewer of the two copies |
-| idd33_absent_na | highest VDD33 current of either copy averaged over 2.5 to 3 us and 6.5 to 7 us, with VDDL absent |
-| idd33_awake_ua | VDD33 current of copy A awake, 4.5 to 5 us |
+| idd33_absent_na | highest VDD33 current of either copy averaged over 3.5 to 4 us and 7.5 to 8 us, with VDDL absent |
+| idd33_awake_ua | VDD33 current of copy A awake, 5.5 to 6 us |
 
 `foster_mux/stress.py`, the post script of `scan` and `pd`, also prints `overstress_excess_mv`. That is the worst voltage between any two terminals of any HV device less VDD33 at the same instant, so a node 30 mV below VSS facing a gate at VDD33 reads 30 mV.
 
@@ -109,7 +120,7 @@ Schematic figures, run with `signoff sim signoff/foster_mux.toml BENCH --corner 
 
 ### switches
 
-The ff_cold row was run after the rise-node PMOS went into `seldrv` (see scan below), the other rows before it. All rows have 45 fF on GBn.
+The table was made with the first mux4 sizes (8 and 6 um switches) and the earlier swap sequence. The figures of the resized and drawn mux4 are in the mux4 note. The ff_cold row was run after the rise-node PMOS went into `seldrv` (see scan below), the other rows before it. All rows have 45 fF on GBn.
 
 | Corner | mux_ron_ohm | outsw_ron_ohm | ls_delay_ns | ls_leak_na | mux_leak_na | outsw_kick_mv | break_ns | mux_charge_mv | gate_under_mv | gate_over_mv |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -203,11 +214,15 @@ These were made with the first level shifter and outsw, before this revision, an
 - **Detector crawling up.** Without the feedback PMOS, D rose towards VDD33 only on the stack current (about 120 nA into about 60 fF, including a cap_cmim to VDD33) after VDDL was lost, so the first inverter sat in its switching region. `powerseq` at tt read 3.76 uA 1.5 us into the VDDL dip. With the feedback PMOS and without the capacitor it reads 26.6 nA.
 - **Operating point of switches (L6).** The bench reached its operating point only through the transient fallback, and with the new latches and drivers the fallback failed too. Nodesets of the static states and rshunt of 1e13 ohm did not help, because the held outsw samples at 0.5 V are set by junction leakage alone. The transient supplies now ramp from 0 V, and the log carries no fallback note at any corner.
 
+- **Floating grant stack nodes (static stress).** A stack node of the grant NAND floats while its channel is not requested and another channel is busy: n0a sat 0.3 V below VSS for as long as that state lasted, which put XNG0a's drain to source 337 mV and XNG1b's gate to source 304 mV over VDD33. `scan` at tt read 303.8 mV held for 10 ns or more (`overstress_static_mv`, first run of the new measurement). A long keeper to VSS on each node took it to 3.7 mV, but the instantaneous figure rose from 348 to 561 mV: a falling sense input now coupled n2a and n2b from 0 V to -0.56 V through XNG2b's gate, where before they had floated higher. 10 fF on each node brought that back to 377.7 mV at tt, with the static figure at 4.3 mV (`signoff sim signoff/foster_mux.toml scan --corner tt`, schematic seldrv), but a whole run still read 431 mV at ff_cold on the keeper of n2a. 20 fF read 328.4 mV at ff_cold, below the 350 mV of the seldrv before the keepers (`signoff sim ... scan --corner ff_cold`).
+- **Detector chain pumped past the rails.** The 24-device chain with its gates on VDDL coupled its nodes 0.64 V above VDD33 when VDDL rose (powerseq at ff_cold, s11 at 4.236 V), where the PMOS wells clamped them. The same deck of the detector alone read 4.236 V with the quasi-static model and 4.342 V with rfmode=1 on XPS1 to XPS24, so the coupling is real and not a model artefact. Gates on VSS remove that coupling, but a 100 ns VDD33 ramp then pumped the chain 5.3 to 6.5 V past the rails (scratch deck of the detector alone, ff_cold, ss_cold and ff_hot). 6 fF from every chain node to VDD33 held it to 0.26 V, and one long NMOS in place of the stacked pair, whose middle node floated with VDDL absent (237 mV held at ff_cold in powerseq), to 3 to 6 mV. With its gates on VSS the chain needs 48 devices to stay near the old current: 24 drew 124 nA, 36 drew 83 nA and 48 draw 62 nA at ff_hot (scratch operating points), against 44 nA before.
+- **Level-shifter inputs with VDDL absent.** As VDDL fell, AB floated and the latch edge that HOLD forces coupled it 0.52 V below VSS through XN2 (powerseq at ff_cold, 6.15 us). HOLD now ties AN, AA and AB to VSS. The latch node X1 still floats at -0.14 V for the 50 ns between the loss of VDDL and HOLD, because XN1's channel charge lands on it as AA falls, which `overstress_static_mv` reads as 146.5 mV at ff_cold (see Open items).
+
 ## Open items
 
 - The dummy trim of outsw holds for the present ota_core only. It must be checked again whenever Cc or the output stage of ota_core changes, and at ff_cold once that corner converges. outsw_kick_mv reads 0.92 mV at tt in `switches`.
 - mux4 keeps 0.45 and 0.4 um gates, below the lengths of the oxide rating (see Lengths of the switches).
-- The charge left on mux_out at the end of the break is 39 mV at tt (mux_charge_mv). It is restored through the new channel, and `switch_dip_mv` in `scan` judges what reaches OUT.
+- The charge left on mux_out at the end of the break is 39 mV at tt (mux_charge_mv) with the first sizes. The mux4 note has the figure of the drawn block. It is restored through the new channel, and `switch_dip_mv` in `scan` judges what reaches OUT.
 - `overstress_excess_mv` in `scan` reads 348 mV at tt and 350 mV at ff_cold (on XPR0 and XNG0a of `seldrv`), against 50 mV, so the row `stress_excess_scan` is on the pending list. Three attempts are recorded above: gate capacitors on Gn and GBn (gate kicks down to 28 to 51 mV in `switches`), a PMOS that held the node between the release sense's series PMOS at VDD33 (1551 mV down to 604 mV), and a release sense without that node (604 mV down to about 350 mV). What is left is the stack nodes of the grant NAND and the NOR output, which the gate edges kick past the rails. A scratch `scan` at tt that kept every node (the stress post script deletes the raw file) then showed where the rest comes from. The NOR output slow0 falls to -0.35 V as G0 falls, because XNR0b turns off and XPR0 turns on through the same gate edge, and nothing holds the node for about 0.3 ns. The grant stack node n0a falls to -0.33 V as S0 falls while the device below it is off. Past these, more than forty nodes go beyond 50 mV of a rail at the logic edges: free0 0.28 V above VDD33, the bias node yr 0.25 V above, the OTA's d3b and d4b 0.17 V below VSS, and the level-shifter inputs 0.1 V below. A fourth fix in seldrv alone would therefore leave the row missed, so it stays pending as out of reach without reworking every 3.3 V edge of the macro.
 - `scan` failed its asleep operating point once the new switch path was in. Its supplies now ramp from 0 V and its record starts at 200 ns, so the figures above come from the asleep state on.
 - The detector releases HOLD at VDDL of about 0.97 V at ss_cold (a scratch ramp of the detector alone), 110 mV below the lowest VDDL. A VDDL that droops towards that level would clear the enables.
