@@ -54,7 +54,7 @@ XCwire_tie tie 0 cparasitic c=10f
 
 .control
 save all
-tran 0.1n 1450n 80n
+tran 0.1n 1450n 80n 0.5n
 write stress.raw
 
 meas tran vdd_v find v(vdd33) at=90n

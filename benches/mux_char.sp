@@ -174,7 +174,7 @@ echo "crosstalk_db = $&crosstalk_db"
 save vdd g1_middle gb1_middle g2_middle gb2_middle
 
 save i(vout_low) i(vout_middle) i(vout_high)
-tran 0.1n 700n
+tran 0.1n 700n 0 0.5n
 * charge from 5 ns before an event to 95 ns after, less the steady current of the 40 ns before
 meas tran off_steady_low avg i(vout_low) from=255n to=295n
 meas tran off_total_low integ i(vout_low) from=295n to=395n

@@ -46,6 +46,9 @@ Xcs out 0 cap_cmim w=36.5u l=36.5u
 * junction leakage holds.
 .option method=gear reltol=1e-4 abstol=1e-12 vntol=1e-7 rshunt=1e13
 .control
+* With an XSPICE A device ngspice lowers trtol from 7 to 1 for the whole circuit; xtrtol keeps
+* the 7 of every other bench (comparison in the channel note).
+set xtrtol=7
 save all
 tran 0.2n 8.1u 200n 1n
 wrdata scan.dat v(out) v(ready) v(en) v(clk) v(ch0) v(ch1) v(src0) v(src1) v(src2) v(src3)

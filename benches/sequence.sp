@@ -50,8 +50,11 @@ XCsel3 sel3 0 cparasitic c=20f
 XCout out_en 0 cparasitic c=20f
 
 .control
+* With an XSPICE A device ngspice lowers trtol from 7 to 1 for the whole circuit; xtrtol keeps
+* the 7 of every other bench (comparison in the channel note).
+set xtrtol=7
 save clk en ch1 ready bias_en ota_en sel0 sel1 sel2 sel3 out_en vddl
-tran 0.1n 5.3u
+tran 0.1n 5.3u 0 1n
 
 * LEVELS AS A SHARE OF VDDL
 let period = 50n

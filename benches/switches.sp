@@ -134,7 +134,7 @@ save vdd vddl shifter_in enable_middle enable_middle_b out_low out_middle out_hi
 save i(vammeter_low) i(vammeter_high) i(vammeter_tap1) i(vammeter_tap2)
 save g0 gb0 g1 gb1 g2 gb2 g3 gb3 swap_out xmux_swap.tap1 xmux_swap.tap2
 save ota_low ota_middle ota_high enable_low enable_high
-tran 50p 800n
+tran 50p 800n 0 0.5n
 meas tran vdd_v find v(vdd) at=90n
 meas tran vddl_v find v(vddl) at=90n
 let half_supply = vdd_v / 2

@@ -76,14 +76,15 @@ def load_parameters(path) -> Parameters:
     return parameters_from(data, str(path))
 
 
-def parameters_from(data: dict, where: str = "parameters") -> Parameters:
-    names = [field.name for field in fields(Parameters)]
+def typed_values(kind, data: dict, where: str, positive) -> dict:
+    """The fields of the dataclass kind from data, each of its type, and the named ones positive."""
+    names = [field.name for field in fields(kind)]
     missing = [name for name in names if name not in data]
     unknown = [name for name in data if name not in names]
     if missing or unknown:
         raise ParameterError(f"{where}: missing {missing}, unknown {unknown}")
     values = {}
-    for field in fields(Parameters):
+    for field in fields(kind):
         value = data[field.name]
         if field.type is str:
             if not isinstance(value, str) or not value:
@@ -96,9 +97,14 @@ def parameters_from(data: dict, where: str = "parameters") -> Parameters:
                 raise ParameterError(f"{where}: {field.name} must be a finite number, not {value!r}")
             value = float(value)
         values[field.name] = value
-    for name in POSITIVE:
+    for name in positive:
         if values[name] <= 0:
             raise ParameterError(f"{where}: {name} must be positive, not {values[name]}")
+    return values
+
+
+def parameters_from(data: dict, where: str = "parameters") -> Parameters:
+    values = typed_values(Parameters, data, where, POSITIVE)
     if values["bias_start_ns"] < 0 or values["shift_delay_ns"] < 0:
         raise ParameterError(f"{where}: a delay is negative")
     if values["fold_rest_v"] < 0:
@@ -147,12 +153,18 @@ class Loop:
         return self.omega_2 / (2 * self.natural)
 
 
+def two_pole_loop(unity_mhz: float, phase_margin_deg: float, slew_up_vus: float, slew_down_vus: float) -> Loop:
+    """The two-pole loop with a measured crossing and phase margin."""
+    omega_c = 2 * math.pi * unity_mhz * 1e6
+    omega_2 = omega_c * math.tan(math.radians(phase_margin_deg))
+    omega_0 = omega_c * math.hypot(omega_c, omega_2) / omega_2
+    return Loop(omega_0, omega_2, slew_up_vus * 1e6, slew_down_vus * 1e6)
+
+
 def loaded_loop(parameters: Parameters) -> Loop:
     """The buffer driving the sampling capacitor, from f_u and phase margin."""
-    omega_c = 2 * math.pi * parameters.unity_mhz * 1e6
-    omega_2 = omega_c * math.tan(math.radians(parameters.phase_margin_deg))
-    omega_0 = omega_c * math.hypot(omega_c, omega_2) / omega_2
-    return Loop(omega_0, omega_2, parameters.slew_up_vus * 1e6, parameters.slew_down_vus * 1e6)
+    return two_pole_loop(parameters.unity_mhz, parameters.phase_margin_deg, parameters.slew_up_vus,
+                         parameters.slew_down_vus)
 
 
 def open_switch_loop(parameters: Parameters) -> Loop:

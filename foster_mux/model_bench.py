@@ -131,18 +131,32 @@ def environment() -> Environment:
     return env
 
 
-def start_deck(env: Environment, name: str, deck: Path) -> tuple[subprocess.Popen, Path]:
-    """Write the deck with the header and the cell netlist after its title line, and start ngspice."""
+INCLUDE = re.compile(r"^(\.include\s+)(\S+)\s*$", re.IGNORECASE)
+
+
+def start_deck(env: Environment, name: str, deck: Path, sequencer: str = "") -> tuple[subprocess.Popen, Path]:
+    """Write the deck with the header and the cell netlist after its title line, and start ngspice.
+
+    An include that names a file of the project by its path from the root is given its full path,
+    since ngspice runs in the deck's own folder. With sequencer, the named cells/ file is copied
+    beside the deck with $ROOT filled in.
+    """
     if not deck.is_file():
         raise BenchError(f"{deck}: missing")
     folder = env.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     title, _, body = deck.read_text().partition("\n")
-    text = "\n".join([title, f'.include "{env.header}"', f'.include "{env.netlist}"', body])
+    lines = []
+    for line in body.splitlines():
+        match = INCLUDE.match(line)
+        if match and not Path(match[2]).is_absolute() and (ROOT / match[2]).is_file():
+            line = f'{match[1]}"{ROOT / match[2]}"'
+        lines.append(line)
+    text = "\n".join([title, f'.include "{env.header}"', f'.include "{env.netlist}"', *lines]) + "\n"
     (folder / "run.sp").write_text(text)
-    if name == "wake":
-        sequencer = (ROOT / "cells" / "sequencer.spice").read_text().replace("$ROOT", str(ROOT))
-        (folder / "sequencer.spice").write_text(sequencer)
+    if sequencer:
+        copy = (ROOT / "cells" / sequencer).read_text().replace("$ROOT", str(ROOT))
+        (folder / sequencer).write_text(copy)
     log = (folder / "run.log").open("w")
     process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     log.close()
@@ -304,7 +318,7 @@ def bench(params_only: bool = False) -> int:
     env.folder.mkdir(parents=True, exist_ok=True)
 
     # The whole-channel wake-up runs beside the block decks, which follow one another.
-    wake = None if params_only else start_deck(env, "wake", WAKE_DECK)
+    wake = None if params_only else start_deck(env, "wake", WAKE_DECK, "sequencer.spice")
     logs = {}
     try:
         for name, (deck, _) in BLOCKS.items():

@@ -36,6 +36,9 @@ Xcs out 0 cap_cmim w=36.5u l=36.5u
 
 .option method=gear reltol=1e-4 abstol=1e-12 vntol=1e-7 rshunt=1e13
 .control
+* With an XSPICE A device ngspice lowers trtol from 7 to 1 for the whole circuit; xtrtol keeps
+* the 7 of every other bench (comparison in the channel note).
+set xtrtol=7
 save v(out) v(en) v(clk) v(ready) v(xdut.xanalog.xblocks.out_en33) v(vdd33)
 tran 0.2n 2.5u 200n 1n
 wrdata wake.dat v(out) v(en) v(clk) v(ready) v(xdut.xanalog.xblocks.out_en33) v(vdd33)

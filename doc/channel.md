@@ -31,6 +31,41 @@ Wire loads (cparasitic) are placed on the top-level nets that cross the macro: m
 
 The settling figures agree within 0.2%, inside the 2% that the tolerance check asks for.
 
+## Simulation cost
+
+CI is held to 200 minutes of CPU time in all. The clean-clone CI run of commit 38e4e6c took 205.7 min (user 202.3, sys 3.4), and the whole-circuit transients were the largest part: `scan` and `fd_scan` about 15 min of wall time a corner each with eight cores shared, and the steps of both cluster within a few nanoseconds of the clock edges (median step 14 ps in `fd_scan` at tt). Two changes cut their cost, each compared against that CI run or against the deck before the change, at tt and at ss_cold for the first:
+
+- **xtrtol.** With an XSPICE A device in the circuit, ngspice lowers trtol, its factor on the truncation-error estimate, from 7 to 1 for the whole circuit ("Reducing trtol to 1 for xspice 'A' devices"). Every bench without the sequencer in d_cosim runs at 7. `set xtrtol=7` in the control section of `scan`, `fd_scan`, `sequence` and the two model wake decks keeps 7 there too. reltol, abstol and vntol are unchanged.
+- **tmax.** Four decks gave no largest step, so ngspice took their print step: 0.1 ns in `fd_phases`, `mux_char` and `sequence`, and 50 ps in `switches`. They now give 0.5 ns (1 ns in `sequence`); the edges still take the small steps that the truncation error asks for.
+
+Scratch `signoff sim` runs on the working tree of 38e4e6c (extracted ota_core, mux4, outsw and bias as in CI), against the CI run of 38e4e6c (trtol 1):
+
+| Figure | tt, trtol 1 | tt, xtrtol 7 | ss_cold, trtol 1 | ss_cold, xtrtol 7 |
+|---|---|---|---|---|
+| scan wakeup_us | 0.58049 | 0.58052 | 0.59324 | 0.59312 |
+| scan settle_ns | 117.14 | 117.59 | 163.48 | 163.40 |
+| scan error_mv | 0.16481 | 0.16481 | 0.13413 | 0.13414 |
+| scan ready_error_mv | 0.01274 | 0.01275 | 0.02111 | 0.02112 |
+| scan hold_error_mv | 0.1971 | 0.1938 | 0.3065 | 0.2929 |
+| scan overstress_excess_mv | 287.9 | 288.2 | 304.1 | 304.8 |
+| fd_scan wakeup_us | 1.02922 | 1.02909 | 1.07213 | 1.0715 |
+| fd_scan settle_ns | 211.24 | 211.29 | 256.69 | 256.62 |
+| fd_scan error_mv | 0.2314 | 0.2211 | 0.3650 | 0.3534 |
+| fd_scan cm_error_mv | 1.816 | 1.825 | 6.273 | 6.282 |
+| fd_scan overstress_static_mv | 13.08 | 13.07 | 33.58 | 33.41 |
+| model (single-ended) error_pct | | | 1.115 | 1.119 |
+
+The data rows of the tt record fell from 17416 to 9551 in `fd_scan` and from 24849 to 16724 in `scan`, and each ran in under 5 minutes of wall time beside five other simulations. Every settling figure moved by less than 0.5 ns and every error by less than 15 uV.
+
+The four decks with a largest step, at tt (the same working tree, 0.1 ns or 50 ps against 0.5 ns; 1 ns in `sequence`):
+
+| Deck | Figure | Before | After | Wall time before, after (s) |
+|---|---|---|---|---|
+| fd_phases | phase_gap_ns, hold_flip_ns | 1.2259, 4.6465 | 1.2267, 4.648 | 43, 18 |
+| mux_char | charge_injection_pc, break_before_make_ns | 0.010742, 2.3022 | 0.010808, 2.3022 | 111, 52 |
+| switches | kickback_fc, ls_delay_ns, break_before_make | 286.5, 3.0528, 2.302 | 285.1, 3.0511, 2.3018 | 109, 29 |
+| sequence | wake_ready_cycles, switch_ready_cycles | 14, 5.0096 | 14, 5.0092 | 47, 15 |
+
 ## Offset at the corners
 
 `make offsets` ran `offset` with 40 fixed-seed mismatch samples at ss_cold and at ff_hot, outside CI (schematic, with the extracted ota_core). Since commit c345af3 the `offset` deck holds the signal path alone, bias, mux4, ota_core and outsw with the top level's wire loads, with the shifter outputs and gate lines driven by sources at the times of the wake. The level shifters, the detector and the switch drivers, which carry no offset to OUT, are left out, so a sample takes about 6 s at tt (five samples, working tree of 22e78f9). The draws of the samples change with the netlist, so the records below were made with the whole channel and were not made again. The row `offset_sigma` itself is judged at 27 C, where the specification sets it. The first record was made on commit 571c436; after the capacitors of the bias start-up chain it was made again on commit 3f359bf, in a clean clone.

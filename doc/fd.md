@@ -42,9 +42,12 @@ The sequencer's differential mode is described in the sequencer note. In short, 
 | `fd_pd` | analog blocks asleep, supplies split by group | idd33_na, iddl_na, device stress |
 | `fd_gain`, `fd_loop`, `fd_headroom`, `fd_noise` | signal path | signal path note |
 | `fd_phases` | phdrv behind two level shifters | phdrv note |
+| `fd_model` | block decks, the signal path through the first track and the flip (`benches/fd_model/hold.sp`), and the whole variant's wake-up (`benches/fd_model/wake.sp`) | model_wakeup_us, transistor_wakeup_us, error_pct and the parameters (model note) |
 | `fd_seq_bench`, `fd_seq_reset`, `fd_seq_flow` | sequencer | sequencer note |
 
 The 80-cycle hold is not part of `fd_scan`. Its four microseconds of clock edges with the whole variant on transistors would double the cost of that record, which CI runs at five corners. The droop is therefore measured on the analog blocks with static controls over the same 80 cycles, at VCM 1.12 V, the other end of the range from `fd_scan`. The hold limit itself is checked on the RTL and the gate-level netlist by `fd_seq_bench`.
+
+`fd_scan` and the model's wake deck share the circuit of `benches/fd_whole.inc`, and `fd_offset` and the model's hold deck share the signal path of `benches/fd_signal.inc`.
 
 `fd_offset` leaves out the level shifters, phdrv, seldrv and the detector, whose mismatch does not reach the held difference, and drives the gates of the muxes, the switches and the enables from sources. AZ opens first, SI 2 ns later and FLIP closes 2 ns after that, the order and about the gaps of phdrv at tt. One sample then takes about 6 s at tt (three samples, a scratch `signoff sim` on the working tree of 879c355), where `fd_active` takes 35 s for 2.5 us of the whole analog circuit.
 

@@ -137,6 +137,56 @@ The planted fault on this row (`tests/faults/reference_resistor_length.patch`) g
 
 Until an earlier stop the fault was a listed miss: with 400 ns a step, the faulted rise was still ringing at the end of its window and the bench stopped without a figure (see Design failures).
 
+## The differential variant
+
+The model of foster-mux-fd (`foster_mux/fd_model.py`) predicts its wake-up from EN to OUTP - OUTN within 1 mV of the held difference. Its bench, `fd_model` in `signoff/foster_mux_fd.toml` (`python3 -m foster_mux.fd_model_bench`), runs the block decks at the corner and one transistor wake-up of the whole variant with the sequencer in d_cosim, as the single-ended bench does.
+
+**Sequence.** The synchroniser and the counts to the OTA cycle are those of the single-ended channel:
+
+    t_bias = (T - phi) + 2 T
+    t_ota = t_bias + 6 T + t_ls                   (OTA_EN, SEL, OUT_EN and the first track)
+    t_track = max(t_ota, t_bias + t_ls + t_start) + t_cm
+    t_flip = t_bias + (6 + N_track) T + t_flip_delay
+
+with N_track = 10, the first track's cycles (TRACK_WAKE). t_cm is the time the outputs' common mode takes to come from the asleep ADC capacitors to VCM in track, read to 95% of its rise, since its slow tail is the CMFB's and the difference does not wait for it. t_flip_delay is the time from TRACK's fall at the level shifter's input to FLIP at half of VDD33, through the level shifter and phdrv. If the track were not done by t_flip, the hold is taken to start when it is.
+
+**Hold.** From the equalised start the flip-around loop brings the difference to the sampled input difference V_d. Both sides slew together, so the difference slews at SR_d, twice the rate of one side, and the loop is the two-pole loop of the single-ended model on the difference, with the crossing and margin of the differential loop gain in hold:
+
+    t_settled = max(t_flip, t_track) + t_settle(L_hold, V_d, 1 mV)
+
+| Parameter | Meaning | Deck | Taken from |
+|---|---|---|---|
+| unity_mhz, phase_margin_deg | differential loop gain in hold, OUTSW and 2 pF a side | `benches/fd_loop.sp` | unity_mhz_hold, pm_hold_deg |
+| slew_vus | 20 to 80% of the held +1.0 V of OUTP - OUTN after FLIP closes | `benches/fd_model/hold.sp` | waveform |
+| track_cm_ns | OTA on to the outputs' common mode at 95% of its rise in the first track | `benches/fd_model/hold.sp` | waveform |
+| flip_delay_ns | TRACK at the level shifter's input falling to FLIP at half of VDD33 | `benches/fd_phases.sp` | hold_flip_ns |
+| bias_start_ns | as in the single-ended model | `benches/startup.sp` | rise_long_ns |
+| shift_delay_ns | as in the single-ended model | `benches/model/shift.sp` | waveform |
+| ota_cycle, track_wake | sequencer counts | `rtl/sequencer.sv` | OTA_CYCLE, TRACK_WAKE |
+| clock_ns, sync_stages | 50 ns, two flops | | fixed in the model |
+
+The hold deck is the signal path of `fd_offset` (`benches/fd_signal.inc`: bias, both muxes, fd_sample, fd_ota_core, fd_cmfb and both output switches, the gates from sources in phdrv's order), without mismatch. The wake deck (`benches/fd_model/wake.sp`) is the circuit of `fd_scan` (`benches/fd_whole.inc`) with EN at 525 ns, eight cycles after reset, which the sequencer counts as a sleep, and 2 us of transient. The bench checks that the deck's clock and EN phase are those that the model assumes and that FLIP closes once. It prints the parameters, `model_wakeup_us`, `transistor_wakeup_us` and `error_pct` (locked row model_wakeup, at most 15%), and for the part that the model predicts from its parameters, `model_after_flip_ns`, `transistor_after_flip_ns` and `settle_error_pct`, with the hold of the hold deck on transistors beside the model's figure for it (`transistor_hold_ns`, `model_hold_ns`, `hold_error_pct`). These last figures carry no row.
+
+Figures of `fd_model` at each corner, one scratch `signoff sim` a corner on the working tree of commit 38e4e6c with this bench added, bias, mux4 and outsw extracted and the other blocks as schematics. Model figures come from the block decks, transistor figures from the whole-variant wake-up deck and, for the hold, from the hold deck.
+
+| Corner | model_wakeup_us | transistor_wakeup_us | error_pct | model_flip_ns | transistor_flip_ns | model_after_flip_ns | transistor_after_flip_ns | model_hold_ns | transistor_hold_ns |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.0182 | 1.0291 | 1.06 | 929.6 | 930.1 | 88.5 | 99.0 | 88.5 | 100.2 |
+| ss_cold | 1.0522 | 1.0715 | 1.80 | 929.9 | 930.5 | 122.3 | 141.0 | 122.3 | 141.9 |
+| ss_hot | 1.0404 | 1.0278 | 1.22 | 932.4 | 933.0 | 108.0 | 94.9 | 108.0 | 102.5 |
+| ff_cold | 0.9981 | 1.0161 | 1.77 | 928.2 | 928.5 | 69.9 | 87.6 | 69.9 | 88.5 |
+| ff_hot | 0.9934 | 1.0024 | 0.90 | 930.0 | 930.4 | 63.4 | 72.0 | 63.4 | 73.2 |
+
+| Corner | unity_mhz | phase_margin_deg | slew_vus | track_cm_ns | flip_delay_ns | shift_delay_ns | bias_start_ns |
+|---|---|---|---|---|---|---|---|
+| tt | 13.20 | 77.4 | 18.48 | 220.7 | 4.65 | 2.77 | 11.3 |
+| ss_cold | 11.16 | 78.3 | 12.32 | 404.9 | 4.88 | 2.50 | 16.8 |
+| ss_hot | 10.37 | 79.0 | 17.43 | 270.8 | 7.44 | 4.58 | 22.1 |
+| ff_cold | 16.66 | 75.0 | 20.34 | 182.0 | 3.16 | 1.96 | 6.0 |
+| ff_hot | 15.25 | 75.7 | 27.23 | 123.4 | 5.03 | 3.69 | 9.3 |
+
+The wake-up is within 0.9 to 1.8% at every corner, because the flip comes on a fixed count and the model places it within 1 ns of the transistors. The settling after the flip is short by 10 to 20% at four corners and long by 14% at ss_hot; the model's hold against the hold deck's ranges from 21% short (ff_cold) to 5% long (ss_hot). The differential slew rate of the hold deck, 12 to 27 V/us, is well under the rate that the side currents of the signal path note give (66 uA onto about 2.5 pF a side at tt), so the step is limited partly by the crossing of the loop and partly by its slewing, where the two-pole form is least exact. The first track's common mode reaches 95% of its rise 123 to 405 ns after the OTA starts, inside the 500 ns of the track at every corner, so the flip is never late.
+
 ## Design failures
 
 - **Charge share from two slew rates.** The first form of the connect step took C_s / (C_o + C_s) as 1 - SR_loaded / SR_open from the same slew deck run with the switch open and closed. At tt (scratch run) that gave 0.23, and 0.28 from the steepest slopes, against 0.33 from the capacitances. With the switch open the slopes imply 8 to 13% less slew current than with it closed, so their ratio is no measure of the load. The capacitances are now measured by AC in `benches/model/load.sp`.
