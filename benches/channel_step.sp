@@ -1,7 +1,8 @@
-* channel_step: 0.5 to 1.7 V channel step and back through the drawn mux4, without the sequencer
+* channel_step: 0.5 to 1.7 V channel step and back through the drawn mux4 and seldrv, without the sequencer
 .include cells/foster_mux.spice
 .include cells/bias.spice
 .include cells/ota_core.spice
+.include cells/mux4.spice
 .include cells/outsw.spice
 .include cells/lvlshift.spice
 .include cells/seldrv.spice
