@@ -24,7 +24,7 @@ Each column holds, from the south edge up:
 - the PMOS row in an NWell, standing on one baseline: XPGb to XPGd in one diffusion, XPGa, XPO, XCgb, XPBb with XPBa, and XPR;
 - an ntap bar on VDD, the Metal4 VDD rail, and the four Metal4 buses free0 to free3.
 
-Eleven Metal3 trunks, 1.2 um apart, cross each column and join the tracks of a net. The free trunk of channel n meets bus n, and its fa, fb and fc trunks meet the buses of the other three channels. S leaves on Metal3 at the north edge, and Gn and GBn leave on Metal3 at the south edge, where mux4's SEL and SELB pins face them when seldrv is placed on mux4's gate edge. VDD and VSS are Metal4 pins at the west end of their rails. Gn and GBn are 4.8 um apart, and the channel pitch is 17.5 um against mux4's 14.0 um, so the top level must still jog the gate lines between the two blocks.
+Eleven Metal3 trunks, 1.2 um apart, cross each column and join the tracks of a net. The free trunk of channel n meets bus n, and its fa, fb and fc trunks meet the buses of the other three channels. S leaves on Metal3 at the north edge, and Gn and GBn leave on Metal3 at the south edge, where mux4's SEL and SELB pins face them when seldrv is placed on mux4's gate edge. VDD and VSS are Metal4 pins at the west end of their rails. Gn and GBn are 4.8 um apart, and the channel pitch is 17.5 um against mux4's 14.0 um (13.975), so the top level must still jog the gate lines between the two blocks.
 
 The block is 70.0 um by 32.2 um, and `seldrv.area_um2` is 2254 um2, about twice the 1100 um2 aim. The sixteen gate tracks between the rows take 9.6 um of the height, and a column must be as wide as the PMOS row (15.8 um), which the 4 um XPR and 6 um XCgb lengthen. A denser cut would share gate columns between the NMOS and PMOS devices of one net, standard-cell fashion, instead of giving every gate a track.
 
@@ -37,7 +37,7 @@ The netlist had no wire loads of its own to remove. The top level's estimates on
 | slown, busyn | 12.9, 12.1 |
 | free0 to free3 | 55.2, 57.6, 56.7, 44.4 |
 
-The free lines carry the most, because each bus runs the whole 70 um of the block to meet the other three channels. That load slows the edge that releases a channel, which lengthens the break.
+The free lines carry the most, because each bus runs the whole 70 um of the block to meet the other three channels. That load is on the edge that releases a channel, so it can lengthen the break, which was not measured (see below).
 
 ## Results
 
@@ -51,7 +51,7 @@ The free lines carry the most, because each bus runs the whole 70 um of the bloc
 | ff_cold | 111.7 | 109.0 |
 | ff_hot | 93.6 | 87.6 |
 
-The two columns differ in which block is extracted, so they only suggest the cost of the drawn seldrv. With every block as a schematic, `signoff sim signoff/seldrv.toml channel_step --corner ss_cold --schematic` gave 162.2 ns, so the drawn seldrv adds about 6 ns at ss_cold, most of it from the slower release on the loaded free lines. After the include was added, `signoff sim signoff/mux4.toml channel_step --corner tt` gave 109.28 ns, as before.
+The two columns differ in which block is extracted, so they only suggest the cost of the drawn seldrv. With every block as a schematic, `signoff sim signoff/seldrv.toml channel_step --corner ss_cold --schematic` gave 162.2 ns, so the drawn seldrv adds about 6 ns at ss_cold. Which of its nets costs the most was not looked at. After the include was added, `signoff sim signoff/mux4.toml channel_step --corner tt` gave 109.28 ns, as before.
 
 ## Design failures
 
