@@ -24,8 +24,6 @@ XH X2 HOLD VSS VSS sg13_hv_nmos w=1u l=0.6u ng=1  ; clears the latch while VDDL 
 XHN AN HOLD VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1
 XHA AA HOLD VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1
 XHB AB HOLD VSS VSS sg13_hv_nmos w=0.5u l=0.6u ng=1
-XCx1 X1 VSS cparasitic c=3f
-XCx2 X2 VSS cparasitic c=3f
 
 * OUTPUT CHAIN
 * Both outputs come from X2 and YB trails Y by one small inverter. When A falls, Y drops

@@ -524,3 +524,58 @@ def write(drawing, path):
     library.write_gds(path)
     (x0, y0), (x1, y1) = drawing.top.bounding_box()
     return x1 - x0, y1 - y0
+
+
+# THIN-OXIDE DEVICES
+def read_devices_thin(path):
+    """As read_devices, with the kit's 1.2 V MOS (sg13_lv) read as well."""
+    thin, rest = {}, []
+    for line in path.read_text().splitlines():
+        words = line.split(";")[0].split()
+        fields = [word for word in words if "=" not in word]
+        if not fields or not fields[0].startswith("X") or not fields[-1].startswith("sg13_lv_"):
+            rest.append(line)
+            continue
+        params = dict(word.split("=", 1) for word in words if "=" in word)
+        nets = fields[1:-1]
+        thin[fields[0][1:]] = {"model": fields[-1], "d": nets[0], "g": nets[1], "s": nets[2], "b": nets[3],
+                               "w": um(params["w"]), "l": um(params["l"]), "ng": int(params.get("ng", "1"))}
+    with tempfile.TemporaryDirectory(prefix="devices-") as folder:
+        other = Path(folder) / path.name
+        other.write_text("\n".join(rest) + "\n")
+        devices = read_devices(other)
+    devices.update(thin)
+    return devices
+
+
+class ThinKit:
+    """The kit as Unit sees it, giving the nmos or pmos PCell whatever Unit asks for."""
+
+    def __init__(self, kit, pcell):
+        self.kit, self.pcell = kit, pcell
+
+    def cell(self, _, **params):
+        cell = self.kit.cell(self.pcell, **params)
+        # The pmos PCell draws some gates and stripes twice, which Unit would count as fingers
+        seen, twins = set(), []
+        for polygon in cell.polygons:
+            (x0, y0), (x1, y1) = polygon.bounding_box()
+            key = (polygon.layer, polygon.datatype, round(x0, 4), round(y0, 4), round(x1, 4), round(y1, 4),
+                   round(polygon.area(), 6))
+            if key in seen:
+                twins.append(polygon)
+            seen.add(key)
+        if twins:
+            cell.remove(*twins)
+        return cell
+
+
+class ThinUnit(Unit):
+    """One SG13_dev nmos or pmos PCell (sg13_lv devices, no thick oxide)."""
+
+    def __init__(self, kit, devices, fingers):
+        models = {devices[name]["model"] for name, _, _ in fingers}
+        if models not in ({"sg13_lv_nmos"}, {"sg13_lv_pmos"}):
+            raise SystemExit(f"draw.py: {sorted(models)} is not one thin-oxide model")
+        pcell = "pmos" if models == {"sg13_lv_pmos"} else "nmos"
+        super().__init__(ThinKit(kit, pcell), devices, fingers)
