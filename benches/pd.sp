@@ -2,6 +2,16 @@
 .include cells/foster_mux.spice
 .include build/gate_level/sequencer_gl.spice
 
+* Every block as its schematic, so a configuration that lists one block alone runs it extracted
+* among the others. The cells a configuration lists come first and take the place of these copies.
+.include cells/bias.spice
+.include cells/mux4.spice
+.include cells/ota_core.spice
+.include cells/outsw.spice
+.include cells/lvlshift.spice
+.include cells/seldrv.spice
+.include cells/vddl_det.spice
+
 * SUPPLIES, ONE AMMETER A BLOCK
 * Both supplies ramp from 0 V in 100 ns, so the operating point is the unpowered one. The
 * waveform is kept from 0.5 us only, so the stress figures cover the asleep state, not the ramp.

@@ -51,8 +51,17 @@ def test_rhigh_is_read_as_a_resistor(tmp_path):
     assert devices["R3"] == {"model": "rhigh", "ends": ["B", "VSS"], "bulk": "VSS", "w": 1.0, "l": 20.8}
 
 
+def test_thin_devices_are_read_beside_the_others(tmp_path):
+    line = "XI B A VDDL VDDL sg13_lv_pmos w=1u l=0.13u ; input gate"
+    devices = draw.read_devices_thin(write(tmp_path, NETLIST.replace(".ends", line + "\n.ends")))
+    assert devices["I"] == {"model": "sg13_lv_pmos", "d": "B", "g": "A", "s": "VDDL", "b": "VDDL",
+                            "w": 1.0, "l": 0.13, "ng": 1}
+    assert devices["M1"]["ng"] == 2 and devices["C1"]["model"] == "cap_cmim"
+
+
 @pytest.mark.parametrize("line", ["XCw1 A VSS cparasitic c=20f", "XR2 A B VSS rppd w=1u l=20u b=2",
-                                  "XR4 A B VSS rhigh w=1u l=10u b=1", "XM3 A B VSS VSS sg13_hv_nmos w=2x l=1u"])
+                                  "XR4 A B VSS rhigh w=1u l=10u b=1", "XM3 A B VSS VSS sg13_hv_nmos w=2x l=1u",
+                                  "XM5 A B VSS VSS sg13_lv_nmos w=1u l=0.13u"])
 def test_lines_without_a_layout_stop(tmp_path, line):
     with pytest.raises(SystemExit):
         draw.read_devices(write(tmp_path, NETLIST.replace(".ends", line + "\n.ends")))
