@@ -56,7 +56,7 @@ The schematic had carried 3 fF on each of X1 and X2. The drawn halves of the lat
 | overstress_excess_mv, overstress_static_mv | 0.0066, 0.0064 |
 | node_beyond_rail_mv | 156.1, on a node of the sequencer's gate-level netlist |
 
-The row was met with 39% to spare. The pd run took 263 s. The same bench on the schematic without its wire loads (`signoff sim signoff/lvlshift.toml pd --corner ff_hot --schematic` on commit 95068ae) reads 121.53 nA for idd33_na and 108.47 nA for ls_na, so the drawn cell moves the asleep current by about 0.5 nA, which is within what the different junction areas of the extracted devices would give.
+The row was met with 39% to spare. The pd run took 263 s. The same bench on the schematic without its wire loads (`signoff sim signoff/lvlshift.toml pd --corner ff_hot --schematic` on commit 95068ae) reads 121.53 nA for idd33_na and 108.47 nA for ls_na, so the drawn cell lowers the asleep current by 0.55 nA. The cause of that small difference was not looked into.
 
 ## Design failures
 
