@@ -1,5 +1,12 @@
 * pd: power-down current, whole circuit asleep, VDD33 split per block
 .include cells/foster_mux.spice
+.include cells/mux4.spice
+.include cells/outsw.spice
+.include cells/bias.spice
+.include cells/ota_core.spice
+.include cells/lvlshift.spice
+.include cells/seldrv.spice
+.include cells/vddl_det.spice
 .include build/gate_level/sequencer_gl.spice
 
 * SUPPLIES, ONE AMMETER A BLOCK
