@@ -235,7 +235,7 @@ def main(path=OUTPUT):
     top_via(drawing, x_drop, y_ntap)
 
     # VSS SPINE AND BOTTOM RAIL
-    y_rail = -2.1
+    y_rail = -1.95
     top_strap = last.y + height + BAR + 0.17
     drawing.rect(METAL2, spine - 0.15, y_rail - 0.15, spine + 0.15, top_strap + 0.15)
     drawing.rect(METAL2, X_TAP + 0.1, y_rail - 0.15, spine + 0.15, y_rail + 0.15)
@@ -323,7 +323,7 @@ def main(path=OUTPUT):
 
     # VSS: ptap on the west edge, the NMOS sources and the bottom rail
     y_top_tap = Y_PMOS - 0.62 - 0.62 - 0.06
-    tap_bar(drawing, X_TAP, y_rail - 0.4, X_TAP + 0.5, y_top_tap, ptype=True)
+    tap_bar(drawing, X_TAP, y_rail - 0.3, X_TAP + 0.5, y_top_tap, ptype=True)
     x_tap = X_TAP + 0.25
     drawing.via1(x_tap, y_rail)
     for nmos in (nmos_a, nmos_b):
@@ -335,7 +335,7 @@ def main(path=OUTPUT):
     pin(drawing, "VSS", X_TAP + 0.1, y_rail - 0.15, X_TAP + 0.7, y_rail + 0.15)
 
     # VDD: PMOS sources and XPF's source on a Metal2 line above the chain, down to the ntap on Metal3
-    y_vdd = last.y + height + BAR + 0.34 + 0.6
+    y_vdd = last.y + height + BAR + 0.34 + 0.38
     for pmos in (pmos_a, pmos_b):
         x = stripe(pmos, 0)
         drawing.rect(METAL1, x - 0.08, pmos.y + pmos.height - 0.1, x + 0.08, y_vdd + 0.145)
@@ -356,7 +356,7 @@ def main(path=OUTPUT):
     # WELLS AND THICK OXIDE
     drawing.rect(NWELL, -0.62, y_ntap - 0.25 - 0.62, x_east + 0.62, last.y + height + 0.62)
     drawing.rect(NWELL, X_INV1 - 0.62, Y_PMOS - 0.62, -0.62, pmos_b.y + pmos_b.height + 0.62)
-    drawing.rect(THICKOX, X_TAP - 0.3, y_rail - 0.7, x_east + 0.9, last.y + height + BAR + 0.34 + 0.4)
+    drawing.rect(THICKOX, X_TAP - 0.3, y_rail - 0.6, x_east + 0.65, last.y + height + BAR + 0.34 + 0.3)
 
     width, height = write(drawing, path)
     print(f"{path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}: {width:.2f} x {height:.2f} um, "

@@ -267,3 +267,15 @@ def test_inner_node_by_flattened_name():
     assert float(figures["bare"]) == pytest.approx(1.0, abs=0.01)
     assert float(figures["top"]) == pytest.approx(0.707, abs=0.01)
     assert float(figures["nested"]) == pytest.approx(0.707, abs=0.01)
+
+
+# VDDL DETECTOR
+def test_detector_chain_folds_back_to_vdd():
+    import vddl_det
+    devices = vddl_det.flatten(vddl_det.SCHEMATIC)
+    order = vddl_det.chain_order(devices)
+    assert len(order) == 49 and len(order) % vddl_det.FINGERS == 0
+    nodes = {devices[name][down] for name, _, down in order[:-1]}
+    caps = [device for device in devices.values() if device["model"] == "cap_cmim"]
+    assert len(caps) == 48 and {cap["minus"] for cap in caps} == nodes
+    assert {cap["plus"] for cap in caps} == {"VDD"}
