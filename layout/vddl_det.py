@@ -23,7 +23,7 @@ CAP = 2.6
 
 # OUTPUT STAGE (um, west of the chain)
 X_INV1 = -4.68     # XPA over XNA
-X_INV2 = -2.6      # XPB over XNB; 1.28 um of active beside the chain well needs 0.62 um each side of its edge
+X_INV2 = -2.6      # XPB over XNB, whose active ends 0.7 um short of the chain well (NW.d1 0.62 um)
 X_PULL = -4.6      # XN
 Y_PMOS = 7.5
 Y_NMOS = 6.2       # tops of XNA and XNB, 1.3 um below the PMOS (0.62 um each side of the well edge)
