@@ -1,12 +1,5 @@
 * pd: power-down current, whole circuit asleep, VDD33 split per block
 .include cells/foster_mux.spice
-.include cells/mux4.spice
-.include cells/outsw.spice
-.include cells/bias.spice
-.include cells/ota_core.spice
-.include cells/lvlshift.spice
-.include cells/seldrv.spice
-.include cells/vddl_det.spice
 .include build/gate_level/sequencer_gl.spice
 
 * Every block as its schematic, so a configuration that lists one block alone runs it extracted
@@ -66,7 +59,7 @@ Xcs out 0 cap_cmim w=36.5u l=36.5u
 
 .control
 save all
-tran 1n 2u 0.5u
+tran 1n 2u 0.5u 10n
 write stress.raw
 meas tran idd33_a avg i(vdd33) from=1.5u to=2u
 meas tran iddl_a avg i(vddl) from=0.5u to=0.75u

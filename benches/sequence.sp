@@ -54,7 +54,7 @@ XCout out_en 0 cparasitic c=20f
 * the 7 of every other bench (comparison in the channel note).
 set xtrtol=7
 save clk en ch1 ready bias_en ota_en sel0 sel1 sel2 sel3 out_en vddl
-tran 0.1n 5.3u 0 1n
+tran 0.1n 5.3u
 
 * LEVELS AS A SHARE OF VDDL
 let period = 50n

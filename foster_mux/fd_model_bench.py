@@ -34,7 +34,7 @@ HOLD_FLIP_S = 955e-9
 HOLD_END_S = 1.25e-6
 TRACK_WINDOW_S = 40e-9      # the common mode's level before the flip, averaged
 TRACK_SHARE = 0.95          # of the common mode's rise in track
-WAKE_END_S = 2.0e-6
+WAKE_END_S = 1.75e-6
 
 
 def sequencer_counts(path=RTL) -> dict:

@@ -20,7 +20,7 @@ from foster_mux.settling import WaveformError, edges, read_wrdata, settle
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl" / "sequencer.sv"
 MODEL_DECKS = ROOT / "benches" / "model"
-WAKE_END_S = 2.5e-6
+WAKE_END_S = 1.6e-6
 
 
 class BenchError(RuntimeError):

@@ -28,7 +28,7 @@ Rsample sample_src sample 100
 * the 7 of every other bench (comparison in the channel note).
 set xtrtol=7
 save v(outp) v(outn) v(en) v(clk) v(ready) v(vdd33) v(xdut.xanalog.xblocks.flip)
-tran 0.2n 2u 200n 5n
+tran 0.2n 1.75u 200n 5n
 wrdata wake.dat v(outp) v(outn) v(en) v(clk) v(ready) v(vdd33) v(xdut.xanalog.xblocks.flip)
 .endc
 .end

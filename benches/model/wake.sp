@@ -40,7 +40,7 @@ Xcs out 0 cap_cmim w=36.5u l=36.5u
 * the 7 of every other bench (comparison in the channel note).
 set xtrtol=7
 save v(out) v(en) v(clk) v(ready) v(xdut.xanalog.xblocks.out_en33) v(vdd33)
-tran 0.2n 2.5u 200n 1n
+tran 0.2n 1.6u 200n 1n
 wrdata wake.dat v(out) v(en) v(clk) v(ready) v(xdut.xanalog.xblocks.out_en33) v(vdd33)
 .endc
 .end

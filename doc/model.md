@@ -75,7 +75,7 @@ The bench writes the parameters to `model_parameters.json` in its run folder, an
 
 `model` is a command bench (`python3 -m foster_mux.model_bench`) that lists every leaf block in `cell`, since the wake-up deck simulates the whole channel. It writes each deck into its own folder under `$SIGNOFF_DIR` with `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` after the title line, and runs ngspice on one thread. The wake-up deck (`benches/model/wake.sp`) runs beside the block decks, which run one after another, so at most two simulations run at once. The bench exits non-zero when ngspice fails or prints an error, when a figure is missing, printed twice or not finite, or when a waveform is truncated.
 
-The wake-up deck is the scan circuit cut short: the sequencer in d_cosim, EN at 525 ns (25 ns after a clock edge) with CH = 0 from the start, the 2 pF cap_cmim at 0 V, and 2.5 us of transient. Wake-up is measured with `foster_mux/settling.py` from the EN pin to the last exit from 1 mV around the value of the last 20 ns, and connect from the EN pin to the output switch's gate crossing half of VDD33. The bench checks that the deck's clock period and EN phase are those that the model assumes.
+The wake-up deck is the scan circuit cut short: the sequencer in d_cosim, EN at 525 ns (25 ns after a clock edge) with CH = 0 from the start, the 2 pF cap_cmim at 0 V, and 1.6 us of transient, about 470 ns past the slowest settling (it was 2.5 us; in the CI run of 784e6b8 the settling read the same within 0.05 ns with the record cut at 1.6 us). Wake-up is measured with `foster_mux/settling.py` from the EN pin to the last exit from 1 mV around the value of the last 20 ns, and connect from the EN pin to the output switch's gate crossing half of VDD33. The bench checks that the deck's clock period and EN phase are those that the model assumes.
 
 It prints the parameters, the model's figures (`output_error_mv`, `ktc_uv`, `noise_bandwidth_mhz`, `buffer_noise_uv`, `sampled_noise_uv`, `gm_us`, `second_pole_ns`), `model_wakeup_us`, `transistor_wakeup_us` and `error_pct` (row model_wakeup, at most 15%). Most of the wake-up is the synchroniser and the eight cycles to connect, which the model counts exactly, so it also prints the part that it predicts from its parameters: `model_after_connect_ns` and `transistor_after_connect_ns`, the settling from connect, and `settle_error_pct`, their difference over the transistors' figure (project row model_settle_error, at most 15%). The settling of the two slew steps on transistors (`step_rise_ns`, `step_fall_ns`) is printed beside the model's figure for the same steps (`model_step_rise_ns`, `model_step_fall_ns`), because those steps drive INP straight from the source and test the buffer's large-signal model without the mux.
 
@@ -165,7 +165,7 @@ with N_track = 10, the first track's cycles (TRACK_WAKE). t_cm is the time the o
 | ota_cycle, track_wake | sequencer counts | `rtl/sequencer.sv` | OTA_CYCLE, TRACK_WAKE |
 | clock_ns, sync_stages | 50 ns, two flops | | fixed in the model |
 
-The hold deck is the signal path of `fd_offset` (`benches/fd_signal.inc`: bias, both muxes, fd_sample, fd_ota_core, fd_cmfb and both output switches, the gates from sources in phdrv's order), without mismatch. The wake deck (`benches/fd_model/wake.sp`) is the circuit of `fd_scan` (`benches/fd_whole.inc`) with EN at 525 ns, eight cycles after reset, which the sequencer counts as a sleep, and 2 us of transient. The bench checks that the deck's clock and EN phase are those that the model assumes and that FLIP closes once. It prints the parameters, `model_wakeup_us`, `transistor_wakeup_us` and `error_pct` (locked row model_wakeup, at most 15%), and for the part that the model predicts from its parameters, `model_after_flip_ns`, `transistor_after_flip_ns` and `settle_error_pct`, with the hold of the hold deck on transistors beside the model's figure for it (`transistor_hold_ns`, `model_hold_ns`, `hold_error_pct`). These last figures carry no row.
+The hold deck is the signal path of `fd_offset` (`benches/fd_signal.inc`: bias, both muxes, fd_sample, fd_ota_core, fd_cmfb and both output switches, the gates from sources in phdrv's order), without mismatch. The wake deck (`benches/fd_model/wake.sp`) is the circuit of `fd_scan` (`benches/fd_whole.inc`) with EN at 525 ns, eight cycles after reset, which the sequencer counts as a sleep, and 1.75 us of transient, 150 ns past the slowest settling. The bench checks that the deck's clock and EN phase are those that the model assumes and that FLIP closes once. It prints the parameters, `model_wakeup_us`, `transistor_wakeup_us` and `error_pct` (locked row model_wakeup, at most 15%), and for the part that the model predicts from its parameters, `model_after_flip_ns`, `transistor_after_flip_ns` and `settle_error_pct`, with the hold of the hold deck on transistors beside the model's figure for it (`transistor_hold_ns`, `model_hold_ns`, `hold_error_pct`). These last figures carry no row.
 
 Figures of `fd_model` at each corner, one scratch `signoff sim` a corner on the working tree of commit 38e4e6c with this bench added, bias, mux4 and outsw extracted and the other blocks as schematics. Model figures come from the block decks, transistor figures from the whole-variant wake-up deck and, for the hold, from the hold deck.
 
