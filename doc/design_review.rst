@@ -160,7 +160,7 @@ With every binding row met at five corners and the OTA core drawn, a second revi
    * - V7
      - Supply ramps pumped stack nodes past the rails, and the detector's PMOS stack reached -6.5 V with VDDL absent.
      - high
-     - Every stack node has a DC path to a rail in every state: the detector chain now has its gates on VSS, 6 fF from each node to VDD33 and one pull-down NMOS; HOLD ties the shifters' input nodes to VSS; seldrv's grant stack nodes have keepers; ota_core's d3b and d4b and the bias's yr have asleep pulls. The detector's coupling was checked with rfmode=1 as well (switches note).
+     - Every stack node has a DC path to a rail in every state: the detector chain now has its gates on VSS, 6 fF from each node to VDD33 and one pull-down NMOS; HOLD ties the shifters' input nodes to VSS; seldrv's grant stack nodes have keepers; ota_core's d3b and d4b and the bias's yr have asleep pulls. The detector's coupling was checked with rfmode=1 as well (switches note). The drawn detector keeps those paths: each chain node is the diffusion that two fingers share, or a Metal1 join at a row end, with one via stack to its own plate, a test of ``tests/test_layout.py`` checks that the chain, in the order that the layout script draws it, runs from VDD33 back to VDD33 with one capacitor on every node, and LVS matches the drawn detector to its netlist (detector note).
      - ``powerseq`` and ``ramp`` print ``overstress_excess_mv``, ``overstress_static_mv`` and ``node_beyond_rail_mv`` (own rows ``stress_excess_powerseq``, ``stress_excess_ramp``, ``node_beyond_rail_powerseq``, ``node_beyond_rail_ramp``, 50 mV)
    * - V8
      - Two static excesses hid under ``stress_excess_scan``: XNG0a drain to source 337 mV for 151 ns and XNG1b gate to source 304 mV.
@@ -226,17 +226,17 @@ A reading of the plan for the drawn macro and the fully differential variant fou
      - With class-A PMOS sources the differential channel switch could not settle in 300 ns at ss_cold (about 385 ns).
      - high
      - Each PMOS source is driven from the opposite folding branch, the ADC's capacitors stay connected in track, Cs is 0.5 pF, and the hold is budgeted as charge over current.
-     - ``fd_scan`` at five corners (``channel_switch``, 300 ns) and ``fd_loop`` in track and in hold (``phase_margin``, ``cm_phase_margin``), in the clean-clone CI run of commit 71ddce1. The cross-driven PMOS sources are in the signal path note, and the equaliser that removes the slew in track in the sequencer note.
+     - ``fd_scan`` at five corners (``channel_switch``, 300 ns) and ``fd_loop`` in track and in hold (``phase_margin``, ``cm_phase_margin``), in the clean-clone CI run of commit 6aed81a. The cross-driven PMOS sources are in the signal path note, and the equaliser that removes the slew in track in the sequencer note.
    * - F2
      - A VCM range of 1.0 to 1.2 V breaks the output swing at 1.0 V and the tail budget at 1.2 V.
      - high
      - VCM 1.08 to 1.12 V; headroom and function benches at both ends.
-     - ``fd_headroom`` at VCM 1.08 and 1.12 V with inputs at 0.5 and 1.7 V (``fd_headroom_margin``), ``fd_scan`` at VCM 1.08 V (``function``) and ``fd_droop`` at VCM 1.12 V with OUTP at 1.72 V (``function_vcm_high``), each at five corners in the clean-clone CI run of commit 71ddce1
+     - ``fd_headroom`` at VCM 1.08 and 1.12 V with inputs at 0.5 and 1.7 V (``fd_headroom_margin``), ``fd_scan`` at VCM 1.08 V (``function``) and ``fd_droop`` at VCM 1.12 V with OUTP at 1.72 V (``function_vcm_high``), each at five corners in the clean-clone CI run of commit 6aed81a
    * - F3
      - The flip-around hold divides the OTA offset by the feedback factor, 2.43 mV against 2.5 mV.
      - high
      - Autozero in track and a continuous-time CMFB live in both phases.
-     - ``fd_offset``, 40 samples at tt (``offset_sigma``), and ``fd_loop`` in both phases, in the clean-clone CI run of commit 71ddce1
+     - ``fd_offset``, 40 samples at tt (``offset_sigma``), and ``fd_loop`` in both phases, in the clean-clone CI run of commit 6aed81a
    * - F4
      - The drawn top level could not pass LVS with the d_cosim sequencer and wire loads in its schematic.
      - high

@@ -353,7 +353,7 @@ def checkout_path(folder: Path) -> Path:
 
 
 # AREA
-DRAWN = ["ota_core", "mux4", "outsw", "bias"]
+DRAWN = ["ota_core", "mux4", "outsw", "bias", "lvlshift", "seldrv", "vddl_det"]
 
 
 def drawn_area(folder: Path, block: str) -> tuple[float, str, str]:
@@ -377,8 +377,11 @@ def area_lines(drawn: dict, estimate: dict) -> list[str]:
     lines = ["| Block | Copies | Area (um2) | Source |", "|---|---|---|---|"]
     total = 0.0
     for name, (area_um2, command, verdict) in drawn.items():
-        lines.append(f"| {name} | 1 | {area_um2:.0f} | drawn, `{name}.area_um2` of `{command}` (verdict {verdict}) |")
-        total += area_um2
+        copies = estimate["blocks"].get(name, {}).get("copies", 1)
+        each = f"{copies} times " if copies > 1 else ""
+        lines.append(f"| {name} | {copies} | {area_um2 * copies:.0f} | drawn, {each}`{name}.area_um2` of `{command}` "
+                     f"(verdict {verdict}) |")
+        total += area_um2 * copies
     for name, block in estimate["blocks"].items():
         if name in drawn:
             continue

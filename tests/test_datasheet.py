@@ -115,7 +115,7 @@ def test_missing_markers_fail():
 
 RECORD = Path(__file__).parent / "fixtures" / "foster_mux_run"
 CONFIG = RECORD / "foster_mux.toml"     # the configuration that the recorded run ran
-WHOLE = "extracted bias, mux4, ota_core, outsw; schematic lvlshift, seldrv, vddl_det"
+WHOLE = "extracted bias, lvlshift, mux4, ota_core, outsw, seldrv, vddl_det"
 
 
 @pytest.fixture(scope="module")
@@ -129,7 +129,7 @@ def recorded():
     ("wakeup", WHOLE),
     ("dc_gain", "extracted bias, ota_core, outsw"),
     ("bias_startup", "extracted bias, ota_core"),
-    ("mux_on_resistance", "extracted mux4, outsw; schematic lvlshift, seldrv, vddl_det"),
+    ("mux_on_resistance", "extracted lvlshift, mux4, outsw, seldrv, vddl_det"),
     ("model_slew_up", WHOLE),
     ("model_settle_error", f"model against transistors ({WHOLE})"),
     ("model_wakeup", f"model against transistors ({WHOLE})"),
@@ -170,6 +170,17 @@ def test_drawn_block_takes_the_place_of_its_estimate(tmp_path):
     assert any(line.startswith("| mux4 | 1 | 1495 | drawn") for line in lines)
     assert not any("| mux4 | 1 | 900 |" in line for line in lines)
     assert lines[-1].startswith("| all blocks | | 2195 |")
+
+
+def test_drawn_block_counts_its_copies(tmp_path):
+    folder = tmp_path / "lvlshift"
+    folder.mkdir()
+    (folder / "report.json").write_text('{"verdict": "PASS", "not_run": [], "figures": {"lvlshift.area_um2": 246.86}}')
+    drawn = {"lvlshift": datasheet.drawn_area(folder, "lvlshift")}
+    estimate = {"factor": 2.0, "blocks": {"lvlshift": {"copies": 7, "area_um2": 700.0}}}
+    lines = datasheet.area_lines(drawn, estimate)
+    assert any(line.startswith("| lvlshift | 7 | 1728 | drawn, 7 times") for line in lines)
+    assert lines[-1].startswith("| all blocks | | 1728 |")
 
 
 def test_drawn_block_without_its_area_fails(tmp_path):

@@ -36,7 +36,8 @@ The settling figures agree within 0.2%, inside the 2% that the tolerance check a
 CI is held to 200 minutes of CPU time in all. The clean-clone CI run of commit 38e4e6c took 205.7 min (user 202.3, sys 3.4), and the whole-circuit transients were the largest part: `scan` and `fd_scan` about 15 min of wall time a corner each with eight cores shared, and the steps of both cluster within a few nanoseconds of the clock edges (median step 14 ps in `fd_scan` at tt). Two changes cut their cost, each compared against that CI run or against the deck before the change, at tt and at ss_cold for the first:
 
 - **xtrtol.** With an XSPICE A device in the circuit, ngspice lowers trtol, its factor on the truncation-error estimate, from 7 to 1 for the whole circuit ("Reducing trtol to 1 for xspice 'A' devices"). Every bench without the sequencer in d_cosim runs at 7. `set xtrtol=7` in the control section of `scan`, `fd_scan`, `sequence` and the two model wake decks keeps 7 there too. reltol, abstol and vntol are unchanged.
-- **tmax.** Four decks gave no largest step, so ngspice took their print step: 0.1 ns in `fd_phases`, `mux_char` and `sequence`, and 50 ps in `switches`. They now give 0.5 ns (1 ns in `sequence`); the edges still take the small steps that the truncation error asks for.
+- **tmax.** Three decks gave no largest step, so ngspice took their print step: 0.1 ns in `fd_phases` and `mux_char`, and 50 ps in `switches`. They now give 0.5 ns; the edges still take the small steps that the truncation error asks for. `sequence` was tried with 1 ns, but its wake count, the time from BIAS_EN to READY in clock periods, then read 13.998 at ff_cold in the CI run of commit 784e6b8 (sequence_ready asks for 14), because the edge times were interpolated across longer steps; with 0.1 ns it reads 14 there again (scratch `signoff sim` at ff_cold), so it keeps 0.1 ns. `pd` gives 10 ns, as `fd_pd` does, for its asleep stretch after the clock stops.
+- **Record length.** The model's wake decks ran well past the slowest settling: 2.5 us for the single-ended channel (settled by 1.13 us) and 2 us for the variant (by 1.6 us). They now end at 1.6 and 1.75 us. Cut at those times, the records of the CI run of 784e6b8 give the same wake-up within 0.05 ns at every corner.
 
 Scratch `signoff sim` runs on the working tree of 38e4e6c (extracted ota_core, mux4, outsw and bias as in CI), against the CI run of 38e4e6c (trtol 1):
 
@@ -57,14 +58,17 @@ Scratch `signoff sim` runs on the working tree of 38e4e6c (extracted ota_core, m
 
 The data rows of the tt record fell from 17416 to 9551 in `fd_scan` and from 24849 to 16724 in `scan`, and each ran in under 5 minutes of wall time beside five other simulations. Every settling figure moved by less than 0.5 ns and every error by less than 15 uV.
 
-The four decks with a largest step, at tt (the same working tree, 0.1 ns or 50 ps against 0.5 ns; 1 ns in `sequence`):
+The decks given a largest step, at tt unless named (the same working tree for the first four, 0.1 ns or 50 ps against 0.5 ns or 1 ns; `pd` on the working tree of commit cf167fd, 1 ns against 10 ns):
 
 | Deck | Figure | Before | After | Wall time before, after (s) |
 |---|---|---|---|---|
 | fd_phases | phase_gap_ns, hold_flip_ns | 1.2259, 4.6465 | 1.2267, 4.648 | 43, 18 |
 | mux_char | charge_injection_pc, break_before_make_ns | 0.010742, 2.3022 | 0.010808, 2.3022 | 111, 52 |
 | switches | kickback_fc, ls_delay_ns, break_before_make | 286.5, 3.0528, 2.302 | 285.1, 3.0511, 2.3018 | 109, 29 |
-| sequence | wake_ready_cycles, switch_ready_cycles | 14, 5.0096 | 14, 5.0092 | 47, 15 |
+| sequence (1 ns, not kept) | wake_ready_cycles, switch_ready_cycles | 14, 5.0096 | 14, 5.0092 | 47, 15 |
+| pd (10 ns) | idd33_na at tt, at ff_hot | 94.18, 119.44 | 94.11, 119.36 | 224, 182 (tt) |
+
+With these changes the clean-clone CI run of commit 784e6b8 took 174.9 min of CPU time, and that of commit 6aed81a, which adds the configurations of lvlshift, seldrv and vddl_det (two more `pd` runs at ff_hot, `channel_step` at five corners and their DRC and LVS) and simulates every analog block extracted, 186.8 min in 26 min 37 s.
 
 ## Offset at the corners
 

@@ -53,7 +53,7 @@ The 80-cycle hold is not part of `fd_scan`. Its four microseconds of clock edges
 
 ## Results
 
-The figures of every row at the five corners are those of the clean-clone CI run of commit 71ddce1 in the README, on the schematic of fd_ota_core, fd_cmfb, fd_sample, phdrv and the single-ended control blocks, with bias, mux4 and outsw extracted. The first whole-variant run at tt (scratch `signoff sim` of `fd_scan` on the working tree of 5a5b8be, before the equaliser) already met function_typical with 1.85 mV.
+The figures of every row at the five corners are those of the clean-clone CI run of commit 6aed81a in the README, on the schematic of fd_ota_core, fd_cmfb, fd_sample and phdrv, with the blocks shared with the single-ended macro (bias, mux4, outsw, lvlshift, seldrv and vddl_det) extracted. The first whole-variant run at tt (scratch `signoff sim` of `fd_scan` on the working tree of 5a5b8be, before the equaliser) already met function_typical with 1.85 mV.
 
 The 40-sample offsets outside CI (`make fd_offsets` on the working tree of 1e81998, before the CMFB's pb capacitor and the new ties of fd_sample) gave a sigma of 0.203 mV at ss_cold and 0.096 mV at ff_hot, against 2.5 mV.
 

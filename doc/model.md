@@ -167,23 +167,23 @@ with N_track = 10, the first track's cycles (TRACK_WAKE). t_cm is the time the o
 
 The hold deck is the signal path of `fd_offset` (`benches/fd_signal.inc`: bias, both muxes, fd_sample, fd_ota_core, fd_cmfb and both output switches, the gates from sources in phdrv's order), without mismatch. The wake deck (`benches/fd_model/wake.sp`) is the circuit of `fd_scan` (`benches/fd_whole.inc`) with EN at 525 ns, eight cycles after reset, which the sequencer counts as a sleep, and 1.75 us of transient, 150 ns past the slowest settling. The bench checks that the deck's clock and EN phase are those that the model assumes and that FLIP closes once. It prints the parameters, `model_wakeup_us`, `transistor_wakeup_us` and `error_pct` (locked row model_wakeup, at most 15%), and for the part that the model predicts from its parameters, `model_after_flip_ns`, `transistor_after_flip_ns` and `settle_error_pct`, with the hold of the hold deck on transistors beside the model's figure for it (`transistor_hold_ns`, `model_hold_ns`, `hold_error_pct`). These last figures carry no row.
 
-Figures of `fd_model` at each corner, one scratch `signoff sim` a corner on the working tree of commit 38e4e6c with this bench added, bias, mux4 and outsw extracted and the other blocks as schematics. Model figures come from the block decks, transistor figures from the whole-variant wake-up deck and, for the hold, from the hold deck.
+Figures of `fd_model` in the clean-clone CI run of commit 6aed81a, one command a corner, with bias, mux4, outsw, lvlshift, seldrv and vddl_det extracted and the new blocks of the variant as schematics. Model figures come from the block decks, transistor figures from the whole-variant wake-up deck and, for the hold, from the hold deck.
 
 | Corner | model_wakeup_us | transistor_wakeup_us | error_pct | model_flip_ns | transistor_flip_ns | model_after_flip_ns | transistor_after_flip_ns | model_hold_ns | transistor_hold_ns |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 1.0182 | 1.0291 | 1.06 | 929.6 | 930.1 | 88.5 | 99.0 | 88.5 | 100.2 |
-| ss_cold | 1.0522 | 1.0715 | 1.80 | 929.9 | 930.5 | 122.3 | 141.0 | 122.3 | 141.9 |
-| ss_hot | 1.0404 | 1.0278 | 1.22 | 932.4 | 933.0 | 108.0 | 94.9 | 108.0 | 102.5 |
-| ff_cold | 0.9981 | 1.0161 | 1.77 | 928.2 | 928.5 | 69.9 | 87.6 | 69.9 | 88.5 |
-| ff_hot | 0.9934 | 1.0024 | 0.90 | 930.0 | 930.4 | 63.4 | 72.0 | 63.4 | 73.2 |
+| tt | 1.0181 | 1.0289 | 1.05 | 929.5 | 930.0 | 88.5 | 98.9 | 88.5 | 100.2 |
+| ss_cold | 1.0520 | 1.0710 | 1.77 | 929.7 | 930.3 | 122.3 | 140.7 | 122.3 | 141.9 |
+| ss_hot | 1.0402 | 1.0277 | 1.22 | 932.3 | 932.8 | 108.0 | 94.9 | 108.0 | 102.5 |
+| ff_cold | 0.9980 | 1.0157 | 1.74 | 928.1 | 928.5 | 69.9 | 87.2 | 69.9 | 88.5 |
+| ff_hot | 0.9933 | 1.0023 | 0.89 | 929.9 | 930.3 | 63.4 | 72.0 | 63.4 | 73.2 |
 
 | Corner | unity_mhz | phase_margin_deg | slew_vus | track_cm_ns | flip_delay_ns | shift_delay_ns | bias_start_ns |
 |---|---|---|---|---|---|---|---|
-| tt | 13.20 | 77.4 | 18.48 | 220.7 | 4.65 | 2.77 | 11.3 |
-| ss_cold | 11.16 | 78.3 | 12.32 | 404.9 | 4.88 | 2.50 | 16.8 |
-| ss_hot | 10.37 | 79.0 | 17.43 | 270.8 | 7.44 | 4.58 | 22.1 |
-| ff_cold | 16.66 | 75.0 | 20.34 | 182.0 | 3.16 | 1.96 | 6.0 |
-| ff_hot | 15.25 | 75.7 | 27.23 | 123.4 | 5.03 | 3.69 | 9.3 |
+| tt | 13.20 | 77.4 | 18.47 | 220.7 | 4.54 | 2.55 | 11.3 |
+| ss_cold | 11.16 | 78.3 | 12.33 | 404.9 | 4.70 | 2.26 | 16.8 |
+| ss_hot | 10.37 | 79.0 | 17.43 | 270.8 | 7.26 | 4.18 | 22.1 |
+| ff_cold | 16.66 | 75.0 | 20.34 | 182.0 | 3.09 | 1.82 | 6.0 |
+| ff_hot | 15.25 | 75.7 | 27.23 | 123.4 | 4.94 | 3.42 | 9.3 |
 
 The wake-up is within 0.9 to 1.8% at every corner, because the flip comes on a fixed count and the model places it within 1 ns of the transistors. The settling after the flip is short by 10 to 20% at four corners and long by 14% at ss_hot; the model's hold against the hold deck's ranges from 21% short (ff_cold) to 5% long (ss_hot). The differential slew rate of the hold deck, 12 to 27 V/us, is well under the rate that the side currents of the signal path note give (66 uA onto about 2.5 pF a side at tt), so the step is limited partly by the crossing of the loop and partly by its slewing, where the two-pole form is least exact. The first track's common mode reaches 95% of its rise 123 to 405 ns after the OTA starts, inside the 500 ns of the track at every corner, so the flip is never late.
 
