@@ -6,8 +6,8 @@ import sys
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
-from foster_mux.model import (CLOCK_NS, EN_PHASE_NS, SYNC_STAGES, TOLERANCE, Loop, ParameterError, settle_time,
-                              two_pole_loop, typed_values)
+from foster_mux.model import (CLOCK_NS, EN_PHASE_NS, SYNC_STAGES, TOLERANCE, Loop, ParameterError, read_object,
+                              settle_time, two_pole_loop, typed_values)
 
 # WAKE BENCH CONDITIONS
 # These match benches/fd_model/wake.sp, and the bench checks the clock and EN phase against its waveform.
@@ -47,16 +47,7 @@ def parameters_from(data: dict, where: str = "parameters") -> FdParameters:
 
 
 def load_parameters(path) -> FdParameters:
-    path = Path(path)
-    if not path.is_file():
-        raise ParameterError(f"{path}: no parameter file")
-    try:
-        data = json.loads(path.read_text())
-    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
-        raise ParameterError(f"{path}: {error}") from None
-    if not isinstance(data, dict):
-        raise ParameterError(f"{path}: expected one object of named parameters")
-    return parameters_from(data, str(path))
+    return parameters_from(read_object(path), str(path))
 
 
 def save_parameters(parameters: FdParameters, path) -> None:

@@ -1,7 +1,6 @@
 """The differential model bench: block decks at one corner, the model's parameters, and one transistor wake-up of the whole variant."""
 
 import argparse
-import re
 import sys
 from dataclasses import asdict
 from pathlib import Path
@@ -10,9 +9,10 @@ import numpy as np
 
 from foster_mux.fd_model import (CLOCK_NS, SYNC_STAGES, WAKE_DIFFERENCE_V, FdParameters, hold_settle,
                                  load_parameters, parameters_from, save_parameters, wakeup)
-from foster_mux.model import EN_PHASE_NS, TOLERANCE, ParameterError
+from foster_mux.model import TOLERANCE, ParameterError
 from foster_mux.model_bench import (MODEL_DECKS, ROOT, RTL, BenchError, environment, figures, finish_deck,
-                                    slew_rate, start_deck)
+                                    shift_delay, slew_rate, start_deck, wake_start)
+from foster_mux.model_bench import sequencer_counts as counts_of
 from foster_mux.settling import WaveformError, edges, read_wrdata, settle
 
 FD_DECKS = ROOT / "benches" / "fd_model"
@@ -39,14 +39,7 @@ WAKE_END_S = 1.75e-6
 
 def sequencer_counts(path=RTL) -> dict:
     """OTA_CYCLE and TRACK_WAKE of the sequencer's RTL."""
-    text = Path(path).read_text()
-    counts = {}
-    for name in ("OTA_CYCLE", "TRACK_WAKE"):
-        match = re.search(rf"localparam\s+logic\s*\[[^]]*\]\s*{name}\s*=\s*\d*'d(\d+)\s*;", text)
-        if not match:
-            raise BenchError(f"{path}: no localparam {name}")
-        counts[name.lower()] = int(match[1])
-    return counts
+    return counts_of(path, ("OTA_CYCLE", "TRACK_WAKE"))
 
 
 def hold_figures(folder: Path) -> dict:
@@ -94,17 +87,6 @@ def common_mode_arrival(time, common, start: float, flip: float) -> float:
     return (arrival[0] - start) * 1e9
 
 
-def shift_delay(folder: Path) -> float:
-    shift = read_wrdata(folder / "shift.dat", ["ls_in", "en33", "vdd", "vddl"])
-    vdd = float(np.max(shift["vdd"]))
-    vddl = float(np.max(shift["vddl"]))
-    inputs = edges(shift["time"], shift["ls_in"], vddl / 2, rising=True, after=100e-9)
-    outputs = edges(shift["time"], shift["en33"], vdd / 2, rising=True, after=100e-9)
-    if len(inputs) != 1 or len(outputs) != 1 or outputs[0] < inputs[0]:
-        raise BenchError(f"level shifter edges: {len(inputs)} in, {len(outputs)} out")
-    return (outputs[0] - inputs[0]) * 1e9
-
-
 def block_parameters(env, logs: dict) -> tuple[FdParameters, dict]:
     loop = figures(logs["fd_loop"], BLOCKS["fd_loop"][1])
     hold = hold_figures(env.folder / "hold")
@@ -131,18 +113,7 @@ def transistor_wakeup(folder: Path) -> tuple[float, float]:
     """EN to OUTP - OUTN settled, and FLIP crossing half of VDD33, both from the EN pin."""
     waves = read_wrdata(folder / "wake.dat", ["outp", "outn", "en", "clk", "ready", "vdd33", "flip"])
     time = waves["time"]
-    high = float(np.max(waves["clk"]))
-    en = edges(time, waves["en"], high / 2, rising=True)
-    if len(en) != 1:
-        raise BenchError(f"EN rose {len(en)} times")
-    clock = [t for t in edges(time, waves["clk"], high / 2, rising=True) if t < en[0]]
-    if len(clock) < 2:
-        raise BenchError("no clock before EN")
-    period = clock[-1] - clock[-2]
-    phase = en[0] - clock[-1]
-    if abs(period - CLOCK_NS * 1e-9) > 0.5e-9 or abs(phase - EN_PHASE_NS * 1e-9) > 1e-9:
-        raise BenchError(f"wake deck clock {period * 1e9:.2f} ns, EN {phase * 1e9:.2f} ns after its edge, "
-                         f"model takes {CLOCK_NS} and {EN_PHASE_NS} ns")
+    en = [wake_start(waves)]
     flip = edges(time, waves["flip"], float(np.max(waves["vdd33"])) / 2, rising=True, after=en[0])
     if len(flip) != 1:
         raise BenchError(f"FLIP closed {len(flip)} times in the wake")

@@ -63,7 +63,8 @@ POSITIVE = ("dc_gain_db", "unity_mhz", "phase_margin_deg", "slew_up_vus", "slew_
             "clock_ns", "sync_stages", "ota_cycle", "connect_cycle")
 
 
-def load_parameters(path) -> Parameters:
+def read_object(path) -> dict:
+    """The one JSON object of named parameters in a file."""
     path = Path(path)
     if not path.is_file():
         raise ParameterError(f"{path}: no parameter file")
@@ -73,7 +74,11 @@ def load_parameters(path) -> Parameters:
         raise ParameterError(f"{path}: {error}") from None
     if not isinstance(data, dict):
         raise ParameterError(f"{path}: expected one object of named parameters")
-    return parameters_from(data, str(path))
+    return data
+
+
+def load_parameters(path) -> Parameters:
+    return parameters_from(read_object(path), str(path))
 
 
 def typed_values(kind, data: dict, where: str, positive) -> dict:

@@ -78,10 +78,11 @@ def slew_rate(time, value, start: float, end: float) -> float:
     return 0.6 * step / (high[0] - low[0])
 
 
-def sequencer_counts(path=RTL) -> dict:
+def sequencer_counts(path=RTL, names=("OTA_CYCLE", "CONNECT_CYCLE")) -> dict:
+    """The named counts of the sequencer's RTL, by lower-case name."""
     text = Path(path).read_text()
     counts = {}
-    for name in ("OTA_CYCLE", "CONNECT_CYCLE"):
+    for name in names:
         match = re.search(rf"localparam\s+logic\s*\[[^]]*\]\s*{name}\s*=\s*\d*'d(\d+)\s*;", text)
         if not match:
             raise BenchError(f"{path}: no localparam {name}")
@@ -223,6 +224,18 @@ def compensation_branch(low_pf: float, g_us: float, c_pf: float, frequency: floa
     return {"cc_pf": cc * 1e12, "cz_pf": cz * 1e12, "rz_kohm": a / (omega * cz) / 1e3}
 
 
+def shift_delay(folder: Path) -> float:
+    """Level shifter delay in ns, VDDL input to 3.3 V output, from the shift deck's record."""
+    shift = read_wrdata(folder / "shift.dat", ["ls_in", "en33", "vdd", "vddl"])
+    vdd = float(np.max(shift["vdd"]))
+    vddl = float(np.max(shift["vddl"]))
+    inputs = edges(shift["time"], shift["ls_in"], vddl / 2, rising=True, after=100e-9)
+    outputs = edges(shift["time"], shift["en33"], vdd / 2, rising=True, after=100e-9)
+    if len(inputs) != 1 or len(outputs) != 1 or outputs[0] < inputs[0]:
+        raise BenchError(f"level shifter edges: {len(inputs)} in, {len(outputs)} out")
+    return (outputs[0] - inputs[0]) * 1e9
+
+
 def block_parameters(env: Environment, logs: dict) -> tuple[Parameters, dict]:
     """Parameters from the block decks, and the settling of the slew steps on transistors."""
     gain_figures = figures(logs["gain"], BLOCKS["gain"][1])
@@ -249,14 +262,6 @@ def block_parameters(env: Environment, logs: dict) -> tuple[Parameters, dict]:
     folding = folding_nodes(slew["time"], slew["x3"], slew["x4"], slew["inp"], slew["ota_out"], rising, falling, end,
                             slew_up * total)
 
-    shift = read_wrdata(env.folder / "shift" / "shift.dat", ["ls_in", "en33", "vdd", "vddl"])
-    vdd = float(np.max(shift["vdd"]))
-    vddl = float(np.max(shift["vddl"]))
-    inputs = edges(shift["time"], shift["ls_in"], vddl / 2, rising=True, after=100e-9)
-    outputs = edges(shift["time"], shift["en33"], vdd / 2, rising=True, after=100e-9)
-    if len(inputs) != 1 or len(outputs) != 1 or outputs[0] < inputs[0]:
-        raise BenchError(f"level shifter edges: {len(inputs)} in, {len(outputs)} out")
-
     counts = sequencer_counts()
     parameters = parameters_from({
         "corner": env.corner,
@@ -275,7 +280,7 @@ def block_parameters(env: Environment, logs: dict) -> tuple[Parameters, dict]:
         "switch_ohm": load["switch_r_100_ohm"],
         **folding,
         "bias_start_ns": figures(logs["startup"], BLOCKS["startup"][1])["rise_long_ns"],
-        "shift_delay_ns": (outputs[0] - inputs[0]) * 1e9,
+        "shift_delay_ns": shift_delay(env.folder / "shift"),
         "noise_nv": figures(logs["noise"], BLOCKS["noise"][1])["input_nv"],
         "clock_ns": CLOCK_NS,
         "sync_stages": SYNC_STAGES,
@@ -285,9 +290,8 @@ def block_parameters(env: Environment, logs: dict) -> tuple[Parameters, dict]:
     return parameters, steps
 
 
-def transistor_wakeup(folder: Path) -> tuple[float, float]:
-    """EN to OUT settled, and the output switch's gate crossing half of VDD33 (connect), both from the EN pin."""
-    waves = read_wrdata(folder / "wake.dat", ["out", "en", "clk", "ready", "out_en33", "vdd33"])
+def wake_start(waves: dict) -> float:
+    """The EN pin's one rising edge, after checking the deck's clock period and EN phase against the model's."""
     time = waves["time"]
     high = float(np.max(waves["clk"]))
     en = edges(time, waves["en"], high / 2, rising=True)
@@ -301,6 +305,14 @@ def transistor_wakeup(folder: Path) -> tuple[float, float]:
     if abs(period - CLOCK_NS * 1e-9) > 0.5e-9 or abs(phase - EN_PHASE_NS * 1e-9) > 1e-9:
         raise BenchError(f"wake deck clock {period * 1e9:.2f} ns, EN {phase * 1e9:.2f} ns after its edge, "
                          f"model takes {CLOCK_NS} and {EN_PHASE_NS} ns")
+    return en[0]
+
+
+def transistor_wakeup(folder: Path) -> tuple[float, float]:
+    """EN to OUT settled, and the output switch's gate crossing half of VDD33 (connect), both from the EN pin."""
+    waves = read_wrdata(folder / "wake.dat", ["out", "en", "clk", "ready", "out_en33", "vdd33"])
+    time = waves["time"]
+    en = [wake_start(waves)]
     connect = edges(time, waves["out_en33"], float(np.max(waves["vdd33"])) / 2, rising=True, after=en[0])
     if len(connect) != 1:
         raise BenchError(f"the output switch closed {len(connect)} times")

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import gdstk
 
-from draw import (METAL1, METAL2, METAL3, METAL4, METAL5, NWELL, POLY,
+from draw import (metal_stack, top_via, METAL1, METAL2, METAL3, METAL4, METAL5, NWELL, POLY,
                   THICKOX, TOPMETAL1, TOPVIA1, TRACK, VIA1, VIA2, VIA3, VIA4, WELL_MARGIN, WIRE, Band, Drawing, Kit,
                   Unit, draw_capacitor, draw_region, draw_resistor, read_devices, single, snap, tap_ring,
                   top_pins, trunks, write)
@@ -21,24 +21,6 @@ CHAIN_MARGIN = 0.8    # chain rows to their tap ring
 
 
 # STACKED VIAS
-def stack(drawing, x, y, low, high):
-    """Vias from metal level low up to level high (1 = Metal1, 5 = Metal5) at one point."""
-    metals = [METAL1, METAL2, METAL3, METAL4, METAL5]
-    vias = [VIA1, VIA2, VIA3, VIA4]
-    for level in range(low, high):
-        drawing.via(vias[level - 1], x, y, metals[level - 1], metals[level])
-    # landings between two vias are lengthened to the metal's minimum area
-    for level in range(low + 1, high):
-        drawing.rect(metals[level - 1], x - 0.15, y - 0.25, x + 0.15, y + 0.25)
-
-
-def top_via(drawing, x, y):
-    """TopMetal1 down to a Metal5 pad."""
-    drawing.rect(TOPVIA1, x - 0.21, y - 0.21, x + 0.21, y + 0.21)
-    drawing.rect(METAL5, x - 0.4, y - 0.4, x + 0.4, y + 0.4)
-    drawing.rect(TOPMETAL1, x - 0.82, y - 0.82, x + 0.82, y + 0.82)
-
-
 def gate_nets(units):
     nets = []
     for unit in units:
@@ -106,14 +88,14 @@ def draw_chain(kit, devices):
         if net in caps:
             chain.rect(METAL1, xc - 0.08, 0.0, xc + 0.08, y_low)
             chain.rect(METAL1, xc - 1.15, y_low - 0.15, xc + 0.08, y_low + 0.15)
-            stack(chain, xc - 1.0, y_low, 1, 5)
+            metal_stack(chain, xc - 1.0, y_low, 1, 5)
             cap_centres.append((caps.pop(net), xc - 2.6))
     for index, (net, xc) in enumerate(zip(row_b.stripes, stripes_b)):
         if net in caps:
             top = y_b + height
             chain.rect(METAL1, xc - 0.08, top, xc + 0.08, y_high)
             chain.rect(METAL1, xc - 0.08, y_high - 0.15, xc + 1.15, y_high + 0.15)
-            stack(chain, xc + 1.0, y_high, 1, 5)
+            metal_stack(chain, xc + 1.0, y_high, 1, 5)
             cap_centres.append((caps.pop(net), xc + 2.6))
     if caps:
         raise SystemExit(f"bias.py: no chain node for {sorted(caps)}")
@@ -147,7 +129,7 @@ def draw_chain(kit, devices):
     x_drop = 3.2
     chain.rect(TOPMETAL1, x_drop - 0.82, y_ring, x_drop + 0.82, y_mid)
     top_via(chain, x_drop, y_ring)
-    stack(chain, x_drop, y_ring, 1, 5)
+    metal_stack(chain, x_drop, y_ring, 1, 5)
 
     points = {"VSS": (x_gate, middle - 0.05), "su10": (x_su10, y_high - 0.15)}
     points["VDD"] = chain.nets["VDD"][0]
@@ -274,7 +256,7 @@ def main():
         plate, top_plate = draw_capacitor(kit, drawing, device, x_cap, ring_y + 2.5)
         x_drop = plate[0] + 1.0
         drawing.rect(METAL5, x_drop - 0.4, ring_y - 0.4, x_drop + 0.4, plate[1] + 0.5)
-        stack(drawing, x_drop, ring_y, 1, 5)
+        metal_stack(drawing, x_drop, ring_y, 1, 5)
         y_plus = top_plate[3] - 0.82
         x_top = plate[2] + 1.2
         drawing.rect(TOPMETAL1, top_plate[2] - 1.0, y_plus - 0.82, x_top, y_plus + 0.82)

@@ -443,6 +443,30 @@ def via_stack(drawing, x, y):
     drawing.via(VIA3, x, y, METAL3, METAL4)
 
 
+def add_text(drawing, name, x, y, layers):
+    """A label on each of the given (layer, texttype) pairs."""
+    for layer in layers:
+        drawing.top.add(gdstk.Label(name, (x, y), layer=layer[0], texttype=layer[1]))
+
+
+def metal_stack(drawing, x, y, low, high):
+    """Vias from metal level low up to level high (1 = Metal1, 5 = Metal5) at one point."""
+    metals = [METAL1, METAL2, METAL3, METAL4, METAL5]
+    vias = [VIA1, VIA2, VIA3, VIA4]
+    for level in range(low, high):
+        drawing.via(vias[level - 1], x, y, metals[level - 1], metals[level])
+    # landings between two vias are lengthened to the metal's minimum area
+    for level in range(low + 1, high):
+        drawing.rect(metals[level - 1], x - 0.15, y - 0.25, x + 0.15, y + 0.25)
+
+
+def top_via(drawing, x, y):
+    """TopMetal1 down to a Metal5 pad."""
+    drawing.rect(TOPVIA1, x - 0.21, y - 0.21, x + 0.21, y + 0.21)
+    drawing.rect(METAL5, x - 0.4, y - 0.4, x + 0.4, y + 0.4)
+    drawing.rect(TOPMETAL1, x - 0.82, y - 0.82, x + 0.82, y + 0.82)
+
+
 def connect_capacitor(drawing, plate, top_plate, plus, x_plus, minus, x_minus, west=False):
     """Metal5 plate east (or west) onto its trunk, top plate through TopVia1 onto its own; returns the trunk ends."""
     sign = -1.0 if west else 1.0

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import gdstk
 
-from draw import (METAL2, METAL3, METAL3_PIN, METAL3_TEXT, METAL4, THICKOX, TRACK, VIA2, VIA3, Band, Drawing, Kit, Unit,
+from draw import (add_text, METAL2, METAL3, METAL3_PIN, METAL3_TEXT, METAL4, THICKOX, TRACK, VIA2, VIA3, Band, Drawing, Kit, Unit,
                   draw_region, draw_resistor, read_devices, single, snap, trunks, write)
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -115,11 +115,6 @@ def main():
 
     width, height = write(drawing, OUTPUT)
     print(f"{OUTPUT.relative_to(ROOT)}: {width:.2f} x {height:.2f} um")
-
-
-def add_text(drawing, name, x, y, layers):
-    for layer in layers:
-        drawing.top.add(gdstk.Label(name, (x, y), layer=layer[0], texttype=layer[1]))
 
 
 if __name__ == "__main__":

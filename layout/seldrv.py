@@ -3,7 +3,7 @@ from pathlib import Path
 
 import gdstk
 
-from draw import (METAL1, METAL2, METAL3, METAL3_PIN, METAL3_TEXT, METAL4, METAL5, NWELL, POLY, THICKOX, TOPMETAL1,
+from draw import (add_text, metal_stack, METAL1, METAL2, METAL3, METAL3_PIN, METAL3_TEXT, METAL4, METAL5, NWELL, POLY, THICKOX, TOPMETAL1,
                   TOPVIA1, VIA1, VIA2, VIA3, VIA4, WIRE, Drawing, Kit, Unit, draw_capacitor, read_devices, snap,
                   tap_bar, write)
 
@@ -108,16 +108,6 @@ def gates(drawing, units, levels, upward, spans):
             spans.setdefault((net, y), []).append(xc)
 
 
-def stack(drawing, x, y, low, high):
-    """Vias from metal level low up to level high (1 = Metal1, 5 = Metal5) at one point."""
-    metals = [METAL1, METAL2, METAL3, METAL4, METAL5]
-    vias = [VIA1, VIA2, VIA3, VIA4]
-    for level in range(low, high):
-        drawing.via(vias[level - 1], x, y, metals[level - 1], metals[level])
-    for level in range(low + 1, high):
-        drawing.rect(metals[level - 1], x - 0.15, y - 0.25, x + 0.15, y + 0.25)
-
-
 # ONE CHANNEL
 def draw_channel(kit, devices):
     """One driver with its release sense, keepers and capacitors, as a column of its own."""
@@ -182,13 +172,13 @@ def draw_channel(kit, devices):
         y = keepers[index].y + keepers[index].height / 2
         drawing.rect(METAL1, drops[net] - 0.08, y - 0.12, drops[net] + 0.08, NMOS_TOP - 2.0 + 0.1)
         drawing.rect(METAL1, drops[net] - 0.12, y - 0.12, max(drain, STACKS[net]) + 0.12, y + 0.12)
-        stack(drawing, STACKS[net], y, 1, 5)
+        metal_stack(drawing, STACKS[net], y, 1, 5)
     vdd_x = TRUNKS["VDD"]
     gate_y = last.y + last.height + 0.4
     drawing.rect(POLY, vdd_x - 0.15, last.y + poly[3] - 0.1, vdd_x + 0.15, gate_y + 0.15)
     drawing.contact(vdd_x, gate_y)
     drawing.rect(METAL1, vdd_x - 0.13, gate_y - 0.2, vdd_x + 0.13, gate_y + 0.2)
-    stack(drawing, vdd_x, gate_y, 1, 3)
+    metal_stack(drawing, vdd_x, gate_y, 1, 3)
 
     # CAPACITORS OVER THE KEEPERS
     # Each plate reaches down past its own MIM edge onto the node's via stack; the top plates (VSS) join on
@@ -211,7 +201,7 @@ def draw_channel(kit, devices):
     drawing.rect(TOPMETAL1, vss_x - 0.82, strap_low, vss_x + 0.82, vss_y + 0.82)
     drawing.rect(TOPVIA1, vss_x - 0.21, vss_y - 0.21, vss_x + 0.21, vss_y + 0.21)
     drawing.rect(METAL5, vss_x - 0.4, vss_y - 0.4, vss_x + 0.4, vss_y + 0.4)
-    stack(drawing, vss_x, vss_y, 3, 5)
+    metal_stack(drawing, vss_x, vss_y, 3, 5)
 
     # TAPS
     # inset from the column edge, so the well and thick oxide enclose the end columns' taps
@@ -233,9 +223,9 @@ def draw_channel(kit, devices):
         drawing.via(VIA2, xt, y, METAL2, METAL3)
         ends[net].append(y)
     ends["VDD"] += [gate_y, ntap_y + 0.25]
-    stack(drawing, TRUNKS["VDD"], ntap_y + 0.25, 1, 3)
+    metal_stack(drawing, TRUNKS["VDD"], ntap_y + 0.25, 1, 3)
     ends["VSS"] += [vss_y, 0.4]
-    stack(drawing, TRUNKS["VSS"], 0.4, 1, 4)
+    metal_stack(drawing, TRUNKS["VSS"], 0.4, 1, 4)
     rail_y = ntap_y + 0.5 + 1.2
     buses = [snap(rail_y + 0.8 + PITCH * k) for k in range(CHANNELS)]
     height = buses[-1] + 1.2
@@ -295,11 +285,6 @@ def main():
 
     width, height = write(drawing, OUTPUT)
     print(f"{OUTPUT.relative_to(ROOT)}: {width:.2f} x {height:.2f} um")
-
-
-def add_text(drawing, name, x, y, layers):
-    for layer in layers:
-        drawing.top.add(gdstk.Label(name, (x, y), layer=layer[0], texttype=layer[1]))
 
 
 if __name__ == "__main__":

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import gdstk
 
-from draw import (METAL1, METAL2, METAL3, METAL3_PIN, METAL3_TEXT, METAL4, METAL5, NWELL, POLY, THICKOX,
+from draw import (metal_stack, top_via, METAL1, METAL2, METAL3, METAL3_PIN, METAL3_TEXT, METAL4, METAL5, NWELL, POLY, THICKOX,
                   TOPMETAL1, TOPVIA1, VIA1, VIA2, VIA3, VIA4, Drawing, Kit, Unit, draw_capacitor, pin,
                   read_devices, tap_bar, write)
 
@@ -67,22 +67,6 @@ def flatten(path):
 
 
 # STACKED VIAS
-def via_column(drawing, x, y, low, high):
-    """Vias from metal level low up to level high (1 = Metal1, 5 = Metal5) at one point."""
-    metals = [METAL1, METAL2, METAL3, METAL4, METAL5]
-    vias = [VIA1, VIA2, VIA3, VIA4]
-    for level in range(low, high):
-        drawing.via(vias[level - 1], x, y, metals[level - 1], metals[level])
-    for level in range(low + 1, high):
-        drawing.rect(metals[level - 1], x - 0.15, y - 0.25, x + 0.15, y + 0.25)
-
-
-def top_via(drawing, x, y):
-    drawing.rect(TOPVIA1, x - 0.21, y - 0.21, x + 0.21, y + 0.21)
-    drawing.rect(METAL5, x - 0.4, y - 0.4, x + 0.4, y + 0.4)
-    drawing.rect(TOPMETAL1, x - 0.82, y - 0.82, x + 0.82, y + 0.82)
-
-
 # CHAIN
 def chain_order(devices):
     """Fingers from VDD along the chain to D and back to VDD through XPF, each as (name, upstream, downstream)."""
@@ -196,7 +180,7 @@ def draw_chain(kit, drawing, devices):
             drawing.rect(METAL1, x - 0.08, min(edge, y), x + 0.08, max(edge, y))
             drawing.rect(METAL1, min(x - 0.08, x + sign * (STACK + 0.15)), y - 0.15,
                          max(x + 0.08, x + sign * (STACK + 0.15)), y + 0.15)
-            via_column(drawing, x + sign * STACK, y, 1, 5)
+            metal_stack(drawing, x + sign * STACK, y, 1, 5)
             device = caps.pop(net)
             xc = x + sign * CAP
             plate, top_plate = draw_capacitor(kit, drawing, device, xc - device["w"] / 2, centre - device["l"] / 2)
@@ -231,7 +215,7 @@ def main(path=OUTPUT):
         raise SystemExit("vddl_det.py: the chain does not start at the east end of its first row")
     drawing.rect(METAL1, stripes[-1] - 0.08, y_ntap, stripes[-1] + 0.08, 0.0)
     x_drop = spine_tm + 0.35
-    via_column(drawing, x_drop, y_ntap, 1, 5)
+    metal_stack(drawing, x_drop, y_ntap, 1, 5)
     top_via(drawing, x_drop, y_ntap)
 
     # VSS SPINE AND BOTTOM RAIL
@@ -350,7 +334,7 @@ def main(path=OUTPUT):
     drawing.via(VIA2, x_m3, y_vdd, METAL2, METAL3)
     drawing.rect(METAL3, x_m3 - 0.15, y_ntap - 0.15, x_m3 + 0.15, y_vdd + 0.15)
     drawing.rect(METAL3, x_m3 - 0.15, y_ntap - 0.15, 0.45, y_ntap + 0.15)
-    via_column(drawing, 0.3, y_ntap, 1, 3)
+    metal_stack(drawing, 0.3, y_ntap, 1, 3)
     pin(drawing, "VDD", x_west - 0.15, y_vdd - 0.15, x_west + 0.45, y_vdd + 0.15)
 
     # WELLS AND THICK OXIDE
