@@ -43,7 +43,7 @@ def sequencer_counts(path=RTL) -> dict:
 
 
 def hold_figures(folder: Path) -> dict:
-    """Slew rate of the difference after the flip, its settling, and the common mode's settling in track."""
+    """Slew rate and settling of the difference after the flip, and the common mode's arrival in the first track."""
     waves = read_wrdata(folder / "hold.dat", ["outp", "outn", "ota_en", "flip", "vdd33"])
     time = waves["time"]
     half = float(np.max(waves["vdd33"])) / 2
@@ -113,17 +113,17 @@ def transistor_wakeup(folder: Path) -> tuple[float, float]:
     """EN to OUTP - OUTN settled, and FLIP crossing half of VDD33, both from the EN pin."""
     waves = read_wrdata(folder / "wake.dat", ["outp", "outn", "en", "clk", "ready", "vdd33", "flip"])
     time = waves["time"]
-    en = [wake_start(waves)]
-    flip = edges(time, waves["flip"], float(np.max(waves["vdd33"])) / 2, rising=True, after=en[0])
+    en = wake_start(waves)
+    flip = edges(time, waves["flip"], float(np.max(waves["vdd33"])) / 2, rising=True, after=en)
     if len(flip) != 1:
         raise BenchError(f"FLIP closed {len(flip)} times in the wake")
     try:
-        settled = settle(time, waves["outp"] - waves["outn"], en[0], WAKE_END_S, TOLERANCE).settle_time
+        settled = settle(time, waves["outp"] - waves["outn"], en, WAKE_END_S, TOLERANCE).settle_time
     except WaveformError as error:
         raise WaveformError(f"wake deck: {error}") from None
-    if en[0] + settled <= flip[0]:
+    if en + settled <= flip[0]:
         raise BenchError("the difference settled before FLIP closed")
-    return settled, flip[0] - en[0]
+    return settled, flip[0] - en
 
 
 def bench() -> int:

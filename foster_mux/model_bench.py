@@ -312,17 +312,17 @@ def transistor_wakeup(folder: Path) -> tuple[float, float]:
     """EN to OUT settled, and the output switch's gate crossing half of VDD33 (connect), both from the EN pin."""
     waves = read_wrdata(folder / "wake.dat", ["out", "en", "clk", "ready", "out_en33", "vdd33"])
     time = waves["time"]
-    en = [wake_start(waves)]
-    connect = edges(time, waves["out_en33"], float(np.max(waves["vdd33"])) / 2, rising=True, after=en[0])
+    en = wake_start(waves)
+    connect = edges(time, waves["out_en33"], float(np.max(waves["vdd33"])) / 2, rising=True, after=en)
     if len(connect) != 1:
         raise BenchError(f"the output switch closed {len(connect)} times")
     try:
-        settled = settle(time, waves["out"], en[0], WAKE_END_S, TOLERANCE).settle_time
+        settled = settle(time, waves["out"], en, WAKE_END_S, TOLERANCE).settle_time
     except WaveformError as error:
         raise WaveformError(f"wake deck: {error}") from None
-    if en[0] + settled <= connect[0]:
+    if en + settled <= connect[0]:
         raise BenchError("OUT settled before the output switch closed")
-    return settled, connect[0] - en[0]
+    return settled, connect[0] - en
 
 
 def bench(params_only: bool = False) -> int:

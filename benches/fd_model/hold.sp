@@ -1,6 +1,6 @@
 * hold: the signal path alone through the wake's first track and the flip onto +1.0 V
 * The model bench puts the header and the cell netlist after this title line. It takes the
-* slew rate of OUTP - OUTN and the common mode's settling in track from this record.
+* slew rate of OUTP - OUTN and the common mode's arrival in the first track from this record.
 .include cells/foster_mux_fd.spice
 .include benches/fd_signal.inc
 
