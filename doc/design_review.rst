@@ -207,6 +207,11 @@ With every binding row met at five corners and the OTA core drawn, a second revi
      - low
      - Each deck of the extracted core adds the junction on tail by its flattened name, 76.4 fF from the kit's well-junction figures and the drawn well (outsw note); the top level carries it too.
      - ``gain`` and ``loop`` at five corners; ``tests/cases/inner_node.sp``
+   * - V17
+     - At a 0.5 V input the output switch's turn-off charge moves the held sample over 1 mV at ff_cold and ff_hot; ``scan`` holds 1.3 V only.
+     - medium
+     - None; the documents name 1.3 V.
+     - no bench; pending ``sample_hold_low_input``
 
 Review of the plan beyond the specification
 -------------------------------------------

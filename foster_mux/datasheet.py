@@ -40,7 +40,7 @@ NAMES = {
     "model_wakeup": "Model wake-up against transistors",
     "channel_switch_fast": "Channel switch settling (stretch)",
     "input_noise": "Input-referred noise at 100 kHz (stretch)",
-    "sample_hold": "Held sample 0.5 us after EN falls",
+    "sample_hold": "Held sample 0.5 us after EN falls, 1.3 V input",
     "sequence_ready": "READY after wake-up, in clock cycles",
     "headroom_margin": "Least OTA vds - vdsat",
     "dc_gain_swing": "OTA DC gain at 0.5 and 1.7 V output",

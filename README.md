@@ -39,7 +39,7 @@ CLK EN RST_N CH[1:0] --> sequencer --> READY
 | CH[1:0] | input | VDDL | channel code, synchronous to CLK |
 | READY | output | VDDL | high while OUT is within 1 mV of its final value, low while CH differs from the registered code |
 
-The sample is held by the output switch. When EN falls, OUT_EN is lowered one cycle before the buffer and bias are shut down, so the ADC's capacitor keeps the last settled value.
+The sample is held by the output switch. When EN falls, OUT_EN is lowered one cycle before the buffer and bias are shut down, so the ADC's capacitor keeps the last settled value within 1 mV at a 1.3 V input. At a 0.5 V input the held sample moves by more than 1 mV at ff_cold and ff_hot, which fails the row `sample_hold`.
 
 ## Blocks
 
@@ -138,7 +138,7 @@ In `signoff/foster_mux.toml` every bench simulates all seven analog blocks as th
 | flow_slack_fast | at least 0 ns | 0.1124 ns (fast Liberty corner) | |
 | channel_switch_fast (stretch) | at most 150 ns | 168.8 ns (ss_cold), missed | 123.4 ns |
 | input_noise (stretch) | at most 40 nV/rtHz | 33.2 nV/rtHz (ss_hot) | 26.98 nV/rtHz |
-| sample_hold | at most 1 mV | 0.3118 mV (ss_cold) | 0.2215 mV |
+| sample_hold | at most 1 mV | 0.3118 mV (ss_cold, 1.3 V input), failing at a 0.5 V input at ff_cold and ff_hot | 0.2215 mV |
 | sequence_ready | at least 14 | 14 (all five) | 14 |
 | headroom_margin | at least 50 mV | 67.42 mV (ss_cold) | 98.71 mV |
 | dc_gain_swing | at least 66 dB | 70.6 dB (ff_hot) | 76.46 dB |
@@ -170,7 +170,7 @@ In `signoff/foster_mux.toml` every bench simulates all seven analog blocks as th
 | model_slew_up (the model's block decks) | at least 8.5 V/us | 10.74 V/us (ss_cold) | 16.68 V/us |
 | logic_bench_gl, logic_reset_gl | at most 0 | 0 (synthesised netlist, no corner) | |
 
-The rows after flow_slack_fast are the project's own, from the design budgets and the design review (`doc/design_review.rst`). The open items are all rows of the project's own and stand on the pending list with their reasons: stress_excess_scan is printed unmet as out of reach, with its three recorded attempts in `doc/records/`; the power-sequence and ramp rows are missed by dynamic kicks at the enable edges and, for stress_static_powerseq, by the level shifters' latch node while VDDL collapses (switches note); channel_switch_fast is a stretch row. No bench of the run reached its operating point through ngspice's transient fallback.
+The rows after flow_slack_fast are the project's own, from the design budgets and the design review (`doc/design_review.rst`). The open items are all rows of the project's own and stand on the pending list with their reasons: stress_excess_scan is printed unmet as out of reach, with its three recorded attempts in `doc/records/`; the power-sequence and ramp rows are missed by dynamic kicks at the enable edges and, for stress_static_powerseq, by the level shifters' latch node while VDDL collapses (switches note); channel_switch_fast is a stretch row; sample_hold is open at a 0.5 V input, which `scan` does not hold. No bench of the run reached its operating point through ngspice's transient fallback.
 
 In the same run `pd` measured the sequencer's own VDDL current: 20.1 uA with the clock running and 27.4 nA with it stopped at tt, and 28.1 uA and 4.82 uA at ff_hot, while idd33_na read 94.1 nA (tt) and 119.4 nA (ff_hot). The logic supply is reported and not bounded. The flow rows come from the `seq_flow` bench, which runs the kit's stock OpenROAD flow on the sequencer with CORNERS = slow fast and a 5% derate.
 

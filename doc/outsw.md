@@ -70,5 +70,5 @@ The sizes stay as trimmed. The layout adds ENB-to-B coupling instead, whose char
 
 ## Not run
 
-- `scan` with the trimmed switch ran in the scratch configuration only. `signoff/foster_mux.toml` still lists outsw without a layout, so its runs use the schematic switch.
+- `signoff/foster_mux.toml` gives outsw its layout key, so its runs use the drawn, trimmed switch with every other analog block extracted too. There `scan` judges sample_hold at a 1.3 V input only. The kick at 0.5 V in the table above was taken on `switches` with the other blocks as schematics and carries no limit, and the held sample at 0.5 V stands in the datasheet, section Unmet and pending.
 - Mismatch of the trim was not simulated, and the kick at ss_cold, ss_hot and ff_hot was not taken from `switches`.
