@@ -211,7 +211,7 @@ With every binding row met at five corners and the OTA core drawn, a second revi
      - At a 0.5 V input the output switch's turn-off charge moves the held sample over 1 mV at ff_cold and ff_hot; ``scan`` holds 1.3 V only.
      - medium
      - None; the documents name 1.3 V.
-     - no bench; pending ``sample_hold_low_input``
+     - no bench; the datasheet, section Unmet and pending
 
 Review of the plan beyond the specification
 -------------------------------------------

@@ -170,7 +170,7 @@ In `signoff/foster_mux.toml` every bench simulates all seven analog blocks as th
 | model_slew_up (the model's block decks) | at least 8.5 V/us | 10.74 V/us (ss_cold) | 16.68 V/us |
 | logic_bench_gl, logic_reset_gl | at most 0 | 0 (synthesised netlist, no corner) | |
 
-The rows after flow_slack_fast are the project's own, from the design budgets and the design review (`doc/design_review.rst`). The open items are all rows of the project's own and stand on the pending list with their reasons: stress_excess_scan is printed unmet as out of reach, with its three recorded attempts in `doc/records/`; the power-sequence and ramp rows are missed by dynamic kicks at the enable edges and, for stress_static_powerseq, by the level shifters' latch node while VDDL collapses (switches note); channel_switch_fast is a stretch row; sample_hold is open at a 0.5 V input, which `scan` does not hold. No bench of the run reached its operating point through ngspice's transient fallback.
+The rows after flow_slack_fast are the project's own, from the design budgets and the design review (`doc/design_review.rst`). The run's open items are all rows of the project's own and stand on the pending list with their reasons: stress_excess_scan is printed unmet as out of reach, with its three recorded attempts in `doc/records/`; the power-sequence and ramp rows are missed by dynamic kicks at the enable edges and, for stress_static_powerseq, by the level shifters' latch node while VDDL collapses (switches note); channel_switch_fast is a stretch row. No bench of the run reached its operating point through ngspice's transient fallback.
 
 In the same run `pd` measured the sequencer's own VDDL current: 20.1 uA with the clock running and 27.4 nA with it stopped at tt, and 28.1 uA and 4.82 uA at ff_hot, while idd33_na read 94.1 nA (tt) and 119.4 nA (ff_hot). The logic supply is reported and not bounded. The flow rows come from the `seq_flow` bench, which runs the kit's stock OpenROAD flow on the sequencer with CORNERS = slow fast and a 5% derate.
 

@@ -155,7 +155,10 @@ The pending list `signoff/pending` is the record. At this writing it holds these
 - `stress_static_powerseq`: when VDDL collapses, each level shifter's latch node X1 sits about 0.14 V below VSS until the VDDL detector raises HOLD, 50 to 300 ns later.
 - `stress_excess_ramp` and `node_beyond_rail_ramp`: the OTA's folding nodes and two bias nodes are kicked 40 to 145 mV past the rails at the enable edges of the ramp bench.
 - `channel_switch_fast` is a stretch row and is missed at ss_cold only.
-- `sample_hold` at a 0.5 V input (pending as `sample_hold_low_input`) fails at ff_cold and ff_hot. The held sample moves by more than 1 mV there, because the output switch's turn-off charge is not cancelled at the bottom of the range.
+
+One case fails a row that the run meets, because `scan` judges that row at one input level only:
+
+- `sample_hold` at a 0.5 V input fails at ff_cold and ff_hot. The held sample moves by more than 1 mV there, because the output switch's turn-off charge is not cancelled at the bottom of the range.
 
 No node of a stack is left without a DC path to a rail in any state, and the excess held for 10 ns or more is within 50 mV awake and asleep (rows stress_static_scan and stress_static_pd).
 
